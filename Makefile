@@ -1,0 +1,44 @@
+# HALIS build
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := scbm clockgen ota cmfb intcap comparator sardac
+SCH := $(addprefix cells/,$(addsuffix .sch,$(CELLS)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+RTL := rtl/halis_ctrl.sv rtl/halis_cosim.sv
+CONFIG := signoff/halis.toml
+
+.PHONY: all netlists schematics logic test signoff convert clean
+all: netlists logic
+
+# Schematics and netlists
+schematics: $(SCH)
+netlists: $(NETLISTS)
+
+cells/%.sch: cells/src/%.cir tools/mksch.py
+	python3 tools/mksch.py $< $@
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Controller for co-simulation
+logic: build/logic/halis_cosim.so
+
+build/logic/halis_cosim.so: $(RTL) tools/vlbuild.sh
+	bash tools/vlbuild.sh build/logic $(RTL)
+
+# Benches and tests
+convert: all
+	signoff sim $(CONFIG) convert --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
+
+-include mk/*.mk

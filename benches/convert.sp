@@ -1,0 +1,14 @@
+HALIS conversion at 1 MHz
+.param vin_vr=0.3
+.include converter.spice
+
+.control
+set num_threads=1
+save v(vinp_s) v(vinn_s) v(vrp_s) v(vrn_s) v(done) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+tran 10n 87u
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt v(vinp_s) v(vinn_s) v(vrp_s) v(vrn_s) v(done) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.endc
+.end

@@ -1,0 +1,49 @@
+* Converter testbench: sources, controller and DUT
+.include ../spice/integrator.spice
+.include ../spice/sar.spice
+.include ../spice/halis.spice
+
+* Supply, with optional square ripple
+.param vcm=0.9 ripple=0 ripple_start=1 ripple_flip=2 rst_release=5u mode_level=0
+vsupply vdd_dc 0 {vdd}
+vripple_a vdd_a vdd_dc pulse(0 {ripple} {ripple_start} 2n 2n 998n 2u)
+vripple_c vdd_b vdd_a pwl(0 0 {ripple_start} 0 {ripple_start+2n} {-ripple/2} {ripple_flip} {-ripple/2} {ripple_flip+2n} {ripple/2})
+vripple_f vdd vdd_b pulse(0 {-2*ripple} {ripple_flip} 2n 2n 998n 2u)
+
+* References and input, each through its source impedance
+vcm_source vcm_s 0 {vcm}
+rcm vcm_s vcm 1k
+vrp_source vrp_s 0 {vcm+vr/2}
+rrp vrp_s vrp 1k
+vrn_source vrn_s 0 {vcm-vr/2}
+rrn vrn_s vrn 1k
+vinp_source vinp_s 0 {vcm+vin_vr*vr/2}
+rinp vinp_s vinp 9k
+vinn_source vinn_s 0 {vcm-vin_vr*vr/2}
+rinn vinn_s vinn 9k
+
+* Clock, reset and mode pins
+vclk_source clk_s 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+rclk clk_s clk 100
+vrst_source rst_n 0 pwl(0 0 {rst_release} 0 {rst_release+2n} {vdd})
+vmode_source mode 0 {mode_level}
+
+* Controller, co-simulated
+abridge_in [clk rst_n mode step d] [dclk drst_n dmode dstep dd] bridge_in
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n
+acontrol [dclk drst_n dmode dstep dd]
++ [dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ dclka drst dinv2 dinv1 dinv0 dswap dhalf dref_en dsel dpre dsmp db7 db6 db5 db4 db3 db2 db1 db0 ddone] control
+.model control d_cosim simulation="$ROOT/build/logic/halis_cosim.so"
+abridge_out [dclka drst dinv2 dinv1 dinv0 dswap dhalf dref_en dsel dpre dsmp db7 db6 db5 db4 db3 db2 db1 db0]
++ [clka rst inv2 inv1 inv0 swap half ref_en sel pre smp b7 b6 b5 b4 b3 b2 b1 b0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+
+* Code and DONE, as voltages for the record
+abridge_code [dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone]
++ [c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] bridge_code
+.model bridge_code dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
+
+* Converter
+xdut vdd 0 vinp vinn vrp vrn vcm clka rst inv0 inv1 inv2 swap half ref_en sel pre smp
++ b7 b6 b5 b4 b3 b2 b1 b0 step d halis

@@ -1,0 +1,1 @@
+"""HALIS measurement scripts."""

@@ -1,0 +1,206 @@
+// HALIS conversion control
+`timescale 1ns / 1ps
+
+module halis_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        mode,
+    input  logic        step,
+    input  logic        d,
+    output logic        clka,
+    output logic        rst,
+    output logic [2:0]  inv,
+    output logic        swap,
+    output logic        half,
+    output logic        ref_en,
+    output logic        sel,
+    output logic        pre,
+    output logic        smp,
+    output logic [7:0]  b,
+    output logic [12:0] code,
+    output logic        done
+);
+
+    // Conversion cycles, numbered from the reset cycle
+    localparam logic [5:0] RESET_CYCLE   = 0;
+    localparam logic [5:0] PERIOD1_FIRST = 1;
+    localparam logic [5:0] PERIOD1_LAST  = 16;
+    localparam logic [5:0] INVERT_FIRST  = 17;
+    localparam logic [5:0] PERIOD3_FIRST = 20;
+    localparam logic [5:0] PERIOD3_LAST  = 35;
+    localparam logic [5:0] HALVE_CYCLE   = 36;
+    localparam logic [5:0] SAMPLE_CYCLE  = 37;
+    localparam logic [5:0] SAR_FIRST     = 38;
+    localparam logic [5:0] SAR_LAST      = 45;
+    localparam logic [5:0] OUTPUT_CYCLE  = 46;
+    localparam logic [4:0] WAIT_LAST    = 5'd31;
+
+    // Synchronise reset and MODE into the CLK domain
+    logic [1:0] reset_clk;
+    logic [1:0] mode_clk;
+    logic [1:0] ack_clk;
+    logic       mode_ack;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_clk <= 2'b00;
+        else        reset_clk <= {reset_clk[0], 1'b1};
+
+    always_ff @(posedge clk) begin
+        mode_clk <= {mode_clk[0], mode};
+        ack_clk  <= {ack_clk[0], mode_ack};
+    end
+
+    // Follow MODE in reset, else the sequencer's acknowledged mode
+    logic want_slow;
+    assign want_slow = reset_clk[1] ? ack_clk[1] : mode_clk[1];
+
+    // Divide by eight; the default branch also clears an unknown start
+    logic [2:0] count;
+    logic       clk8;
+
+    always_ff @(posedge clk)
+        case (count)
+            3'd0, 3'd1, 3'd2, 3'd3, 3'd4, 3'd5, 3'd6: count <= count + 3'd1;
+            default:                                   count <= 3'd0;
+        endcase
+
+    assign clk8 = count[2];
+
+    // Glitch-free clock switch
+    // Each enable changes on its own clock's falling edge, and only after the other one is off.
+    logic fast_on;
+    logic slow_on;
+
+    always_ff @(negedge clk)
+        case ({want_slow, slow_on})
+            2'b00:   fast_on <= 1'b1;
+            default: fast_on <= 1'b0;
+        endcase
+
+    always_ff @(negedge clk8)
+        case ({want_slow, fast_on})
+            2'b10:   slow_on <= 1'b1;
+            default: slow_on <= 1'b0;
+        endcase
+
+    assign clka = (clk & fast_on) | (clk8 & slow_on);
+
+    // Synchronise reset and MODE into the STEP domain
+    logic [1:0] reset_step;
+    logic [1:0] mode_step;
+
+    always_ff @(posedge step or negedge rst_n)
+        if (!rst_n) reset_step <= 2'b00;
+        else        reset_step <= {reset_step[0], 1'b1};
+
+    always_ff @(posedge step)
+        mode_step <= {mode_step[0], mode};
+
+    // Sequencer state
+    logic       waiting;
+    logic [4:0] wait_count;
+    logic [5:0] cycle;
+    logic [6:0] counter;
+    logic [7:0] trial;
+
+    wire running = reset_step[1];
+    wire mode_change = mode_step[1] != mode_ack;
+
+    // Take a new mode in reset, or between conversions
+    always_ff @(posedge step)
+        if (!running || ((waiting || cycle == OUTPUT_CYCLE) && mode_change))
+            mode_ack <= mode_step[1];
+
+    wire [6:0] decision = d ? 7'd1 : 7'h7f;
+    wire integrating_up   = cycle >= PERIOD1_FIRST && cycle <= PERIOD1_LAST;
+    wire integrating_down = cycle >= PERIOD3_FIRST && cycle <= HALVE_CYCLE;
+    wire sar_cycle        = cycle >= SAR_FIRST && cycle <= SAR_LAST;
+
+    // Assemble the code: N = 128 S - R, R = B - 128
+    logic [7:0] result;
+    logic signed [15:0] assembled;
+
+    always_comb begin
+        result = d ? b & ~trial : b;
+        assembled = 16'sd128 * $signed({{9{counter[6]}}, counter}) - $signed({8'd0, result}) + 16'sd128;
+    end
+
+    // Step through the conversion
+    always_ff @(posedge step or negedge rst_n)
+        if (!rst_n) begin
+            waiting    <= 1'b1;
+            wait_count <= '0;
+            cycle      <= '0;
+            counter    <= '0;
+            trial      <= '0;
+            b          <= '0;
+            code       <= '0;
+            done       <= 1'b0;
+        end else if (!running) begin
+            waiting    <= 1'b1;
+            wait_count <= '0;
+            cycle      <= '0;
+        end else if (waiting) begin
+            wait_count <= mode_change ? 5'd0 : wait_count + 5'd1;
+            if (wait_count == WAIT_LAST && !mode_change) begin
+                waiting <= 1'b0;
+                cycle   <= RESET_CYCLE;
+            end
+        end else begin
+            // Count the decision of the cycle just ended
+            if (integrating_up)
+                counter <= counter + decision;
+            else if (integrating_down)
+                counter <= counter - decision;
+            else if (cycle == RESET_CYCLE)
+                counter <= '0;
+
+            // Load the MSB trial, then resolve one bit a cycle
+            if (cycle == HALVE_CYCLE) begin
+                trial <= 8'h80;
+                b     <= 8'h80;
+            end else if (sar_cycle) begin
+                trial <= trial >> 1;
+                b     <= result | (trial >> 1);
+            end
+
+            // Register the code
+            done <= cycle == SAR_LAST;
+            if (cycle == SAR_LAST)
+                code <= assembled > 16'sd4095 ? 13'h0fff : assembled < -16'sd4096 ? 13'h1000 : assembled[12:0];
+
+            // Wait for the bias after a mode change
+            if (cycle == OUTPUT_CYCLE) begin
+                cycle <= RESET_CYCLE;
+                if (mode_change) begin
+                    waiting    <= 1'b1;
+                    wait_count <= '0;
+                end
+            end else begin
+                cycle <= cycle + 6'd1;
+            end
+        end
+
+    // Decode the cycle
+    always_comb begin
+        rst    = waiting || cycle == RESET_CYCLE;
+        inv    = 3'b000;
+        swap   = 1'b0;
+        half   = 1'b0;
+        ref_en = 1'b0;
+        sel    = 1'b0;
+        pre    = 1'b0;
+        smp    = 1'b0;
+        if (!waiting) begin
+            ref_en = integrating_up || integrating_down;
+            swap   = cycle >= PERIOD3_FIRST && cycle <= PERIOD3_LAST;
+            half   = cycle == HALVE_CYCLE;
+            pre    = cycle == HALVE_CYCLE;
+            smp    = cycle == SAMPLE_CYCLE;
+            sel    = cycle >= SAMPLE_CYCLE && cycle <= SAR_LAST;
+            if (cycle >= INVERT_FIRST && cycle < PERIOD3_FIRST)
+                inv = 3'b001 << (cycle[1:0] - INVERT_FIRST[1:0]);
+        end
+    end
+
+endmodule
