@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/halis_ctrl.sv rtl/halis_cosim.sv
 CONFIG := signoff/halis.toml
 
-.PHONY: all netlists schematics logic test signoff convert clean
+.PHONY: all setup netlists schematics logic test signoff convert clean
 all: netlists logic
 
 # Schematics and netlists
@@ -28,14 +28,18 @@ logic: build/logic/halis_cosim.so
 build/logic/halis_cosim.so: $(RTL) tools/vlbuild.sh
 	bash tools/vlbuild.sh build/logic $(RTL)
 
+# Python packages of the measurement scripts
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Benches and tests
-convert: all
+convert: setup all
 	signoff sim $(CONFIG) convert --corner tt
 
-signoff: all
+signoff: setup all
 	signoff run $(CONFIG)
 
-test:
+test: setup
 	python3 -m pytest -q tests
 
 clean:

@@ -1,6 +1,8 @@
 HALIS conversion at 1 MHz
 .param vin_vr=0.3
 .include converter.spice
+vinp_source vinp_s 0 {vcm+vin_vr*vr/2}
+vinn_source vinn_s 0 {vcm-vin_vr*vr/2}
 
 .control
 set num_threads=1

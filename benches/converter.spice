@@ -4,29 +4,27 @@
 .include ../spice/halis.spice
 
 * Supply, with optional square ripple
-.param vcm=0.9 ripple=0 ripple_start=1 ripple_flip=2 rst_release=5u mode_level=0
+.param vcm=0.9 ripple=0 ripple_start=1 ripple_flip=2 rst_release=5u mode_level=0 mode_change=1
 vsupply vdd_dc 0 {vdd}
 vripple_a vdd_a vdd_dc pulse(0 {ripple} {ripple_start} 2n 2n 998n 2u)
 vripple_c vdd_b vdd_a pwl(0 0 {ripple_start} 0 {ripple_start+2n} {-ripple/2} {ripple_flip} {-ripple/2} {ripple_flip+2n} {ripple/2})
 vripple_f vdd vdd_b pulse(0 {-2*ripple} {ripple_flip} 2n 2n 998n 2u)
 
-* References and input, each through its source impedance
+* References, each through its source impedance
 vcm_source vcm_s 0 {vcm}
 rcm vcm_s vcm 1k
 vrp_source vrp_s 0 {vcm+vr/2}
 rrp vrp_s vrp 1k
 vrn_source vrn_s 0 {vcm-vr/2}
 rrn vrn_s vrn 1k
-vinp_source vinp_s 0 {vcm+vin_vr*vr/2}
 rinp vinp_s vinp 9k
-vinn_source vinn_s 0 {vcm-vin_vr*vr/2}
 rinn vinn_s vinn 9k
 
 * Clock, reset and mode pins
 vclk_source clk_s 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk clk_s clk 100
 vrst_source rst_n 0 pwl(0 0 {rst_release} 0 {rst_release+2n} {vdd})
-vmode_source mode 0 {mode_level}
+vmode_source mode 0 pwl(0 {mode_level} {mode_change} {mode_level} {mode_change+2n} {vdd-mode_level})
 
 * Controller, co-simulated
 abridge_in [clk rst_n mode step d] [dclk drst_n dmode dstep dd] bridge_in

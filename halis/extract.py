@@ -64,13 +64,16 @@ def conversions(record):
 
 
 def applied(record, start, end):
-    """Differential input and reference, averaged over a conversion's window at their sources."""
+    """Differential input and reference at their sources, as medians over a conversion's window.
+
+    The median ignores an input that changes just inside the window's start, as the residue bench's does.
+    """
     time = record["time"]
     window = (time >= start) & (time <= end)
     if np.count_nonzero(window) < 2:
         raise RecordError(f"the window {start:.3e} to {end:.3e} s holds fewer than two samples")
-    vin = np.mean(record["v(vinp_s)"][window] - record["v(vinn_s)"][window])
-    vr = np.mean(record["v(vrp_s)"][window] - record["v(vrn_s)"][window])
+    vin = np.median(record["v(vinp_s)"][window] - record["v(vinn_s)"][window])
+    vr = np.median(record["v(vrp_s)"][window] - record["v(vrn_s)"][window])
     return vin, vr
 
 
@@ -94,7 +97,7 @@ def main(argv=None):
     parser.add_argument("record", help="wrdata file of a conversion deck")
     parser.add_argument("--conversions", type=int, default=1, help="finished conversions the record must hold")
     parser.add_argument("--shift", action="store_true", help="also print the code shift of later conversions from the first")
-    parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
+    parser.add_argument("--last", action="store_true", help="judge the last conversion alone")
     args = parser.parse_args(argv)
     try:
         results = errors(read_record(args.record), args.conversions)
@@ -103,13 +106,14 @@ def main(argv=None):
         return 1
     for index, (code, target, error) in enumerate(results, 1):
         print(f"conversion {index}: code {code}, ideal {target}, error {error:+d} LSB13", file=sys.stderr)
-        print(f"{args.prefix}code_{index} = {code}")
-    print(f"{args.prefix}error_lsb = {max(abs(error) for _, _, error in results)}")
+        print(f"code_{index} = {code}")
+    judged = results[-1:] if args.last else results
+    print(f"error_lsb = {max(abs(error) for _, _, error in judged)}")
     if args.shift:
         if len(results) < 2:
             print("error: a shift needs two conversions", file=sys.stderr)
             return 1
-        print(f"{args.prefix}shift_lsb = {max(abs(code - results[0][0]) for code, _, _ in results[1:])}")
+        print(f"shift_lsb = {max(abs(code - results[0][0]) for code, _, _ in results[1:])}")
     return 0
 
 

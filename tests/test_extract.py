@@ -114,3 +114,11 @@ def test_ideal_code_rounds_half_up():
     assert codes.ideal(0.5 * VR / 4096, VR) == 1
     assert codes.ideal(-0.5 * VR / 4096, VR) == 0
     assert codes.ideal(0.3 * VR, VR) == 1229
+
+
+def test_last_judges_the_second_conversion_alone(tmp_path, capsys):
+    path = write_record(tmp_path / "pair.txt", 0.3 * VR, [1229 + 40, 1229 + 2])
+    assert extract.main([str(path), "--conversions", "2", "--last"]) == 0
+    assert "error_lsb = 2" in capsys.readouterr().out
+    assert extract.main([str(path), "--conversions", "2"]) == 0
+    assert "error_lsb = 40" in capsys.readouterr().out

@@ -29,4 +29,16 @@ In the runt test, the largest voltage at which two phases (ph1 or ph1d against p
 
 ## Power
 
-At 1 MHz and tt the cell draws 4.2 uW with the bench loads (150 fF on each of ph1, ph2, ph1d and ph2d), and 2.3 uW with its own wire estimates alone. About 0.7 uW of the latter charges the wire estimates. The five RC nodes (MIM, resistor parasitic and the restoring gate, about 50 fF each) take most of the rest. With the full 200 fF budget on four phases, the phase loads alone cost 2.6 uW, so the 3 uW clock budget holds only if the real phase loads stay well below that budget.
+At 1 MHz and tt the cell draws 4.3 uW with the bench loads (150 fF on each of ph1, ph2, ph1d and ph2d) in a scratch run with the junction areas of the netlist, and 2.3 uW with its own wire estimates alone. The bias bench prints 4.17 to 4.20 uW for the same case. The difference comes from the `ngbehavior=hsa` setting that signoff gives ngspice, not from the junctions, which are kept in both runs and are worth only about 0.08 uW. Under that setting the gaps are also shorter than in the table above (at tt, 18.0 ns from ph1d to ph2 and 35.8 ns from step to ph1), and they still meet every rule at ss_cold and ff_hot.
+
+The supply charge, split by the PMOS that delivers it, goes as follows at tt with the bench loads.
+
+| node | power (uW) |
+|---|---|
+| ph1, ph2, ph1d, ph2d drivers (bench load and wire estimate) | 2.54 |
+| x5, into the step delay (480 kOhm, 45 fF, restoring gate) | 0.30 |
+| pd1 and pd2, into the 600 and 300 kOhm delays and the ph1d, ph2d drivers | 0.51 |
+| x1 and x2, into the 90 kOhm delays and the ph1, ph2 drivers | 0.40 |
+| everything else | 0.57 |
+
+The phase loads are external, so only the 1.8 uW inside the cell can be reduced. Trading the MIM capacitors for longer resistors saves little, because the res_high_po body adds about 0.037 fF per um of length. The long restoring gates (L = 2 and 4 um) carry a large part of each delay node, and they are long to limit the crowbar current that a slow RC edge causes in a short gate. A scratch run with smaller capacitors, longer resistors and restoring gates of W = 0.42 um, L = 2 um gave 4.15 uW, so that change was not kept. A larger saving needs delay stages that switch little capacitance, for example inverters starved by long devices with static gates, followed by current-limited restoring gates. With the full 200 fF budget on four phases, the phase loads alone cost 2.6 uW, so the 3 uW clock budget holds only if the real phase loads stay well below that budget.

@@ -16,6 +16,21 @@ The switched-capacitor CMFB sets the control node cmc to the reference diode vol
 | tail voltage at VCM input | 0.26 V |
 | supply current, OTA and CMFB | about 9.2 uA (16.6 uW) |
 
+## Loop figures
+
+The ota_ac testbench gives these figures, each the worst of the integration, hold and reset networks. The testbench uses nominal bias currents (250 nA and 100 nA, one eighth at 125 kHz) from ideal sources.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| gain_fast_db | 88.3 | 87.2 | 88.6 | 70 min |
+| gain_slow_db | 84.5 | 84.0 | 84.9 | 70 min |
+| pm_fast_deg | 105.0 | 113.5 | 98.5 | 60 min |
+| pm_slow_deg | 60.5 | 61.3 | 57.0 | 60 min |
+| cm_pm_fast_deg | 68.4 | 73.4 | 62.3 | 45 min |
+| cm_pm_slow_deg | 50.7 | 52.5 | 49.8 | 45 min |
+
+The worst slow-mode margin is always the reset network, where the OTA runs at unity feedback and crosses over near 1 MHz. It misses 60 degrees at ff_hot.
+
 ## Design failures and fixes
 
 The OTA first settled with both outputs at vss. During reset C3 is shorted, so the input common mode equals the output common mode, and at 0 V the pair and tail are off, the first-stage nodes sit at vdd and nothing pulls them down. The CMFB can't recover from this state because it can only act through the pair's current. A latch detector (XMKN, XMKP) now compares XMC's drive against a 50 nA pull-up and turns on XMKA and XMKB, which pull both first-stage nodes down, whenever cmc falls well below its working level.
