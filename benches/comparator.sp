@@ -1,10 +1,12 @@
-* Comparator offset, delay and kickback
+* Comparator offset, delay, kickback and decisions
 
 * supplies and references, one supply per comparator for its own power figure
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
+vdde vdde 0 {vdd}
+vddf vddf 0 {vdd}
 vvcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 1k
 
@@ -13,6 +15,8 @@ iba vdda iba 100n
 ibb vddb ibb 100n
 ibc vddc ibc 12.5n
 ibd vddd ibd 12.5n
+ibe vdde ibe 100n
+ibf vddf ibf 12.5n
 
 * phases at 1 MHz, CLKA rising at 0
 vph1f ph1fsrc 0 pulse(0 {vdd} 40n 2n 2n 448n 1u)
@@ -79,10 +83,54 @@ xcmpd vddd 0 inpd innd vcm vcm sello ph1s ph2s ibd dd dbd comparator
 XCdd dd 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XCdbd dbd 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
+* integrator-like phases, 20 ns from ph2 falling to ph1 rising as the clock generator gives
+vph1e ph1esrc 0 pulse(0 {vdd} 40n 2n 2n 448n 1u)
+rph1e ph1esrc ph1e 100
+vph2e ph2esrc 0 pulse(0 {vdd} 510n 2n 2n 508n 1u)
+rph2e ph2esrc ph2e 100
+vph1g ph1gsrc 0 pulse(0 {vdd} 40n 2n 2n 3948n 8u)
+rph1g ph1gsrc ph1g 100
+vph2g ph2gsrc 0 pulse(0 {vdd} 4010n 2n 2n 4008n 8u)
+rph2g ph2gsrc ph2g 100
+
+* E: integrator output at 1 MHz bias, each new value reached by a ramp during ph2 and held to the strobe
+vxe xesrc 0 pwl(0 0 0.55u 0 0.95u 0.650 1.55u 0.650 1.95u 1.301 2.55u 1.301 2.95u 0.951 3.55u 0.951 3.95u 1.624
++ 4.55u 1.624 4.95u 0.207 5.55u 0.207 5.95u 0.157 6.55u 0.157 6.95u 0.106 7.55u 0.106 7.95u -0.244
++ 8.55u -0.244 8.95u -0.056 9.55u -0.056 9.95u 0.006 10.55u 0.006 10.95u -0.650 11.55u -0.650 11.95u -0.006
++ 12.55u -0.006 12.95u 1.000 13.55u 1.000 13.95u -0.005 14.55u -0.005 14.95u -1.600 15.55u -1.600 15.95u 0.005)
+bxep xepsrc 0 v=0.88 + v(xesrc)/2
+bxen xensrc 0 v=0.88 - v(xesrc)/2
+rxep xepsrc inpe 10k
+rxen xensrc inne 10k
+Cloadep inpe 0 500f
+Cloaden inne 0 500f
+xcmpe vdde 0 inpe inne vcm vcm sello ph1e ph2e ibe de dbe comparator
+XCde de 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XCdbe dbe 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+
+* F: the same at 125 kHz bias, ramps over most of ph2
+vxf xfsrc 0 pwl(0 0 4.1u 0 7.9u 0.650 12.1u 0.650 15.9u -0.006 20.1u -0.006 23.9u 1.624 28.1u 1.624 31.9u 0.005
++ 36.1u 0.005 39.9u -1.600 44.1u -1.600 47.9u 0.106 52.1u 0.106 55.9u -0.244 60.1u -0.244 63.9u 0.006
++ 68.1u 0.006 71.9u -0.650 76.1u -0.650 79.9u -0.005)
+bxfp xfpsrc 0 v=0.88 + v(xfsrc)/2
+bxfn xfnsrc 0 v=0.88 - v(xfsrc)/2
+rxfp xfpsrc inpf 10k
+rxfn xfnsrc innf 10k
+Cloadfp inpf 0 500f
+Cloadfn innf 0 500f
+xcmpf vddf 0 inpf innf vcm vcm sello ph1g ph2g ibf df dbf comparator
+XCdf df 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XCdbf dbf 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+
 .control
 set num_threads=1
-save v(da) v(db_) v(dc) v(dd) v(inpa) v(inna) v(dacpb) v(dacnb) v(ph1f) v(ph2f) v(ph1s) v(ph2s) v(vdda) i(vdda)
-tran 2n 32u
+
+* Tighten the truncation-error check, because at the default the latches regenerate inside one 2 ns step and
+* land on either state for inputs of a few millivolts.
+option trtol=1
+save v(da) v(db_) v(dc) v(dd) v(de) v(df) v(inpa) v(inna) v(dacpb) v(dacnb) v(ph1f) v(ph2f) v(ph1s) v(ph2s)
+save v(vdda) i(vdda) i(vddb)
+tran 2n 82u
 
 * differential inputs
 let xa = v(inpa) - v(inna)
@@ -116,7 +164,7 @@ meas tran tstrc2 when v(ph2s)=$&half rise=4
 meas tran tdc2 when v(dc)=$&half fall=1 from=24u
 let delay_ns = 1e9*max(tdc1 - tstrc1, tdc2 - tstrc2)
 
-* integrator input after a swing, counted as wrong decisions, since its preamplifier does not recover in time
+* integrator input 1 mV after a 0.5 V swing at 125 kHz bias
 meas tran tstrd1 when v(ph1s)=$&half rise=2
 meas tran tstrd2 when v(ph1s)=$&half rise=4
 let tcheckd1 = tstrd1 + 500n
@@ -129,6 +177,38 @@ if dd1 < half
 end
 if dd2 > half
   let int_wrong_decisions = int_wrong_decisions + 1
+end
+
+* moving integrator output, 16 strobes at 1 MHz and 10 at 125 kHz, checked 400 ns after each
+compose expecte values 1 1 1 1 1 1 1 0 0 1 0 0 1 0 0 1
+compose expectf values 1 0 1 1 0 1 0 1 0 0
+let k = 0
+while k < 16
+  let tcheck = (k + 1)*1u + 440n
+  meas tran dcheck find v(de) at=$&tcheck
+  let dhigh = 0
+  if dcheck > half
+    let dhigh = 1
+  end
+  if dhigh ne expecte[k]
+    echo "wrong decision at 1 MHz, strobe $&k"
+    let int_wrong_decisions = int_wrong_decisions + 1
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 10
+  let tcheck = (k + 1)*8u + 440n
+  meas tran dcheck find v(df) at=$&tcheck
+  let dhigh = 0
+  if dcheck > half
+    let dhigh = 1
+  end
+  if dhigh ne expectf[k]
+    echo "wrong decision at 125 kHz, strobe $&k"
+    let int_wrong_decisions = int_wrong_decisions + 1
+  end
+  let k = k + 1
 end
 
 * kickback on a floating top plate at the strobe that flips comparator B
@@ -146,10 +226,13 @@ let kick_diff_mv = 1000*max(dkickmax - dbefore, dbefore - dkickmin)
 
 * power of comparator A over whole 1 MHz cycles
 meas tran iavga avg i(vdda) from=2u to=22u
-let power_uw = -1e6*vsupply*iavga
+meas tran iavgb avg i(vddb) from=2u to=22u
+let power_int_uw = -1e6*vsupply*iavga
+let power_dac_uw = -1e6*vsupply*iavgb
+let power_uw = max(power_int_uw, power_dac_uw)
 
 print offset_int_mv offset_dac_mv offset_mv
 print delay_ns int_wrong_decisions
-print kick_mv kick_diff_mv power_uw
+print kick_mv kick_diff_mv power_int_uw power_dac_uw power_uw
 .endc
 .end

@@ -3,6 +3,9 @@
 .include ../spice/sar.spice
 .include ../spice/halis.spice
 
+* Keep the latches' regeneration inside the truncation-error control, so that no decision is numerical
+.option trtol=1
+
 * Supply, with optional square ripple
 .param vcm=0.9 ripple=0 ripple_start=1 ripple_flip=2 rst_release=5u mode_level=0 mode_change=1
 vsupply vdd_dc 0 {vdd}

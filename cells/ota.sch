@@ -29,13 +29,13 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l7 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {8x the diode for 2 uA, weak inversion for 0.2 V of headroom} 880 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M1P L=7.5 W=5.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M1P L=3.75 W=10.8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l10 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1240 0 0 1 {name=l11 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l12 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l13 sig_type=std_logic lab=tail}
-T {40 um2 for offset, W/L near 0.7 keeps gm/ID at 16 for slew} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M1N L=7.5 W=5.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {40 um2 for offset, W/L near 3 for gm/ID near 20, gate capacitance sets the feedback factor} 1300 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M1N L=3.75 W=10.8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l14 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l15 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l16 sig_type=std_logic lab=tail}
@@ -69,37 +69,37 @@ C {devices/lab_pin.sym} 1240 220 0 1 {name=l33 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1280 190 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 220 0 0 {name=l35 sig_type=std_logic lab=vdd}
 T {matched to XMLP} 1300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MC L=2 W=5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MC L=2 W=2.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 190 0 0 {name=l36 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 1660 220 0 1 {name=l37 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1700 250 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 220 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {CM control 0.5 uA, 5x the CMFB reference diode} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=MD L=4 W=2 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
+T {CM control near 0.4 uA, 2.5x the CMFB reference diode} 1720 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=MD L=4 W=1 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 250 0 0 {name=l40 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 2080 220 0 1 {name=l41 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 2120 190 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 220 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {mirror diode, short L keeps the CM pole high} 2140 260 0 0 0.2 0.2 {}
+T {mirror diode at 1:1, half the current of a 1:2 mirror for the same CM gain} 2140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MEP L=4 W=1 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l44 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -20 440 0 1 {name=l45 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {0.25 uA CM share of the load} 40 480 0 0 0.2 0.2 {}
+T {CM share of the load, 1:1 with XMD} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 440 0 0 {name=MEN L=4 W=1 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 470 0 0 {name=l48 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 400 440 0 1 {name=l49 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 440 410 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 440 0 0 {name=l51 sig_type=std_logic lab=vdd}
 T {matched to XMEP} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 440 0 0 {name=M6P L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 440 0 0 {name=M6P L=0.5 W=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 470 0 0 {name=l52 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 820 440 0 1 {name=l53 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 860 410 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 440 0 0 {name=l55 sig_type=std_logic lab=vdd}
-T {3 uA output driver, weak inversion for swing and gm} 880 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 440 0 0 {name=M6N L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {3 uA output driver, weak inversion for swing, short L keeps its gate load off the second pole} 880 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 440 0 0 {name=M6N L=0.5 W=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l56 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1240 440 0 1 {name=l57 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1280 410 0 0 {name=l58 sig_type=std_logic lab=vdd}
@@ -117,11 +117,11 @@ C {devices/lab_pin.sym} 2080 440 0 1 {name=l65 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2120 470 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 440 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {matched to XM7P} 2140 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RZP W=0.35 L=108 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RZP W=0.35 L=124 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l68 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l69 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} -20 660 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {100 kOhm, near 1/gm of XM6P at 125 kHz so that mode keeps its margin} 40 700 0 0 0.2 0.2 {}
+T {115 kOhm, just above 1/gm of XM6P at 125 kHz, larger values leave a slow doublet at 1 MHz} 40 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 660 0 0 {name=RZN W=0.35 L=108 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l71 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l72 sig_type=std_logic lab=zn}
@@ -135,7 +135,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 660 0 0 {name=CCN W=12 L=12.5 mult=1 MF=1
 C {devices/lab_pin.sym} 1260 630 0 0 {name=l76 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 1260 690 0 0 {name=l77 sig_type=std_logic lab=outn}
 T {matched to XCCP} 1300 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MKN L=2 W=5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MKN L=2 W=2.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 630 0 0 {name=l78 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1660 660 0 1 {name=l79 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1700 690 0 0 {name=l80 sig_type=std_logic lab=vss}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 2120 690 0 0 {name=l82 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 2080 660 0 1 {name=l83 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 660 0 0 {name=l85 sig_type=std_logic lab=vdd}
-T {50 nA pull-up, a tenth of the CM control current} 2140 700 0 0 0.2 0.2 {}
+T {50 nA pull-up, an eighth of the CM control current} 2140 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MKA L=1 W=1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l86 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -20 880 0 1 {name=l87 sig_type=std_logic lab=kick}

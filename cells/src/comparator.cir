@@ -11,7 +11,7 @@ XMph1p ph1n ph1 vdd vdd pfet_01v8 L=0.15 W=0.84 ; twice the NMOS
 XMph2n ph2n ph2 vss vss nfet_01v8 L=0.15 W=0.42 ; minimum inverter
 XMph2p ph2n ph2 vdd vdd pfet_01v8 L=0.15 W=0.84 ; twice the NMOS
 
-* strobe select, ph1 when sel is low, ph2 when high
+* strobes, ph1 to the integrator latch while sel is low, ph2 to the DAC latch while sel is high
 XMsa1p sa1 ph1n vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
 XMsa2p ha selp sa1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
 XMsa1n ha ph1n vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
@@ -20,31 +20,23 @@ XMsb1p sb1 ph2n vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
 XMsb2p hb seln sb1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
 XMsb1n hb ph2n vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
 XMsb2n hb seln vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMsc1p sc1 ha vdd vdd pfet_01v8 L=0.15 W=1.68 ; NOR pull-up, drives the latch tail and resets
-XMsc2p strn hb sc1 vdd pfet_01v8 L=0.15 W=1.68 ; NOR pull-up, series pair
-XMsc1n strn ha vss vss nfet_01v8 L=0.15 W=0.84 ; NOR pull-down, fast strobe edge
-XMsc2n strn hb vss vss nfet_01v8 L=0.15 W=0.84 ; NOR pull-down, fast strobe edge
+XMstrn strn hb vss vss nfet_01v8 L=0.15 W=0.84 ; inverter, drives the latch tail and resets
+XMstrp strn hb vdd vdd pfet_01v8 L=0.15 W=1.68 ; twice the NMOS, fast strobe edge
+XMckin ckn ha vss vss nfet_01v8 L=0.15 W=0.42 ; minimum inverter
+XMckip ckn ha vdd vdd pfet_01v8 L=0.15 W=0.84 ; twice the NMOS
+XMckn ck ckn vss vss nfet_01v8 L=0.15 W=0.84 ; drives the integrator latch tail and precharge
+XMckp ck ckn vdd vdd pfet_01v8 L=0.15 W=1.68 ; twice the NMOS
 
 * bias, ib into the diode, half of it to the preamplifier tail
 XMbias ib ib vss vss nfet_01v8 L=4 W=4 ; weak inversion at 12.5 to 100 nA, long for matching
-XMtail tail ib vss vss nfet_01v8 L=4 W=2 ; half the diode, 50 nA at 1 MHz
+XMtail srcdac ib vss vss nfet_01v8 L=4 W=2 ; half the diode, 50 nA at 1 MHz, on in every cycle so the loads stay biased
 XCbias ib vss cap_mim_m3_1 W=8 L=8 ; holds the NMOS bias gate to vss
-XMswint srcint seln tail vss nfet_01v8 L=0.15 W=1 ; tail to the integrator pair while sel is low
-XMswdac srcdac selp tail vss nfet_01v8 L=0.15 W=1 ; tail to the DAC pair while sel is high
 
-* preamplifier, two input pairs sharing the diode loads
-XMint1 dint1 inp srcint vss nfet_01v8 L=2 W=8 ; 16 um2 for sigma(Vos) near 1 mV, weak inversion
-XMint2 dint2 inn srcint vss nfet_01v8 L=2 W=8 ; matched to XMint1
-XMdac1 ddac1 dacp srcdac vss nfet_01v8 L=2 W=8 ; 16 um2 for sigma(Vos) near 1 mV, weak inversion
-XMdac2 ddac2 dacn srcdac vss nfet_01v8 L=2 W=8 ; matched to XMdac1
+* preamplifier, DAC input pair
+XMdac1 pa1 dacp srcdac vss nfet_01v8 L=2 W=8 ; 16 um2 for sigma(Vos) near 1 mV, weak inversion
+XMdac2 pa2 dacn srcdac vss nfet_01v8 L=2 W=8 ; matched to XMdac1
 
-* drain switches, so an idle pair with one gate at 1.4 V hangs no channel on the loads
-XMcint1 pa1 seln dint1 vss nfet_01v8 L=0.15 W=1 ; on while sel is low
-XMcint2 pa2 seln dint2 vss nfet_01v8 L=0.15 W=1 ; on while sel is low
-XMcdac1 pa1 selp ddac1 vss nfet_01v8 L=0.15 W=1 ; on while sel is high
-XMcdac2 pa2 selp ddac2 vss nfet_01v8 L=0.15 W=1 ; on while sel is high
-
-* equalize the preamplifier from the decision until its input phase begins, so every input starts from balance
+* equalize the preamplifier from the decision until ph1 of the next SAR cycle, so every input starts from balance
 XMeqn pa1 eq pa2 vss nfet_01v8 L=0.15 W=1 ; pulls a saturated output back within the phase at ss_cold
 XMeqp pa1 eqn pa2 vdd pfet_01v8 L=0.15 W=1 ; PMOS half for outputs near vdd
 XMdone1p dns1 lo1 vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
@@ -54,21 +46,11 @@ XMdone2n done lo2 vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
 XMdecn decided done vss vss nfet_01v8 L=0.15 W=0.42 ; minimum inverter
 XMdecp decided done vdd vdd pfet_01v8 L=0.15 W=0.84 ; twice the NMOS
 
-* input phase, ph2 when sel is low, ph1 when high
+* input phase, ph1 while sel is high
 XMta1p ta1 ph1n vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMta2p ta seln ta1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMta1n ta ph1n vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMta2n ta seln vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMtb1p tb1 ph2n vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMtb2p tb selp tb1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMtb1n tb ph2n vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMtb2n tb selp vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMtc1p tc1 ta vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMtc2p trackn tb tc1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMtc1n trackn ta vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMtc2n trackn tb vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMtrn track trackn vss vss nfet_01v8 L=0.15 W=0.42 ; minimum inverter
-XMtrp track trackn vdd vdd pfet_01v8 L=0.15 W=0.84 ; twice the NMOS
+XMta2p track seln ta1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
+XMta1n track ph1n vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
+XMta2n track seln vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
 
 * equalize latch, set by the decision, cleared by the input phase
 XMe1p es1 track vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
@@ -99,15 +81,36 @@ XMlrx2 lx2 strn vss vss nfet_01v8 L=0.15 W=0.42 ; reset while the strobe is low
 XMlro1 lo1 strn vss vss nfet_01v8 L=0.15 W=0.42 ; reset while the strobe is low
 XMlro2 lo2 strn vss vss nfet_01v8 L=0.15 W=0.42 ; reset while the strobe is low
 
-* SR latch, NOR pair, lo1 sets
-XMq1p qs1 lo2 vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMq2p q qn qs1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
+* integrator latch, dynamic with no static preamplifier, so it keeps no memory of earlier inputs or decisions
+XMitail ti ck vss vss nfet_01v8 L=0.15 W=2 ; strobe-driven tail
+XMi1 xi1 inp ti vss nfet_01v8 L=0.5 W=4 ; sigma(Vos) near 3 mV, harmless in the incremental loop
+XMi2 xi2 inn ti vss nfet_01v8 L=0.5 W=4 ; matched to XMi1
+XMin1 on1 on2 xi1 vss nfet_01v8 L=0.15 W=1 ; cross-coupled NMOS
+XMin2 on2 on1 xi2 vss nfet_01v8 L=0.15 W=1 ; cross-coupled NMOS
+XMip1 on1 on2 vdd vdd pfet_01v8 L=0.15 W=1 ; cross-coupled PMOS
+XMip2 on2 on1 vdd vdd pfet_01v8 L=0.15 W=1 ; cross-coupled PMOS
+XMro1 on1 ck vdd vdd pfet_01v8 L=0.15 W=0.84 ; precharge while the strobe is low
+XMro2 on2 ck vdd vdd pfet_01v8 L=0.15 W=0.84 ; precharge while the strobe is low
+XMrx1 xi1 ck vdd vdd pfet_01v8 L=0.15 W=0.84 ; precharge, so no charge is left from the last decision
+XMrx2 xi2 ck vdd vdd pfet_01v8 L=0.15 W=0.84 ; precharge, so no charge is left from the last decision
+XMsi1n si1 on1 vss vss nfet_01v8 L=0.15 W=0.42 ; inverter, equal load on both outputs
+XMsi1p si1 on1 vdd vdd pfet_01v8 L=0.15 W=0.84 ; twice the NMOS
+XMsi2n si2 on2 vss vss nfet_01v8 L=0.15 W=0.42 ; inverter, equal load on both outputs
+XMsi2p si2 on2 vdd vdd pfet_01v8 L=0.15 W=0.84 ; twice the NMOS
+
+* SR latch, three-input NOR pair, lo1 and si1 set
+XMq1p qs1 lo2 vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series stack
+XMq2p qs2 si2 qs1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series stack
+XMq3p q qn qs2 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series stack
 XMq1n q lo2 vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMq2n q qn vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMqn1p qns1 lo1 vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
-XMqn2p qn q qns1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series pair
+XMq2n q si2 vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
+XMq3n q qn vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
+XMqn1p qns1 lo1 vdd vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series stack
+XMqn2p qns2 si1 qns1 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series stack
+XMqn3p qn q qns2 vdd pfet_01v8 L=0.15 W=0.84 ; NOR pull-up, series stack
 XMqn1n qn lo1 vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
-XMqn2n qn q vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
+XMqn2n qn si1 vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
+XMqn3n qn q vss vss nfet_01v8 L=0.15 W=0.42 ; NOR pull-down
 
 * output drivers, 50 fF of switch drivers plus the bridge on each
 XMdn d qn vss vss nfet_01v8 L=0.15 W=0.84 ; 2 ns into 60 fF
@@ -121,4 +124,7 @@ Cwirepa2 pa2 vss 2f
 Cwiredacp dacp vss 1f
 Cwiredacn dacn vss 1f
 Cwirestrn strn vss 3f
+Cwireck ck vss 3f
+Cwireinp inp vss 1f
+Cwireinn inn vss 1f
 .ends

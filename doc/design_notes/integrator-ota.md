@@ -1,35 +1,35 @@
 # Integrator OTA and CMFB
 
-The OTA is a two-stage Miller amplifier. An NMOS pair (XM1P, XM1N, 40 um2 each, body on the tail in an isolated p-well) drives PMOS loads of 80 um2, and each side's PMOS output device (XM6P, XM6N) works against an NMOS sink mirrored from the bias diode. Each side has a 0.3 pF MIM Miller capacitor with a 100 kOhm res_high_po nulling resistor. Everything mirrors the 250 nA bias current sunk into XMB: the tail XMTAIL is 8 times the diode (2 uA), each sink 10 times (3 uA).
+The OTA is a two-stage Miller amplifier. An NMOS pair (XM1P, XM1N, 40 um2 each at W/L near 3, body on the tail in an isolated p-well) drives PMOS loads of 80 um2, and each side's PMOS output device (XM6P, XM6N, L = 0.5 um) works against an NMOS sink mirrored from the bias diode. Each side has a 0.3 pF MIM Miller capacitor with a 115 kOhm res_high_po nulling resistor. Everything mirrors the 250 nA bias current sunk into XMB: the tail XMTAIL is 8 times the diode (2 uA), each sink 10 times (3 uA).
 
-The switched-capacitor CMFB sets the control node cmc to the reference diode voltage (100 nA into XMR) plus the output common-mode error. cmc drives XMC, whose 0.5 uA is mirrored into the first-stage nodes (XMEP, XMEN, a quarter of each load). A rising output common mode raises cmc, which raises the first-stage nodes and turns the output devices down.
+The switched-capacitor CMFB sets the control node cmc to the reference diode voltage (100 nA into XMR) plus the output common-mode error. cmc drives XMC, whose current is mirrored 1:1 into each first-stage node (XMEP, XMEN, about a third of each load). A rising output common mode raises cmc, which raises the first-stage nodes and turns the output devices down.
 
 ## Operating point, tt, 1 MHz bias
 
 | Quantity | Value |
 |---|---|
-| tail current | 2.16 uA |
+| tail current | 2.19 uA |
 | output stage current, each side | 2.95 uA |
-| fixed load, CM share, each side | 0.70 uA, 0.38 uA |
-| input pair gm/ID | 15.2 /V |
-| saturation voltage, output PMOS and NMOS | 78 mV, 63 mV |
-| tail voltage at VCM input | 0.26 V |
-| supply current, OTA and CMFB | about 9.2 uA (16.6 uW) |
+| fixed load, CM share, each side | 0.70 uA, 0.40 uA |
+| input pair gm/ID | 20.9 /V |
+| saturation voltage, output PMOS and NMOS | 76 mV, 63 mV |
+| tail voltage at VCM input | 0.33 V |
+| supply current, OTA, CMFB and intcap logic, without the bias inputs | 9.10 uA (16.4 uW) |
 
 ## Loop figures
 
-The ota_ac testbench gives these figures, each the worst of the integration, hold and reset networks. The testbench uses nominal bias currents (250 nA and 100 nA, one eighth at 125 kHz) from ideal sources.
+The ota_ac testbench gives these figures, each the worst of the integration, hold and reset networks. The hold network carries the SAR bottom plates (0.72 pF a side, the ss_cold value). The testbench uses nominal bias currents (250 nA and 100 nA, one eighth at 125 kHz) from ideal sources.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| gain_fast_db | 88.3 | 87.2 | 88.6 | 70 min |
-| gain_slow_db | 84.5 | 84.0 | 84.9 | 70 min |
-| pm_fast_deg | 105.0 | 113.5 | 98.5 | 60 min |
-| pm_slow_deg | 60.5 | 61.3 | 57.0 | 60 min |
-| cm_pm_fast_deg | 68.4 | 73.4 | 62.3 | 45 min |
-| cm_pm_slow_deg | 50.7 | 52.5 | 49.8 | 45 min |
+| gain_fast_db | 81.6 | 81.0 | 81.6 | 70 min |
+| gain_slow_db | 78.0 | 77.8 | 78.0 | 70 min |
+| pm_fast_deg | 118.5 | 135.2 | 107.9 | 60 min |
+| pm_slow_deg | 66.2 | 67.7 | 61.9 | 60 min |
+| cm_pm_fast_deg | 70.2 | 75.3 | 63.5 | 45 min |
+| cm_pm_slow_deg | 52.0 | 53.9 | 50.9 | 45 min |
 
-The worst slow-mode margin is always the reset network, where the OTA runs at unity feedback and crosses over near 1 MHz. It misses 60 degrees at ff_hot.
+The worst slow-mode margin is the reset network, where the OTA runs at unity feedback with the pair's gate capacitance on its outputs and crosses over near 1 MHz.
 
 ## Design failures and fixes
 
@@ -40,3 +40,14 @@ The first charge inversion gave -1.08 Vo instead of -Vo. C4's output plate was m
 With a 22 kOhm nulling resistor the reset network at 125 kHz had 47 degrees of margin. The output devices are in weak inversion, so 1/gm of XM6P grows eight times at 125 kHz and the zero moved into the right half plane near the crossover. The resistor is 100 kOhm, near 1/gm at 125 kHz, which leaves a left-half-plane zero at 1 MHz.
 
 The hold network's CM loop had 39 degrees at 125 kHz, limited by the CM mirror diode XMD, whose pole moves down with the bias. A 100 fF capacitor from cmc to vss in the CMFB halves the CM loop gain, which gives 51 degrees.
+
+The integration network crossed over near 2.2 MHz at 1 MHz and ss_cold, so the step left 0.18% on C5. The pair (L = 7.5 um, W/L near 0.7) sat in moderate inversion at 1 MHz with gm/ID near 15. At the same 40 um2 the pair is now L = 3.75 um with W/L near 3, which raises gm/ID toward weak inversion at the same tail current and leaves the gate capacitance, and so the feedback factor, unchanged. A larger nulling resistor was tried first and rejected, because at 1 MHz its zero falls near the crossover and leaves a slow doublet (150 kOhm gave 0.096%, 200 kOhm 0.11% with overshoot).
+
+The reset network at 125 kHz and ff_hot had 57 degrees. The output device (W = 24 um, L = 1 um) loaded the first-stage node with about 0.2 pF, which set the second pole. At L = 0.5 um and half the width it keeps its weak-inversion gm with a quarter of the gate area, and the nulling resistor went from 100 to 115 kOhm. This gives 61.9 degrees at ff_hot and costs about 6 dB of gain.
+
+The output sinks were tried at 2.7 uA to save power. The large step then slews on the falling output and overshoots (0.07% at ss_cold and 0.09% at tt, against 0.02%), so they stay at 3 uA. The CM control branch went from a 1:2 mirror to a 1:1 mirror at half the device width, which keeps the CM loop gain and saves 0.14 uA.
+
+## Start-up
+
+The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic.
+

@@ -4,11 +4,11 @@ The step testbench runs the OTA, CMFB and intcap with phases from the clockgen c
 
 | Corner | 1 MHz | 125 kHz | Limit |
 |---|---|---|---|
-| tt | 0.097% | 0.007% | 0.1% |
-| ss_cold | 0.18% | 0.007% | 0.1% |
+| tt | 0.016% | 0.013% | 0.1% |
+| ss_cold | 0.077% | 0.014% | 0.1% |
 
-The 1 MHz mode misses at ss_cold. At 125 kHz the pair sits deeper in weak inversion, so its gm per current is higher and the loop is relatively faster. At 1 MHz the loop crosses over near 2.2 MHz in the integration network, below the 3.3 MHz that the settling budget asks for, because the input pair's 0.21 pF gate capacitance lowers the feedback factor to about 0.33. The 100 kOhm nulling resistor also puts a left-half-plane zero near 6 MHz, which leaves a slow pole-zero doublet.
+At 1 MHz the large step first slews for about 150 ns and then settles with the integration network's crossover, which is now near 3.2 MHz at tt. The testbench's 20 ns maximum step makes the figure conservative. A 1 MHz run alone with a 2 ns maximum step and a tighter relative tolerance gives 0.018% at ss_cold.
 
 ## Bias in the testbench
 
-The testbench uses nominal bias currents from ideal sources (250 nA and 100 nA, one eighth at 125 kHz). With the scbm cell in the testbench, its outputs had not started after 30 us at tt (the OTA bias node stayed at 0.19 V), and the OTA then rests with both outputs at vss. The scbm replaces the ideal sources once it starts within the reset cycles of this testbench.
+The testbench uses nominal bias currents from ideal sources (250 nA and 100 nA, one eighth at 125 kHz). With the scbm cell in the testbench its outputs do not start from the DC operating point (the OTA bias node stays near 0.18 V), so the OTA has no bias. The scbm replaces the ideal sources once it starts within the reset cycles of this testbench. The testbench starts from the DC operating point without an initial condition, and the CMFB brings the outputs to VCM within the 29 reset cycles.
