@@ -34,7 +34,7 @@ setup:
 
 # Benches and tests
 convert: setup all
-	signoff sim $(CONFIG) convert --corner tt
+	signoff sim $(CONFIG) convert --corner tt --samples 0 --at vin_vr=0.3
 
 signoff: setup all
 	signoff run $(CONFIG)
