@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 0 690 0 0 {name=l68 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l69 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} -20 660 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {115 kOhm, just above 1/gm of XM6P at 125 kHz, larger values leave a slow doublet at 1 MHz} 40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 660 0 0 {name=RZN W=0.35 L=108 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 420 660 0 0 {name=RZN W=0.35 L=124 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l71 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l72 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 400 660 0 1 {name=l73 sig_type=std_logic lab=vss}

@@ -19,7 +19,7 @@ XM6N outn xn vdd vdd pfet_01v8 L=0.5 W=12 nf=4 ; matched to XM6P
 XM7P outp ib vss vss nfet_01v8 L=2 W=20 nf=10 ; 10x the diode gives 3 uA, 0.1 V saturation
 XM7N outn ib vss vss nfet_01v8 L=2 W=20 nf=10 ; matched to XM7P
 XRZP xp zp vss res_high_po W=0.35 L=124 ; 115 kOhm, just above 1/gm of XM6P at 125 kHz, larger values leave a slow doublet at 1 MHz
-XRZN xn zn vss res_high_po W=0.35 L=108 ; matched to XRZP
+XRZN xn zn vss res_high_po W=0.35 L=124 ; matched to XRZP
 XCCP zp outp cap_mim_m3_1 W=12 L=12.5 ; 0.3 pF Miller cap, 6.7 V/us from the 2 uA tail
 XCCN zn outn cap_mim_m3_1 W=12 L=12.5 ; matched to XCCP
 XMKN kick cmc vss vss nfet_01v8 L=2 W=2.5 ; latch detector, matched to XMC, low whenever XMC carries its share

@@ -18,16 +18,16 @@ The switched-capacitor CMFB sets the control node cmc to the reference diode vol
 
 ## Loop figures
 
-The ota_ac testbench gives these figures, each the worst of the integration, hold and reset networks. The hold network carries the SAR bottom plates (0.72 pF a side, the ss_cold value). The testbench uses nominal bias currents (250 nA and 100 nA, one eighth at 125 kHz) from ideal sources.
+The ota_ac testbench gives these figures (schematic, `signoff sim` of each corner after the nulling resistors were matched), each the worst of the integration, hold and reset networks. The hold network carries the SAR bottom plates (0.72 pF a side, the ss_cold value). The testbench uses nominal bias currents (250 nA and 100 nA, one eighth at 125 kHz) from ideal sources.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | gain_fast_db | 81.6 | 81.0 | 81.6 | 70 min |
-| gain_slow_db | 78.0 | 77.8 | 78.0 | 70 min |
-| pm_fast_deg | 118.5 | 135.2 | 107.9 | 60 min |
-| pm_slow_deg | 66.2 | 67.7 | 61.9 | 60 min |
-| cm_pm_fast_deg | 70.2 | 75.3 | 63.5 | 45 min |
-| cm_pm_slow_deg | 52.0 | 53.9 | 50.9 | 45 min |
+| gain_slow_db | 78.0 | 77.7 | 78.0 | 70 min |
+| pm_fast_deg | 121.6 | 140.4 | 110.1 | 60 min |
+| pm_slow_deg | 67.5 | 69.2 | 63.0 | 60 min |
+| cm_pm_fast_deg | 71.6 | 77.0 | 64.6 | 45 min |
+| cm_pm_slow_deg | 52.3 | 54.4 | 51.1 | 45 min |
 
 The worst slow-mode margin is the reset network, where the OTA runs at unity feedback with the pair's gate capacitance on its outputs and crosses over near 1 MHz.
 
@@ -46,6 +46,8 @@ The integration network crossed over near 2.2 MHz at 1 MHz and ss_cold, so the s
 The reset network at 125 kHz and ff_hot had 57 degrees. The output device (W = 24 um, L = 1 um) loaded the first-stage node with about 0.2 pF, which set the second pole. At L = 0.5 um and half the width it keeps its weak-inversion gm with a quarter of the gate area, and the nulling resistor went from 100 to 115 kOhm. This gives 61.9 degrees at ff_hot and costs about 6 dB of gain.
 
 The output sinks were tried at 2.7 uA to save power. The large step then slews on the falling output and overshoots (0.07% at ss_cold and 0.09% at tt, against 0.02%), so they stay at 3 uA. The CM control branch went from a 1:2 mirror to a 1:1 mirror at half the device width, which keeps the CM loop gain and saves 0.14 uA.
+
+When the nulling resistor went to 115 kOhm, only XRZP was lengthened, so XRZN stayed at 100 kOhm and the two halves had different zeros. A read of the device list found it. Both are now L = 124 um. With the halves matched, the 125 kHz margin at ff_hot is 63.0 degrees (was 61.9), and settle_error_pct at ss_cold is 0.064% (was 0.077%), from `signoff sim` of ota_ac and step.
 
 ## Start-up
 
