@@ -27,22 +27,21 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 ## Results
 
 Every transistor figure below is from the schematic (leaf netlists with the kit symbols' junction areas and
-estimated wire loads, no layout), taken from `signoff run signoff/halis.toml` on 2026-12-20 at the commit before
-the one that added this table. That run took 49 minutes on 8 cores. The only change since is a printed residue
-voltage in the conversion deck, which gives `signoff` an analog quantity beside each code.
+estimated wire loads, no layout). They come from the spec table of the CI run of commit d6c18f8 on 2026-12-20
+(`.ci/run` on a clean clone, `signoff run signoff/halis.toml` ending SIGNOFF OPEN, about 48 minutes on 8 cores).
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Static error at 1 MHz, typical corner | at most 16 LSB13 | 5 LSB13 | tt, -0.7 VR | schematic |
+| Static error at 1 MHz, typical corner | at most 16 LSB13 | 4 LSB13 | tt, -0.7 VR | schematic |
 | Static error at 1 MHz, every corner | at most 16 LSB13 | 13 LSB13 | ff_hot, -0.7 VR | schematic |
-| Static error at 1 MHz, 3 mismatch seeds | at most 16 LSB13 | 6 LSB13 (see below) | tt, +0.8 VR | schematic |
-| Code shift from 50 mV supply ripple, both phases | at most 8 LSB13 | 2 LSB13 | ss_cold | schematic |
+| Static error at 1 MHz, 3 mismatch seeds | at most 16 LSB13 | 5 LSB13 | tt, +0.8 VR | schematic |
+| Code shift from 50 mV supply ripple, both phases | at most 8 LSB13 | 3 LSB13 | ff_hot, -0.2 VR | schematic |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 81.0 / 77.8 dB | ss_cold | schematic |
-| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 107.9 / 61.9 deg | ff_hot | schematic |
-| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 63.5 / 50.9 deg | ff_hot | schematic |
+| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 110.1 / 63.0 deg | ff_hot | schematic |
+| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 64.6 / 51.1 deg | ff_hot | schematic |
 | OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 7.93 to 8.03 | all corners | schematic |
 | Bias start after a 10 us supply ramp | at most 200 us | 19 us | ss_cold | schematic |
-| Power at 1 MHz / 125 kHz | at most 25 / 5 uW | 18.5 / 2.43 uW | tt | schematic |
+| Power at 1 MHz / 125 kHz | at most 25 / 5 uW | 18.4 / 2.43 uW | tt | schematic |
 | Static error at 125 kHz (stretch) | at most 8 LSB13 | 13 LSB13, missed | ff_hot, -0.7 VR | schematic |
 | Model SNDR, model agreement, controller bench and flow | | not built yet | | |
 
@@ -50,22 +49,22 @@ Project rows, from the same run:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| residue_error, five inputs chosen by residue, second of two conversions | at most 16 LSB13 | 14 LSB13 | tt, -0.3781 VR |
-| settle_error_pct, charge left on C5 after a 0.9 V step | at most 0.1% | 0.077% | ss_cold |
+| residue_error, five inputs chosen by residue, second of two conversions | at most 16 LSB13 | 13 LSB13 | tt, +0.5031 VR |
+| settle_error_pct, charge left on C5 after a 0.9 V step | at most 0.1% | 0.064% | ss_cold |
 | bias_settle_cycles, after a clock change | at most 24 | 17 | all corners |
 | bias_ripple_pct, tail current under 50 mV ripple | at most 5% | 0.95% | ss_cold |
 | bias_start_dc, bias start with the supply up at t = 0 | at most 20 us | 14 us | ss_cold |
 | comparator_wrong_decisions, moving integrator output | 0 | 0 | all corners |
 
-In that run the mismatch row itself was not judged: at +0.3 VR the three seeds gave the same code, so `signoff`
-could not see the mismatch act and reported an error. The twelve runs' codes (3 seeds at each of the four inputs)
-were within 6 LSB13 of the ideal code. The conversion deck now prints the residue voltage beside the code.
+The static error at ff_hot grows with the input (4 LSB13 at -0.2 VR, 13 at -0.7 and +0.8 VR), and the residue
+moves with the input there instead of staying at -0.6 VR, which points to a gain error of the incremental stage at
+70 C. The planted fault (the bias cell's PMOS decoupling capacitor returned to vss) was caught by bias_ripple_pct.
 `signoff/pending` lists every row and part that is not met or not built yet.
 
 ## Getting started
 
 The project needs the tools of a chip-design machine on the PATH (ngspice 45 with its XSPICE code models and
-vlnggen, xschem, Verilator, Icarus Verilog, g++ and make), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
+vlnggen, xschem, Verilator, g++ and make), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
 sign-off command that judges the design against its specification. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -87,7 +86,7 @@ make test
 
 One conversion run (reset, the 32-cycle bias wait and one 47-cycle conversion, 87 us simulated) took 268 s on
 one core at tt and 252 s at ss_cold, each measured as `signoff sim signoff/halis.toml convert --samples 0 --at
-vin_vr=0.3` with one other run beside it on an 8-core machine. A whole sign-off run takes about 50 minutes on
+vin_vr=0.3` with one other run beside it on an 8-core machine. A whole sign-off run takes about 48 minutes on
 8 cores, and every bench's `minutes` keeps it under 100 minutes even if every run hits its limit.
 
 ## Layout of the repository
