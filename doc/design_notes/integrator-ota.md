@@ -6,6 +6,8 @@ The switched-capacitor CMFB sets the control node cmc to the reference diode vol
 
 ## Operating point, tt, 1 MHz bias
 
+These values are from an operating-point run of the schematic with ideal bias currents (a scratch deck, not kept), before the nulling resistors were matched.
+
 | Quantity | Value |
 |---|---|
 | tail current | 2.19 uA |

@@ -4,7 +4,7 @@ Every switch in the integrator is sized from one on-resistance sweep, which you 
 
 ## Results
 
-On-resistance in kOhm for a 1 um wide device (L = 0.15 um). TG is a transmission gate of equal NMOS and PMOS widths; the bootstrapped NMOS has its gate one supply above its source.
+From `make switches` on the schematic. On-resistance in kOhm for a 1 um wide device (L = 0.15 um). TG is a transmission gate of equal NMOS and PMOS widths; the bootstrapped NMOS has its gate one supply above its source.
 
 | Switch | Corner | 0.4 V | 0.65 V (VRN) | 0.9 V (VCM) | 1.15 V (VRP) | 1.4 V |
 |---|---|---|---|---|---|---|
