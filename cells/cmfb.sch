@@ -4,168 +4,234 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb: drawn by tools/mksch.py from cells/src/cmfb.cir; edit that file} 0 -200 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p0 lab=vdd}
-C {devices/iopin.sym} -300 40 0 0 {name=p1 lab=vss}
-C {devices/iopin.sym} -300 80 0 0 {name=p2 lab=outp}
-C {devices/iopin.sym} -300 120 0 0 {name=p3 lab=outn}
-C {devices/iopin.sym} -300 160 0 0 {name=p4 lab=vcm}
-C {devices/iopin.sym} -300 200 0 0 {name=p5 lab=cmc}
-C {devices/iopin.sym} -300 240 0 0 {name=p6 lab=ib}
-C {devices/iopin.sym} -300 280 0 0 {name=p7 lab=ph1}
-C {devices/iopin.sym} -300 320 0 0 {name=p8 lab=ph1b}
-C {devices/iopin.sym} -300 360 0 0 {name=p9 lab=ph2}
-C {devices/iopin.sym} -300 400 0 0 {name=p10 lab=ph2b}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=1 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l0 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l1 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {100 nA reference, same density as the OTA's CM control device} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=CR W=10 L=10 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {holds the reference to vss} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MI1N L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 -30 0 0 {name=l6 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l7 sig_type=std_logic lab=ph1b}
-C {devices/lab_pin.sym} 860 30 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 0 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {ph1 buffer from ph1b} 880 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MI1P L=0.15 W=1 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 30 0 0 {name=l10 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 1240 0 0 1 {name=l11 sig_type=std_logic lab=ph1b}
-C {devices/lab_pin.sym} 1280 -30 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l13 sig_type=std_logic lab=vdd}
-T {ph1 buffer from ph1b} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MI2N L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -30 0 0 {name=l14 sig_type=std_logic lab=s1b}
-C {devices/lab_pin.sym} 1660 0 0 1 {name=l15 sig_type=std_logic lab=ph1}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {ph1b buffer from ph1} 1720 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MI2P L=0.15 W=1 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l18 sig_type=std_logic lab=s1b}
-C {devices/lab_pin.sym} 2080 0 0 1 {name=l19 sig_type=std_logic lab=ph1}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l21 sig_type=std_logic lab=vdd}
-T {ph1b buffer from ph1} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MI3N L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l22 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} -20 220 0 1 {name=l23 sig_type=std_logic lab=ph2b}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {ph2 buffer from ph2b} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MI3P L=0.15 W=1 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 250 0 0 {name=l26 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 400 220 0 1 {name=l27 sig_type=std_logic lab=ph2b}
-C {devices/lab_pin.sym} 440 190 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 220 0 0 {name=l29 sig_type=std_logic lab=vdd}
-T {ph2 buffer from ph2b} 460 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MI4N L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 190 0 0 {name=l30 sig_type=std_logic lab=s2b}
-C {devices/lab_pin.sym} 820 220 0 1 {name=l31 sig_type=std_logic lab=ph2}
-C {devices/lab_pin.sym} 860 250 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 220 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {ph2b buffer from ph2} 880 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 220 0 0 {name=MI4P L=0.15 W=1 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 250 0 0 {name=l34 sig_type=std_logic lab=s2b}
-C {devices/lab_pin.sym} 1240 220 0 1 {name=l35 sig_type=std_logic lab=ph2}
-C {devices/lab_pin.sym} 1280 190 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 220 0 0 {name=l37 sig_type=std_logic lab=vdd}
-T {ph2b buffer from ph2} 1300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 220 0 0 {name=CSP W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 190 0 0 {name=l38 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 1680 250 0 0 {name=l39 sig_type=std_logic lab=bp}
-T {50 fF switched cap} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 220 0 0 {name=CSN W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 190 0 0 {name=l40 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 2100 250 0 0 {name=l41 sig_type=std_logic lab=bn}
-T {matched to XCSP} 2140 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CHP W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 410 0 0 {name=l42 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l43 sig_type=std_logic lab=cmc}
-T {50 fF sense cap, equal to XCSP for half the error per cycle} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 440 0 0 {name=CHN W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 410 0 0 {name=l44 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 420 470 0 0 {name=l45 sig_type=std_logic lab=cmc}
-T {matched to XCHP} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MAPN L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 410 0 0 {name=l46 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 820 440 0 1 {name=l47 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 860 470 0 0 {name=l48 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 860 440 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {VCM in ph1, weak inversion is enough for 50 fF} 880 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 440 0 0 {name=MAPP L=0.15 W=0.5 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 470 0 0 {name=l50 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 1240 440 0 1 {name=l51 sig_type=std_logic lab=s1b}
-C {devices/lab_pin.sym} 1280 410 0 0 {name=l52 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1280 440 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {PMOS half of the VCM gate} 1300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MANN L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 410 0 0 {name=l54 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1660 440 0 1 {name=l55 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 1700 470 0 0 {name=l56 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1700 440 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {matched to XMAPN} 1720 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 440 0 0 {name=MANP L=0.15 W=0.5 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 470 0 0 {name=l58 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 2080 440 0 1 {name=l59 sig_type=std_logic lab=s1b}
-C {devices/lab_pin.sym} 2120 410 0 0 {name=l60 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2120 440 0 0 {name=l61 sig_type=std_logic lab=vdd}
-T {matched to XMAPP} 2140 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MBP L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l62 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} -20 660 0 1 {name=l63 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l64 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {reference near 0.5 V, NMOS alone} 40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MBN L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 630 0 0 {name=l66 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 400 660 0 1 {name=l67 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 440 690 0 0 {name=l68 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 440 660 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {matched to XMBP} 460 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MOPN L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 630 0 0 {name=l70 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 820 660 0 1 {name=l71 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 860 690 0 0 {name=l72 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 860 660 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {output in ph2, 0.4 to 1.4 V} 880 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 660 0 0 {name=MOPP L=0.15 W=0.5 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 690 0 0 {name=l74 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 1240 660 0 1 {name=l75 sig_type=std_logic lab=s2b}
-C {devices/lab_pin.sym} 1280 630 0 0 {name=l76 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1280 660 0 0 {name=l77 sig_type=std_logic lab=vdd}
-T {PMOS half of the output gate} 1300 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MONN L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 630 0 0 {name=l78 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1660 660 0 1 {name=l79 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1700 690 0 0 {name=l80 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1700 660 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {matched to XMOPN} 1720 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 660 0 0 {name=MONP L=0.15 W=0.5 mult=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 690 0 0 {name=l82 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 2080 660 0 1 {name=l83 sig_type=std_logic lab=s2b}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=l84 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2120 660 0 0 {name=l85 sig_type=std_logic lab=vdd}
-T {matched to XMOPP} 2140 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MCP L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l86 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} -20 880 0 1 {name=l87 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l88 sig_type=std_logic lab=cmc}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {control node near 0.5 V, NMOS alone} 40 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=MCN L=0.15 W=0.5 mult=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 850 0 0 {name=l90 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 400 880 0 1 {name=l91 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 440 910 0 0 {name=l92 sig_type=std_logic lab=cmc}
-C {devices/lab_pin.sym} 440 880 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {matched to XMCP} 460 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 880 0 0 {name=CL W=7 L=7 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 850 0 0 {name=l94 sig_type=std_logic lab=cmc}
-C {devices/lab_pin.sym} 840 910 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {100 fF divider, halves the CM loop gain for margin at 125 kHz} 880 920 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 880 0 0 {name=Cwirecmc value=2f}
-C {devices/lab_pin.sym} 1260 850 0 0 {name=l96 sig_type=std_logic lab=cmc}
-C {devices/lab_pin.sym} 1260 910 0 0 {name=l97 sig_type=std_logic lab=vss}
+T {Switched-capacitor CMFB} -2020 -800 0 0 0.6 0.6 {}
+T {Reference and phase buffers} -2020 -740 0 0 0.3 0.3 {}
+T {Sense and switched capacitors, mirrored about cmc} -960 -740 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -2020 -640 0 1 {name=p0 lab=vdd}
+C {devices/iopin.sym} -2020 560 0 1 {name=p1 lab=vss}
+C {devices/ipin.sym} -960 -380 0 0 {name=p2 lab=outp}
+C {devices/ipin.sym} 960 -380 0 1 {name=p3 lab=outn}
+C {devices/ipin.sym} -960 -480 0 0 {name=p4 lab=vcm}
+C {devices/opin.sym} 80 200 0 0 {name=p5 lab=cmc}
+C {devices/ipin.sym} -2020 20 0 0 {name=p6 lab=ib}
+C {devices/ipin.sym} -1540 -50 0 0 {name=p7 lab=ph1}
+C {devices/ipin.sym} -1740 -50 0 0 {name=p8 lab=ph1b}
+C {devices/ipin.sym} -1140 -50 0 0 {name=p9 lab=ph2}
+C {devices/ipin.sym} -1340 -50 0 0 {name=p10 lab=ph2b}
+N -2020 -640 1000 -640 {lab=vdd}
+N -2020 560 1000 560 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1860 100 0 0 {name=MR L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {100 nA reference, same
+density as the OTA's
+CM control device} -1960 170 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1840 100 0 0 {name=l1 sig_type=std_logic lab=vss}
+N -1840 70 -1840 20 {lab=ib}
+N -1880 100 -1880 20 {lab=ib}
+N -1880 20 -1840 20 {lab=ib}
+N -1940 20 -1880 20 {lab=ib}
+N -2020 20 -1940 20 {lab=ib}
+N -1840 130 -1840 560 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1940 100 0 0 {name=CR W=10 L=10 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {holds the
+reference to vss} -2010 240 0 0 0.15 0.15 {}
+N -1940 70 -1940 20 {lab=ib}
+N -1940 130 -1940 560 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1680 -200 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ph1 buffer
+from ph1b} -1690 -300 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1660 -200 0 0 {name=l2 sig_type=std_logic lab=vdd}
+N -1660 -230 -1660 -640 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1680 100 0 0 {name=MI1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ph1 buffer
+from ph1b} -1690 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1660 100 0 0 {name=l3 sig_type=std_logic lab=vss}
+N -1660 130 -1660 560 {lab=vss}
+N -1660 -170 -1660 -50 {lab=s1}
+N -1660 -50 -1660 70 {lab=s1}
+N -1660 -50 -1620 -50 {lab=s1}
+C {devices/lab_pin.sym} -1620 -50 0 0 {name=l4 sig_type=std_logic lab=s1}
+N -1700 -200 -1700 -50 {lab=ph1b}
+N -1700 -50 -1700 100 {lab=ph1b}
+N -1740 -50 -1700 -50 {lab=ph1b}
+C {sky130_fd_pr/pfet_01v8.sym} -1480 -200 0 0 {name=MI2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ph1b buffer
+from ph1} -1490 -300 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1460 -200 0 0 {name=l5 sig_type=std_logic lab=vdd}
+N -1460 -230 -1460 -640 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1480 100 0 0 {name=MI2N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ph1b buffer
+from ph1} -1490 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1460 100 0 0 {name=l6 sig_type=std_logic lab=vss}
+N -1460 130 -1460 560 {lab=vss}
+N -1460 -170 -1460 -50 {lab=s1b}
+N -1460 -50 -1460 70 {lab=s1b}
+N -1460 -50 -1420 -50 {lab=s1b}
+C {devices/lab_pin.sym} -1420 -50 0 0 {name=l7 sig_type=std_logic lab=s1b}
+N -1500 -200 -1500 -50 {lab=ph1}
+N -1500 -50 -1500 100 {lab=ph1}
+N -1540 -50 -1500 -50 {lab=ph1}
+C {sky130_fd_pr/pfet_01v8.sym} -1280 -200 0 0 {name=MI3P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ph2 buffer
+from ph2b} -1290 -300 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1260 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
+N -1260 -230 -1260 -640 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1280 100 0 0 {name=MI3N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ph2 buffer
+from ph2b} -1290 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1260 100 0 0 {name=l9 sig_type=std_logic lab=vss}
+N -1260 130 -1260 560 {lab=vss}
+N -1260 -170 -1260 -50 {lab=s2}
+N -1260 -50 -1260 70 {lab=s2}
+N -1260 -50 -1220 -50 {lab=s2}
+C {devices/lab_pin.sym} -1220 -50 0 0 {name=l10 sig_type=std_logic lab=s2}
+N -1300 -200 -1300 -50 {lab=ph2b}
+N -1300 -50 -1300 100 {lab=ph2b}
+N -1340 -50 -1300 -50 {lab=ph2b}
+C {sky130_fd_pr/pfet_01v8.sym} -1080 -200 0 0 {name=MI4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ph2b buffer
+from ph2} -1090 -300 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1060 -200 0 0 {name=l11 sig_type=std_logic lab=vdd}
+N -1060 -230 -1060 -640 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1080 100 0 0 {name=MI4N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ph2b buffer
+from ph2} -1090 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -1060 100 0 0 {name=l12 sig_type=std_logic lab=vss}
+N -1060 130 -1060 560 {lab=vss}
+N -1060 -170 -1060 -50 {lab=s2b}
+N -1060 -50 -1060 70 {lab=s2b}
+N -1060 -50 -1020 -50 {lab=s2b}
+C {devices/lab_pin.sym} -1020 -50 0 0 {name=l13 sig_type=std_logic lab=s2b}
+N -1100 -200 -1100 -50 {lab=ph2}
+N -1100 -50 -1100 100 {lab=ph2}
+N -1140 -50 -1100 -50 {lab=ph2}
+N -960 -480 -600 -480 {lab=vcm}
+N -600 -480 -520 -480 {lab=vcm}
+N -520 -480 520 -480 {lab=vcm}
+N 520 -480 600 -480 {lab=vcm}
+C {devices/lab_pin.sym} 0 -480 3 0 {name=l14 sig_type=std_logic lab=vcm}
+N -960 -380 -880 -380 {lab=outp}
+N -880 -380 -880 -300 {lab=outp}
+N -880 -300 -880 -240 {lab=outp}
+N -880 -240 -880 170 {lab=outp}
+C {sky130_fd_pr/nfet_01v8.sym} -810 -320 1 0 {name=MOPN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {output in ph2,
+0.4 to 1.4 V} -860 -420 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -810 -340 1 0 {name=l15 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} -810 -300 3 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -810 -220 3 0 {name=MOPP L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS half of
+the output gate} -860 -180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -810 -200 3 0 {name=l17 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} -810 -240 1 1 {name=l18 sig_type=std_logic lab=vdd}
+N -880 -300 -840 -300 {lab=outp}
+N -880 -240 -840 -240 {lab=outp}
+N -780 -300 -780 -240 {lab=ap}
+N -780 -300 -600 -300 {lab=ap}
+N -600 -300 -520 -300 {lab=ap}
+N -520 -300 -440 -300 {lab=ap}
+C {devices/lab_pin.sym} -520 -300 1 0 {name=l19 sig_type=std_logic lab=ap}
+C {sky130_fd_pr/nfet_01v8.sym} -620 -400 2 1 {name=MAPN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VCM in ph1, weak inversion
+is enough for 50 fF} -780 -560 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -640 -400 0 1 {name=l20 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} -600 -400 0 0 {name=l21 sig_type=std_logic lab=vss}
+N -600 -430 -600 -480 {lab=vcm}
+N -600 -370 -600 -300 {lab=ap}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -400 0 1 {name=MAPP L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS half of
+the VCM gate} -500 -560 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -480 -400 0 0 {name=l22 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} -520 -400 0 1 {name=l23 sig_type=std_logic lab=vdd}
+N -520 -430 -520 -480 {lab=vcm}
+N -520 -370 -520 -300 {lab=ap}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -240 0 0 {name=CSP W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {50 fF
+switched cap} -420 -220 0 0 0.15 0.15 {}
+N -440 -300 -440 -270 {lab=ap}
+N -440 -210 -440 -100 {lab=bp}
+N -520 -100 -440 -100 {lab=bp}
+N -440 -100 -330 -100 {lab=bp}
+C {devices/lab_pin.sym} -440 -100 3 0 {name=l24 sig_type=std_logic lab=bp}
+C {sky130_fd_pr/nfet_01v8.sym} -540 -40 0 0 {name=MBP L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reference near
+0.5 V, NMOS alone} -620 70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -560 -40 0 1 {name=l25 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} -520 -40 0 0 {name=l26 sig_type=std_logic lab=vss}
+N -520 -100 -520 -70 {lab=bp}
+N -520 -10 -520 20 {lab=ib}
+C {devices/lab_pin.sym} -520 20 0 1 {name=l27 sig_type=std_logic lab=ib}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -80 3 0 {name=MCP L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {control node near
+0.5 V, NMOS alone} -360 -20 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -300 -60 3 0 {name=l28 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} -300 -100 1 1 {name=l29 sig_type=std_logic lab=vss}
+N -270 -100 0 -100 {lab=cmc}
+N 0 -100 270 -100 {lab=cmc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -880 200 0 0 {name=CHP W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {50 fF sense cap, equal
+to CSP for half the
+error per cycle} -850 190 0 0 0.15 0.15 {}
+N -880 230 -880 300 {lab=cmc}
+N -880 300 0 300 {lab=cmc}
+N 0 300 880 300 {lab=cmc}
+N 0 -100 0 200 {lab=cmc}
+N 0 200 0 300 {lab=cmc}
+N 0 200 80 200 {lab=cmc}
+N 0 300 0 370 {lab=cmc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CL W=7 L=7 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {100 fF divider, halves the
+CM loop gain for margin
+at 125 kHz} 30 410 0 0 0.15 0.15 {}
+N 0 430 0 560 {lab=vss}
+N 880 -380 960 -380 {lab=outn}
+N 880 -380 880 -300 {lab=outn}
+N 880 -300 880 -240 {lab=outn}
+N 880 -240 880 170 {lab=outn}
+C {sky130_fd_pr/nfet_01v8.sym} 810 -320 3 1 {name=MONN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matched to MOPN} 760 -420 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 810 -340 1 0 {name=l30 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 810 -300 3 1 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 810 -220 1 1 {name=MONP L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {matched to MOPP} 760 -180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 810 -200 3 0 {name=l32 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 810 -240 1 1 {name=l33 sig_type=std_logic lab=vdd}
+N 880 -300 840 -300 {lab=outn}
+N 880 -240 840 -240 {lab=outn}
+N 780 -300 780 -240 {lab=an}
+N 780 -300 600 -300 {lab=an}
+N 600 -300 520 -300 {lab=an}
+N 520 -300 440 -300 {lab=an}
+C {devices/lab_pin.sym} 520 -300 1 0 {name=l34 sig_type=std_logic lab=an}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -400 2 0 {name=MANN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matched to MAPN} 600 -560 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 640 -400 0 0 {name=l35 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 600 -400 0 1 {name=l36 sig_type=std_logic lab=vss}
+N 600 -430 600 -480 {lab=vcm}
+N 600 -370 600 -300 {lab=an}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MANP L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {matched to MAPP} 420 -560 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 480 -400 0 1 {name=l37 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 520 -400 0 0 {name=l38 sig_type=std_logic lab=vdd}
+N 520 -430 520 -480 {lab=vcm}
+N 520 -370 520 -300 {lab=an}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -240 0 1 {name=CSN W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {matched to CSP} 350 -220 0 0 0.15 0.15 {}
+N 440 -300 440 -270 {lab=an}
+N 440 -210 440 -100 {lab=bn}
+N 520 -100 440 -100 {lab=bn}
+N 440 -100 330 -100 {lab=bn}
+C {devices/lab_pin.sym} 440 -100 3 0 {name=l39 sig_type=std_logic lab=bn}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -40 0 1 {name=MBN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matched to MBP} 500 70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 560 -40 0 0 {name=l40 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 520 -40 0 1 {name=l41 sig_type=std_logic lab=vss}
+N 520 -100 520 -70 {lab=bn}
+N 520 -10 520 20 {lab=ib}
+C {devices/lab_pin.sym} 520 20 0 0 {name=l42 sig_type=std_logic lab=ib}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -80 1 1 {name=MCN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matched to MCP} 260 -20 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 300 -60 3 0 {name=l43 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 300 -100 1 1 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 200 0 1 {name=CHN W=5 L=5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {matched to CHP} 790 190 0 0 0.15 0.15 {}
+N 880 230 880 300 {lab=cmc}

@@ -55,3 +55,24 @@ When the nulling resistor went to 115 kOhm, only XRZP was lengthened, so XRZN st
 
 The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic.
 
+
+## Schematic and layout
+
+The OTA is drawn by hand in `cells/ota.sch`, with the input pair, loads and output stages mirrored about the tail and each device's sizing reason beside it. The wire loads of the device list it replaced are gone, because the extracted layout carries its own. `make schematic-check` netlists the drawing and the retired device list (less its wire loads) and matches them with netgen, device by device and size by size. The ota_ac testbench at tt gave 81.6 dB and 78.0 dB of gain and 121.9 and 68.0 degrees of margin with the drawn cells (schematic, `signoff sim` of ota_ac), as before.
+
+`layout/ota.tcl` draws the cell in Magic from the PDK's device generators, and `make layout` writes `build/gds/ota.gds`. The NMOS devices sit in one row on the vss rail and the PMOS devices in one row under the vdd rail, each row abutted so that the guard rings merge. The input pair is one ten-finger device in an isolated p-well (deep n-well with an n-well ring on vdd), laid out as dummy, A A B B B B A A, dummy, so each half has its centroid on the axis. The loads are one four-finger device, A B B A, with a tied-off dummy on each side. The Miller capacitors and the nulling resistors (eight 15.5 um segments in series each) sit above the vdd rail, mirrored like the rest of the cell.
+
+| Figure | Value | Source |
+|---|---|---|
+| cell area | 5650 um2 | `signoff run signoff/ota.toml` |
+| open-loop DC gain, outputs held at VCM by a behavioural loop, 250 nA bias | 83.3 dB tt, 82.3 dB ss_cold, 83.5 dB ff_hot | extracted layout, same run |
+
+The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the 34 extracted devices to the schematic.
+
+## Layout failures and fixes
+
+Abutted devices first gave 600 contact spacing errors. Each device's guard ring carries its own row of contacts, and two rings sharing an edge put two rows on top of each other. Every device in a row now drops the contacts of its right guard side (the PDK generator's `grc` and `viagr` set to 0) except the rightmost, and the top or bottom guard sides carry no metal contacts, because those met the neighbour's side contacts at the corners.
+
+The top-plate leads of the bias capacitors first ran on metal3 up to 0.5 um from the plates. MIM capacitors need 1.34 um to unrelated metal3 and their bottom plates 1.2 um, so the ib and pb columns now stop 1.4 um short of the plates and climb to metal4 there.
+
+Metal1 slivers at the shared guard corners failed the width and hole-area rules until the vss and vdd rails were widened to cover the guard sides next to them.
