@@ -1,5 +1,5 @@
 # Drawn layouts
-LAYOUTS := ota
+LAYOUTS := ota cmfb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYER_PROPS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 

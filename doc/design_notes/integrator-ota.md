@@ -76,3 +76,37 @@ Abutted devices first gave 600 contact spacing errors. Each device's guard ring 
 The top-plate leads of the bias capacitors first ran on metal3 up to 0.5 um from the plates. MIM capacitors need 1.34 um to unrelated metal3 and their bottom plates 1.2 um, so the ib and pb columns now stop 1.4 um short of the plates and climb to metal4 there.
 
 Metal1 slivers at the shared guard corners failed the width and hole-area rules until the vss and vdd rails were widened to cover the guard sides next to them.
+
+## CMFB layout
+
+`layout/cmfb.tcl` draws the CMFB in the same style, and `make layout` writes `build/gds/cmfb.gds`. The switches and capacitors are mirrored about x = 0. The NMOS row holds MOPN, MAPN, MBP and MCP on the left and their matched partners in mirror order on the right, and the PMOS halves of the transmission gates sit over their NMOS halves. CSP and CHP mirror CSN and CHN in the capacitor row, with CL on the axis. The phase buffers and the reference diode MR are placed at the left end of the rows, 4.8 um from the switches, and CR at the left end of the capacitor row.
+
+From the bottom, the cell contains the NMOS source and drain tracks on metal3, the NMOS row on the vss rail, the gate tracks on metal2, the PMOS row under the vdd rail, the PMOS source and drain tracks on metal3 and the capacitor row. Every strip reaches its own track on a metal2 stub. Metal4 columns join the two track bands to each other and to the capacitor plates, and each buffer output climbs a metal4 column from its NMOS drain through its gate track to its PMOS drain. The gate tracks and the ib track run as far past the right half as past the left, so that both halves see the same crossings. The bottom plates of CR and CL reach vss over a metal4 line above the capacitor row.
+
+| Port | Layer | Port | Layer |
+|---|---|---|---|
+| vdd, vss | metal1 rails | ib | metal3, NMOS track band |
+| outp, outn, vcm, cmc | metal3, NMOS track band | ph1, ph1b, ph2, ph2b | metal2, gate tracks at the left edge |
+
+The cmfb_cm testbench closes the CM loop around a behavioural load. Each output sinks 100 nA times tanh(14 (v(cmc) - v(ib))), which is 1.4 uS at balance, into 1 pF, so the loop settles with cmc at the reference diode voltage and the error that remains belongs to the CMFB (charge injection, clock coupling and plate parasitics). A 5 MOhm resistor and 100 nA hold about 0.4 V across the outputs. The phases are ideal 1 MHz pulses with 2 ns edges and 100 ns of non-overlap. The outputs start 0.3 V above VCM with cmc at 0.2 V, and the figure is the mean output common mode less VCM over the 40th cycle. The loop settles within 20 cycles. The limit of 20 mV is 4% of the 0.5 V single-ended swing from VCM to either end of the 0.4 V to 1.4 V output range. Note that the testbench leaves out the OTA's own CM offset (XMC against MR), which only the step and ota_ac testbenches see.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| cmfb_cm.cm_error_mv | 3.00 | 1.71 | 3.96 | extracted layout, `signoff run signoff/cmfb.toml` |
+| cmfb_cm.cm_error_mv | 2.80 | 1.65 | 3.79 | schematic, `signoff sim signoff/cmfb.toml cmfb_cm --schematic` at each corner |
+| cell area | 2649 um2 | | | extracted layout, same run |
+| extracted wiring capacitance | 127 fF | | | extracted layout, same run |
+
+The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the 27 extracted devices and 11 ports to the schematic. CHP and CHN are mirrored but about 50 um apart, so a gradient across the capacitor row shows up as a CM offset. A common-centroid quad of the four 50 fF capacitors would remove that, at the cost of longer plate leads.
+
+The transmission gates in `cells/cmfb.sch` were spread apart, and their comments moved clear of the symbols, without changing the netlist (`make schematic-check` matches).
+
+## CMFB layout failures and fixes
+
+The first placement put the phase buffers next to the switches, so the metal4 columns of s2 and s2b ran beside those of ap and bp in the left half only. Extraction gave ap 0.87 fF to s2 and bp 0.74 fF to s2b, against 0.04 fF and 0.01 fF in the right half, and the extracted CM error was 14 mV above the schematic's with the earlier testbench load. The buffers now sit 4.8 um further left, the CHP and CHN columns outside them, and the tracks are extended symmetrically. The largest remaining difference between the halves is ap to s2b (0.26 fF against 0.06 fF), and the extracted error is within 0.2 mV of the schematic's.
+
+The testbench first closed the loop around NMOS sinks at the reference diode's density, fed from a PMOS mirror. That load needed cmc 24 mV above the diode voltage, because its drains sat at 0.9 V and the diode at 0.56 V, and the CMFB carries such an offset straight to the outputs. The figure was then 27 mV on the schematic and measured the load rather than the CMFB. The behavioural load above replaced it.
+
+The PMOS halves of the transmission gates were first drawn 1 um wide like the buffers, and netgen refused them against the 0.5 um of the schematic. At 0.5 um their guard rings stop short of the vdd rail, so a metal1 step now joins each pair to the rail.
+
+The gate-to-drain tie of MR first left 0.05 um between the tie and the gate contact, which gave seven metal1 spacing errors. The tie now overlaps the gate contact.
