@@ -3,15 +3,22 @@
 .include ../spice/sar.spice
 .include ../spice/halis.spice
 
+* Supply, with an optional ramp and square ripple
+* A conversion lasts an odd number of ripple half-periods, so conversions after the ripple starts alternate in
+* polarity.
+.param vcm=0.9 supply_start=1 tramp=1n rst_release=5u mode_level=0 mode_change=1
+.param ripple=0 ripple_start=1 ripple_phase=0
+vsupply vdd_dc 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
+vripple vdd_a vdd_dc pulse(0 {ripple} {ripple_start+ripple_phase} 2n 2n 998n 2u)
+vripple_mean vdd vdd_a pwl(0 0 {ripple_start} 0 {ripple_start+2n} {-ripple/2})
+
 * Keep the latches' regeneration inside the truncation-error control, so that no decision is numerical
 .option trtol=1
 
-* Supply, with optional square ripple
-.param vcm=0.9 ripple=0 ripple_start=1 ripple_flip=2 rst_release=5u mode_level=0 mode_change=1
-vsupply vdd_dc 0 {vdd}
-vripple_a vdd_a vdd_dc pulse(0 {ripple} {ripple_start} 2n 2n 998n 2u)
-vripple_c vdd_b vdd_a pwl(0 0 {ripple_start} 0 {ripple_start+2n} {-ripple/2} {ripple_flip} {-ripple/2} {ripple_flip+2n} {ripple/2})
-vripple_f vdd vdd_b pulse(0 {-2*ripple} {ripple_flip} 2n 2n 998n 2u)
+* Raise the charge floor of the truncation-error check from 10 fC to 100 fC
+* The integrator's charges stay above it, so they keep the relative tolerance, while every minimum gate no longer
+* forces 20 ps steps. The residue of a tt conversion moved by 1.1 mV against a run with a 1 fC floor.
+.option chgtol=1e-13
 
 * References, each through its source impedance
 vcm_source vcm_s 0 {vcm}

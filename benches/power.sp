@@ -8,7 +8,7 @@ vinn_source vinn_s 0 {vcm-vin_vr*vr/2}
 .control
 set num_threads=1
 save v(done) v(vdd) i(vsupply)
-tran 40n 1220u
+tran 40n 1220u 0 100n
 
 * Take whole conversions only, from one DONE to the next
 meas tran fast_from when v(done)=0.5 rise=1
