@@ -19,7 +19,7 @@ cells/%.sch: cells/src/%.cir tools/mksch.py
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist $<
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_SETUP)' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # Controller for co-simulation

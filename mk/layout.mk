@@ -1,5 +1,5 @@
 # Drawn layouts
-LAYOUTS := ota cmfb
+LAYOUTS := ota cmfb intcap
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYER_PROPS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 

@@ -1,34 +1,55 @@
 # Drawn schematics
-DRAWN := ota cmfb
-XSCHEM := xschem --rcfile $(XSCHEMRC) -q -x --tcl 'set undo_type memory'
+DRAWN := ota cmfb intcap
+XSCHEM := xschem --rcfile $(XSCHEMRC) -q -x
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+# xschem takes only the last --tcl option, so every call starts its own with this setup.
+# The cells folder holds the symbols of the drawn cells' own subcircuits.
+XSCHEM_SETUP := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells
 
 # The device lists were retired at this commit, once each drawing matched its own list less the wire loads.
 DEVICE_LISTS := 11f7df5
+
+# intcap's list was retired later: it is read from the last commit that still holds it.
+DEVICE_LISTS_intcap = $(shell git log -1 --format=%h --diff-filter=D -- cells/src/intcap.cir)~1
+
+# Drawings in their own subcircuits, whose device names differ from the list
+HIERARCHICAL := intcap
+
+# Each 200 fF capacitor of intcap is drawn as four 50 fF units of its common-centroid array.
+SPLIT_intcap = sed -E 's/^(XC[0-9A-Z]+) (\S+) (\S+) cap_mim_m3_1 W=10 L=10(.*)$$/\11 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\12 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\13 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\14 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4/'
 
 .PHONY: schematic-check schematic-images
 schematic-check: $(addprefix build/schematic-check/,$(addsuffix .out,$(DRAWN)))
 schematic-images: $(addprefix doc/img/,$(addsuffix _sch.png,$(DRAWN)))
 
+build/netlist/intcap.spice doc/img/intcap_sch.png build/schematic-check/intcap.out: \
+    $(wildcard cells/intcap_*.sch cells/intcap_*.sym)
+
 # Match a drawing against its device list
-# netgen sees the kit devices as black boxes here, so the sizes are compared by name as well.
+# A list still in the work tree is taken from there, otherwise from the commit that retired it.
+# netgen compares the sizes too, and reports a mismatch as a property error.
+# Flat drawings keep their list's device names, so their sizes are compared by name as well.
 build/schematic-check/%.out: cells/%.sch tools/mksch.py
 	@mkdir -p $(@D)/drawn $(@D)/list $(HOME)/.xschem
-	@echo "schematic-check: $* against cells/src/$*.cir of $(DEVICE_LISTS), wire loads dropped"
-	git show $(DEVICE_LISTS):cells/src/$*.cir | grep -v '^Cwire' > $(@D)/list/$*.cir
+	@if [ -f cells/src/$*.cir ]; then source="cells/src/$*.cir"; cat $$source; \
+	    else source="$(or $(DEVICE_LISTS_$*),$(DEVICE_LISTS)):cells/src/$*.cir"; git show $$source; fi \
+	    | grep -v '^Cwire' | $(or $(SPLIT_$*),cat) > $(@D)/list/$*.cir
+	@echo "schematic-check: $* against its device list, wire loads dropped"
 	python3 tools/mksch.py $(@D)/list/$*.cir $(@D)/list/$*.sch
-	$(XSCHEM) -n -s --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D)/list $(@D)/list/$*.sch
-	$(XSCHEM) -n -s --tcl 'set lvs_netlist 1; set top_subckt 1' -o $(@D)/drawn $<
+	$(XSCHEM) -n -s --tcl '$(XSCHEM_SETUP); set lvs_netlist 1; set top_subckt 1' -o $(@D)/list $(@D)/list/$*.sch
+	$(XSCHEM) -n -s --tcl '$(XSCHEM_SETUP); set lvs_netlist 1; set top_subckt 1' -o $(@D)/drawn $<
 	netgen -batch lvs "$(@D)/drawn/$*.spice $*" "$(@D)/list/$*.spice $*" $(NETGEN_SETUP) $(@D)/$*.tmp > $(@D)/$*.log
-	@grep -q 'Netlists match uniquely' $(@D)/$*.tmp || { echo "schematic-check: $* does not match, see $(@D)/$*.tmp"; exit 1; }
-	@for side in drawn list; do awk '/^X/ { line = $$1; for (i = 2; i <= NF; i++) if ($$i ~ /=/) line = line " " $$i; print line }' \
-	    $(@D)/$$side/$*.spice | sort > $(@D)/$*.$$side.sizes; done
-	@diff $(@D)/$*.drawn.sizes $(@D)/$*.list.sizes || { echo "schematic-check: $* device sizes differ"; exit 1; }
+	@grep -qx 'Netlists match uniquely.' $(@D)/$*.tmp || { echo "schematic-check: $* does not match, see $(@D)/$*.tmp"; exit 1; }
+	@if [ -z "$(filter $*,$(HIERARCHICAL))" ]; then \
+	    for side in drawn list; do awk '/^X/ { line = $$1; for (i = 2; i <= NF; i++) if ($$i ~ /=/) line = line " " $$i; print line }' \
+	    $(@D)/$$side/$*.spice | sort > $(@D)/$*.$$side.sizes; done; \
+	    diff $(@D)/$*.drawn.sizes $(@D)/$*.list.sizes || { echo "schematic-check: $* device sizes differ"; exit 1; }; fi
 	@mv $(@D)/$*.tmp $@
 	@echo "schematic-check: $* matches"
 
 # Schematic pictures for the documents
 doc/img/%_sch.png: cells/%.sch
 	@mkdir -p build/img doc/img $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set dark_colorscheme 0' --svg --plotfile build/img/$*_sch.svg $<
+	$(XSCHEM) --tcl '$(XSCHEM_SETUP); set dark_colorscheme 0' --svg --plotfile build/img/$*_sch.svg $<
 	rsvg-convert -w 2400 -b white build/img/$*_sch.svg -o $@

@@ -35,3 +35,60 @@ A scratch testbench at tt (1 MHz, ideal bias currents, phases from the clockgen 
 | reset | 0 | 0.000 |
 
 The inversion returns -Vo within 0.05% of the value held at the end of inv0. Note that Vo moves by about 1 mV at the start of some cycles (0.1008 to 0.0997 as inv0 begins, and 1.5 mV on the step where d changes). This is not yet explained, and it is larger than the charge-injection budget, so it must be traced before the converter testbenches are trusted.
+
+## Schematic
+
+The cell is drawn by hand in `cells/intcap.sch`. The control buffers and the gate logic sit in rows at the top, and the p half of the switched network is mirrored by the n half about the centre line, with the inputs and references at the outer edges and the summing nodes and outputs at the centre. S11 is the only element whose label crosses to the other half. The repeated groups are subcircuits of their own, each drawn with its sizing reasons.
+
+| Subcircuit | Contents | Uses |
+|---|---|---|
+| intcap_buffer | two inverters, NMOS 0.5 um, PMOS 1 um | 13 control inputs |
+| intcap_nand2, intcap_nand3, intcap_nor2 | switch gate logic | 9, 2 and 4 gates |
+| intcap_inv | switch driver, NMOS 1 um, PMOS 2 um | 13 drivers |
+| intcap_tgate4, intcap_tgate8 | transmission gates of 4 + 4 and 8 + 8 um | 16 and 4 switches |
+
+Each 200 fF capacitor is drawn as four 50 fF units (C5P1 to C5P4 and so on), one instance for each unit of the array, so that every unit takes its own mismatch draw. The kit's model gives C = 2 fF/um2 (W + 0.15 um)(L + 0.15 um), so a unit of 4.925 um gives four times 51.51 fF, exactly the 206.05 fF of the 10 um square it replaces. At the cap_high and cap_low corners the four units are 1.9% above and below the single square, which moves C3, C4 and C5 together.
+
+xschem takes the subcircuit symbols from `cells`, which every xschem call of the makefiles adds to its library path. `build/netlist/intcap.spice` therefore holds the subcircuits below the top level, and netgen flattens them in the LVS and in `make schematic-check`. That check compares the drawing with the retired device list less its wire loads and with each capacitor split into its four units. netgen compares the sizes as well and reports a difference as a property error, which the check refuses, so the name-by-name size comparison of the flat drawings is skipped for intcap, whose device names live inside the subcircuits.
+
+## Layout
+
+`layout/intcap.tcl` draws the cell in Magic, and `make layout` writes `build/gds/intcap.gds`. All 97 NMOS and 100 PMOS devices sit in one NMOS row on the vss rail and one PMOS row under the vdd rail, abutted as in the OTA. From the left, each row holds six control buffers and two gates, the p switches, the rest of the logic, the n switches in mirror order, and six more buffers and two gates. The switch blocks sit under the two sides of the capacitor array. The second top-plate driver's PMOS is drawn as two 1 um devices, so the PMOS row has an even count and its gate contacts fall halfway between those of the NMOS row.
+
+Source and drain tracks run on metal3 below the vss rail and above the PMOS row, and gate tracks on metal2 between the rows. Every strip reaches its own track on a metal2 stub, and a net that lands in more than one band gets a metal4 column. The plate nets take the tracks next to the rows in a fixed order, in which each summing node lies between VCM and a reference, and a free track parts them from the logic tracks, which are packed by the left-edge rule. The logic columns keep 3 um from the array buses.
+
+The array holds 8 by 6 units at a pitch of 6.595 by 17.4 um. The outer ring of 24 units are dummies whose top plates are tied to their own bottom plates, and the metal3 ring under them goes to vss. The 24 active units take this pattern (top row first), which puts every capacitor's centroid at the centre of the array and mirrors the p side onto the n side:
+
+| | | | | | |
+|---|---|---|---|---|---|
+| C5P | C3P | C4P | C4N | C3N | C5N |
+| C4P | C5P | C3P | C3N | C5N | C4N |
+| C4N | C5N | C3N | C3P | C5P | C4P |
+| C5N | C3N | C4N | C4P | C3P | C5P |
+
+Each unit sends its bottom plate down on metal3 and its top plate on metal4 into the channel below its row, where each plate net has its own metal2 track out to its bus on the array's side (p nets on the left, n nets on the right). In each channel a summing node lies only beside its own C5 top plate and a free track.
+
+| Port | Layer | Port | Layer |
+|---|---|---|---|
+| vdd, vss | metal1 rails | vrp | metal3, PMOS track band |
+| vinp, vinn, vrn, vcm | metal3, NMOS track band | sump, sumn, outp, outn | metal3, NMOS track band |
+| ph1, ph1d, ph2, ph2d, rst, inv0, inv1, inv2, swap, half, ref_en, d, db | metal2, gate tracks | | |
+
+The intcap_step testbench runs the cell alone with ideal 1 MHz phases and a behavioural OTA of 1e5 gain: a reset cycle, then one step with d high that takes C5 from the inputs (0.2 V differential) to the references (0.5 V). The figure is the output step against (C5/C3) (Vin - VR), in percent. A gain error e moves the fine code by e times the residue over 32, so the limit of 0.8% is 1 LSB13 for a residue of VR.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| intcap_step.step_error_pct | -2.52 | -2.05 | -2.94 | extracted layout, `signoff run signoff/intcap.toml` |
+| intcap_step.step_error_pct | +0.31 | -0.002 | -0.002 | schematic, `signoff sim signoff/intcap.toml intcap_step --schematic` at each corner |
+| cell area | 27161 um2 | | | extracted layout, same run |
+| extracted wiring capacitance | 2271 fF | | | extracted layout, same run |
+
+The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the extracted devices to the schematic. The step row is not met and stands in signoff/pending. Magic extracts 2.16 fF between the plates of every unit beside the MIM device, which adds the same to C3, C4 and C5 and leaves the ratio alone. The loss comes from wiring that adds to C3 alone. SR's own strips and stubs add 2.7 fF between each summing node and its output (found by extracting a copy with SR's nets renamed), the other plate wiring 1.6 fF more, against 1.0 fF added to C5. C4 floats during a normal step, and its plates couple each output into both summing nodes. The fix would have to shorten SR's parallel strips or trim C3's units, which the unit array was meant to avoid.
+
+## Layout failures and fixes
+
+The transmission gates first gave the NMOS and PMOS halves of each switch the same instance name, so the kit's generator rebuilt the NMOS instance as a PMOS in the NMOS row. LVS then found 20 NMOS missing, and DRC found n-well in the NMOS row. Each half now carries its own suffix.
+
+The metal3 tracks were first 0.3 um wide at a 0.6 um pitch. The pads of via2 and via3 are taller than the track, so pads on neighbouring tracks came within 0.28 um, and two pads side by side on one track left a notch narrower than the spacing rule. The tracks are now 0.34 um wide at a 0.7 um pitch, as in the CMFB. Tracks shorter than 0.7 um failed the metal3 area rule and are now lengthened to 1.2 um, and the via stacks in the array channels carry a 0.5 um metal3 pad.
+
+The first extracted run gave 3.7 mV of output offset after reset and -5.9% on the step at ss_cold. The column of gin_b stood next to the sump bus and the tracks were packed without regard to the plate nets, so gin and gin_b coupled 3.4 fF into sump and 2.0 fF into sumn, and the output moved by 30 mV in each ph1. The plate nets now take fixed tracks, the logic columns keep away from the buses, and the channel order keeps the summing nodes beside their own C5 plates only. The offset after reset is now below 0.2 mV at every corner.
