@@ -155,7 +155,7 @@ XMSSWPN a5p gsw vinn vss nfet_01v8 L=0.15 W=4 ; as the direct input switch
 XMSSWPP a5p gsw_b vinn vdd pfet_01v8 L=0.15 W=4 ; as the direct input switch
 XMSHFPN a5p ghf vcm vss nfet_01v8 L=0.15 W=4 ; as the direct input switch
 XMSHFPP a5p ghf_b vcm vdd pfet_01v8 L=0.15 W=4 ; as the direct input switch
-XMRFPP a5p ga_b vrp vdd pfet_01v8 L=0.15 W=2 ; VRP by PMOS alone, 7.5 kOhm at ss_cold
+XMRFPP a5p ga_b vrp vdd pfet_01v8 L=0.15 W=6 ; VRP by PMOS alone, 6 um holds the plate as firmly as the VRN NMOS at ff_hot
 XMRFNP a5p gb vrn vss nfet_01v8 L=0.15 W=2 ; VRN by NMOS alone, 4 kOhm at ss_cold
 XMSRPN sump gsr outp vss nfet_01v8 L=0.15 W=4 ; C3 short, reset settles in one phase
 XMSRPP sump gsr_b outp vdd pfet_01v8 L=0.15 W=4 ; C3 short, reset settles in one phase
@@ -183,7 +183,7 @@ XMSSWNP a5n gsw_b vinp vdd pfet_01v8 L=0.15 W=4 ; as the direct input switch
 XMSHFNN a5n ghf vcm vss nfet_01v8 L=0.15 W=4 ; as the direct input switch
 XMSHFNP a5n ghf_b vcm vdd pfet_01v8 L=0.15 W=4 ; as the direct input switch
 XMRFNN a5n ga vrn vss nfet_01v8 L=0.15 W=2 ; VRN by NMOS alone, 4 kOhm at ss_cold
-XMRFPN a5n gb_b vrp vdd pfet_01v8 L=0.15 W=2 ; VRP by PMOS alone, 7.5 kOhm at ss_cold
+XMRFPN a5n gb_b vrp vdd pfet_01v8 L=0.15 W=6 ; VRP by PMOS alone, 6 um holds the plate as firmly as the VRN NMOS at ff_hot
 XMSRNN sumn gsr outn vss nfet_01v8 L=0.15 W=4 ; C3 short, reset settles in one phase
 XMSRNP sumn gsr_b outn vdd pfet_01v8 L=0.15 W=4 ; C3 short, reset settles in one phase
 XMSINN o4n gsi outn vss nfet_01v8 L=0.15 W=4 ; 13 ns with C4 at mid-rail, ss_cold

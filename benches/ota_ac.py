@@ -1,0 +1,58 @@
+# OTA loop figures on the bias cell's own currents
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CURRENTS = ["ota_fast", "cmfb_fast", "cmp_fast", "ota_slow", "cmfb_slow", "cmp_slow"]
+FIGURES = ["gain_fast_db", "gain_slow_db", "pm_fast_deg", "pm_slow_deg", "cm_pm_fast_deg", "cm_pm_slow_deg"]
+
+benches = Path(__file__).resolve().parent
+folder = Path(os.environ["SIGNOFF_DIR"])
+header = os.environ["SIGNOFF_HEADER"]
+netlist = os.environ["SIGNOFF_NETLIST"]
+
+
+def simulate(name, deck, extra=""):
+    """Run one deck of this folder on the corner's models and cells, and return its output."""
+    lines = (benches / deck).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    text = "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, extra, ".end", ""])
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode or re.search(r"(?im)^\s*error\b|fatal", output):
+        sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return output
+
+
+def value(output, name):
+    found = re.findall(rf"(?im)^{name}\s*=\s*({NUMBER})", output)
+    if not found:
+        sys.exit(f"no value of {name}")
+    return float(found[-1])
+
+
+# Bias currents from a transient of the bias cell and the clock generator
+print("running the bias transient", flush=True)
+bias = simulate("bias", "ota_bias.sp")
+currents = {name: value(bias, name) for name in CURRENTS}
+for name, amps in currents.items():
+    print(f"ib_{name}_na = {amps * 1e9:.4g}")
+
+# A bias cell that did not start would hand the loops no current at all.
+if currents["ota_fast"] < 100e-9 or currents["ota_slow"] < 12e-9:
+    sys.exit("the bias cell did not start")
+
+# Loop gains with those currents
+print("running the loop gains", flush=True)
+extra = ".param " + " ".join(f"{name}={amps:.6g}" for name, amps in currents.items())
+loops = simulate("loops", "ota_ac.sp", extra)
+for line in loops.splitlines():
+    if re.match(r"(int|hold|rst)_(fast|slow)_(dm|cm): ", line):
+        print(line)
+for name in FIGURES:
+    print(f"{name} = {value(loops, name):.6g}")

@@ -57,8 +57,10 @@ Project rows, from the same run:
 | comparator_wrong_decisions, moving integrator output | 0 | 0 | all corners |
 
 The static error at ff_hot grows with the input (4 LSB13 at -0.2 VR, 13 at -0.7 and +0.8 VR), and the residue
-moves with the input there instead of staying at -0.6 VR, which points to a gain error of the incremental stage at
-70 C. The planted fault (the bias cell's PMOS decoupling capacitor returned to vss) was caught by bias_ripple_pct.
+moves with the input there instead of staying at -0.6 VR. The cause was charge from C5's summing switch that
+followed the comparator decision, because the VRP switch held its plate more weakly than the VRN switch. The VRP
+switches are now 6 um wide (design note "Integrator gain error at ff_hot"), and the table above predates that
+change. The planted fault (the bias cell's PMOS decoupling capacitor returned to vss) was caught by bias_ripple_pct.
 `signoff/pending` lists every row and part that is not met or not built yet.
 
 ## Getting started
@@ -97,7 +99,7 @@ vin_vr=0.3` with one other run beside it on an 8-core machine. A whole sign-off 
 | `cells` | xschem schematics drawn from them by `tools/mksch.py` (generated, do not edit) |
 | `spice` | the levels above the leaves: `integrator`, `sar` and the top `halis` |
 | `rtl` | the conversion control in SystemVerilog, and its co-simulation wrapper |
-| `benches` | ngspice testbenches, one per bench of `signoff/halis.toml` |
+| `benches` | ngspice testbenches, one per bench of `signoff/halis.toml`, and the script that runs the two decks of ota_ac |
 | `halis` | the Python error extractor and the code assembly |
 | `signoff` | the sign-off configuration, the locked limits and the list of open items |
 | `doc` | the design review and the design notes |

@@ -34,4 +34,4 @@ A scratch testbench at tt (1 MHz, ideal bias currents, phases from the clockgen 
 | half, d high | -0.300 | -0.2987 |
 | reset | 0 | 0.000 |
 
-The inversion returns -Vo within 0.05% of the value held at the end of inv0. Note that Vo moves by about 1 mV at the start of some cycles (0.1008 to 0.0997 as inv0 begins, and 1.5 mV on the step where d changes). This is not yet explained, and it is larger than the charge-injection budget, so it must be traced before the converter testbenches are trusted.
+The inversion returns -Vo within 0.05% of the value held at the end of inv0. Vo moved by about 1 mV at the start of some cycles (0.1008 to 0.0997 as inv0 begins, and 1.5 mV on the step where d changes). That is the summing switch's charge, which split unequally while the VRP switch held its input plate more weakly than the VRN switch, and it set the gain error at ff_hot. The design note "Integrator gain error at ff_hot" gives the cause and the fix.

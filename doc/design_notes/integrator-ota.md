@@ -20,18 +20,24 @@ These values are from an operating-point run of the schematic with ideal bias cu
 
 ## Loop figures
 
-The ota_ac testbench gives these figures (schematic, `signoff sim` of each corner after the nulling resistors were matched), each the worst of the integration, hold and reset networks. The hold network carries the SAR bottom plates (0.72 pF a side, the ss_cold value). The testbench uses nominal bias currents (250 nA and 100 nA, one eighth at 125 kHz) from ideal sources.
+The ota_ac testbench first runs the scbm and clockgen cells for 40 us at 1 MHz and 224 us at 125 kHz, and measures each bias output into a diode like the one that it feeds. An AC analysis freezes the clocks, and the scbm's switched-capacitor resistor then carries no current, so the loops take the measured currents from ideal sources. Each OTA drives the comparator and the SAR DAC as in the converter. In the hold network the DAC samples the outputs (smp, ph1 and ph1d high) and the comparator selects the DAC, while in the other networks the DAC is idle. The loop is broken at the OTA outputs, and the loop gain is found from a series voltage injection and a shunt current injection there (Middlebrook's method). Each figure is the worst of the integration, hold and reset networks, and the margin is the angle between the loop gain at the crossover and -180 deg.
+
+The figures are from `signoff sim` of each corner on the schematic, after the VRP switches were widened.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| gain_fast_db | 81.6 | 81.0 | 81.6 | 70 min |
-| gain_slow_db | 78.0 | 77.7 | 78.0 | 70 min |
-| pm_fast_deg | 121.6 | 140.4 | 110.1 | 60 min |
-| pm_slow_deg | 67.5 | 69.2 | 63.0 | 60 min |
-| cm_pm_fast_deg | 71.6 | 77.0 | 64.6 | 45 min |
-| cm_pm_slow_deg | 52.3 | 54.4 | 51.1 | 45 min |
+| OTA bias, 1 MHz / 125 kHz | 251 / 30.6 nA | 258 / 31.3 nA | 251 / 30.9 nA | |
+| CMFB bias, 1 MHz / 125 kHz | 100 / 12.3 nA | 103 / 12.5 nA | 101 / 12.4 nA | |
+| gain_fast_db | 81.7 | 81.0 | 81.6 | 70 min |
+| gain_slow_db | 77.9 | 77.8 | 78.0 | 70 min |
+| pm_fast_deg | 126.8 | 126.7 | 115.5 | 60 min |
+| pm_slow_deg | 79.8 | 81.5 | 75.8 | 60 min |
+| cm_pm_fast_deg | 73.4 | 82.0 | 67.8 | 45 min |
+| cm_pm_slow_deg | 54.0 | 55.5 | 54.6 | 45 min |
 
-The worst slow-mode margin is the reset network, where the OTA runs at unity feedback with the pair's gate capacitance on its outputs and crosses over near 1 MHz.
+The smallest margins are the 125 kHz ones: the reset network's differential loop at ff_hot (75.8 deg, 15.8 deg above the limit), where the OTA runs at unity feedback and crosses over near 0.9 MHz, and the hold network's CM loop (54.0 deg at tt, 9.0 deg above the limit). Extraction adds capacitance to the first-stage nodes and the outputs, so these two are the ones to watch.
+
+The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance. The hold network at ss_cold then read a crossover at 27 MHz and a margin of -158 deg, because the ratio rose above 0 dB again above 40 MHz. The two injections together give a crossover at 10.6 MHz, where the phase leads by 53 deg, which is 127 deg from -180 deg. Elsewhere the voltage injection read the crossovers high and the margins low (the reset network at 125 kHz: 67.1 deg at tt and 62.8 deg at ff_hot with the voltage alone), so the figures of the earlier testbench were conservative.
 
 ## Design failures and fixes
 

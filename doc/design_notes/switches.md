@@ -26,7 +26,7 @@ At ss_cold a transmission gate at VCM is in weak inversion on both sides, and it
 | Switch | Type | Width (um) | R_on at ss_cold | R_on C |
 |---|---|---|---|---|
 | C5 input plate to VINP, VINN, VCM | TG | 4 + 4 | 67 kOhm | 13 ns |
-| C5 input plate to VRP | PMOS | 2 | 7.5 kOhm | 1.5 ns |
+| C5 input plate to VRP | PMOS | 6 | 2.5 kOhm | 0.5 ns |
 | C5 input plate to VRN | NMOS | 2 | 4.2 kOhm | 0.8 ns |
 | C5 summing plate to VCM | TG | 4 + 4 | 67 kOhm | 13 ns |
 | C5 summing plate to the summing node | TG | 8 + 8 | about 33 kOhm | 7 ns |
@@ -35,3 +35,5 @@ At ss_cold a transmission gate at VCM is in weak inversion on both sides, and it
 | CMFB switches (50 fF) | TG or NMOS | 0.5 | below 400 kOhm | below 20 ns |
 
 The switches on the C5 summing plate are wide transmission gates in this first cut, not bootstrapped switches. At 33 kOhm and 200 fF they add a pole near 24 MHz to the integration loop, which crosses over near 2.2 MHz at 1 MHz, so they cost about 5 degrees of margin. A bootstrapped switch of 1 um would be 1.1 kOhm. It replaces these gates if the step testbench at ss_cold misses 0.1%.
+
+The VRP switch is wider than its on-resistance rule asks. At 2 um it held its input plate more weakly than the VRN switch, so the summing switch's charge split differently on the two sides and followed the decision (design note "Integrator gain error at ff_hot").
