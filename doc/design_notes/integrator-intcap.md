@@ -34,7 +34,7 @@ A scratch testbench at tt (1 MHz, ideal bias currents, phases from the clockgen 
 | half, d high | -0.300 | -0.2987 |
 | reset | 0 | 0.000 |
 
-The inversion returns -Vo within 0.05% of the value held at the end of inv0. Note that Vo moves by about 1 mV at the start of some cycles (0.1008 to 0.0997 as inv0 begins, and 1.5 mV on the step where d changes). This is not yet explained, and it is larger than the charge-injection budget, so it must be traced before the converter testbenches are trusted.
+The inversion returns -Vo within 0.05% of the value held at the end of inv0. Vo moved by about 1 mV at the start of some cycles (0.1008 to 0.0997 as inv0 begins, and 1.5 mV on the step where d changes). That is the summing switch's charge, which split unequally while the VRP switch held its input plate more weakly than the VRN switch, and it set the gain error at ff_hot. The design note "Integrator gain error at ff_hot" gives the cause and the fix.
 
 ## Schematic
 
@@ -92,3 +92,4 @@ The transmission gates first gave the NMOS and PMOS halves of each switch the sa
 The metal3 tracks were first 0.3 um wide at a 0.6 um pitch. The pads of via2 and via3 are taller than the track, so pads on neighbouring tracks came within 0.28 um, and two pads side by side on one track left a notch narrower than the spacing rule. The tracks are now 0.34 um wide at a 0.7 um pitch, as in the CMFB. Tracks shorter than 0.7 um failed the metal3 area rule and are now lengthened to 1.2 um, and the via stacks in the array channels carry a 0.5 um metal3 pad.
 
 The first extracted run gave 3.7 mV of output offset after reset and -5.9% on the step at ss_cold. The column of gin_b stood next to the sump bus and the tracks were packed without regard to the plate nets, so gin and gin_b coupled 3.4 fF into sump and 2.0 fF into sumn, and the output moved by 30 mV in each ph1. The plate nets now take fixed tracks, the logic columns keep away from the buses, and the channel order keeps the summing nodes beside their own C5 plates only. The offset after reset is now below 0.2 mV at every corner.
+
