@@ -1,0 +1,166 @@
+# Comparator
+
+One latched comparator with an SR latch serves both stages of the converter. Transmission gates put either the
+integrator outputs (inp, inn, while sel is low) or the SAR top plates (dacp, dacn, while sel is high) on one input
+pair. The strobe is ph1 while sel is low and ph2 while sel is high. sel changes only at STEP, while both phases are
+low, so no gate moves while the top plates float. The drawing is cells/comparator.sch, and its picture is
+doc/img/comparator_sch.png (`make comparator-image`).
+
+![Comparator schematic](../img/comparator_sch.png)
+
+## Operation
+
+While the strobe is low, weak PMOS devices hold the first-stage drains (di1, di2) at vdd, and the latch outputs
+(o1, o2) are held low. When the strobe rises, the NMOS pair draws a tail current of sixteen times ib (1.6 uA at
+1 MHz, 0.2 uA at 125 kHz) and integrates the input difference on the two drains, so the drain that falls first is on
+the side of the higher input. The tail follows ib, and so the decision time follows the clock.
+
+Each drain drives an inverter of the latch. Its PMOS input takes its current from one long PMOS that limits the latch
+to about 1 uA, and its NMOS is a weak, long hold device, so each inverter switches when its drain has fallen to
+about 0.3 to 0.5 V. The inverter outputs are cross-coupled: a PMOS in series with each input cuts the losing side,
+and an NMOS holds it low. The PMOS inputs are off while the drains sit at vdd, so the latch draws nothing before the
+decision, and both stages start every decision from the same reset state.
+
+The latch sets and resets a NOR SR latch through set = NOR(o2, not o1) and reset = NOR(o1, not o2). The NOR
+threshold lies below the inverter threshold, so set and reset are never high together. A latch that has not
+resolved leaves both low, and d keeps its last value. The output drivers are NOR gates, d = NOR(qn, not q) and
+db = NOR(q, not qn), so d rises only after q has risen and db falls as soon as q rises. d and db are therefore never
+high together, and d moves only to a decided value. Each driver takes about 60 fF (switch drivers and the bridge).
+
+d is high when the selected p input is above the n input.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.65 to 1.95 V |
+| inp, inn | in | integrator outputs, compared at ph1 rising while sel is low |
+| dacp, dacn | in | SAR top plates, compared at ph2 rising while sel is high |
+| sel | in | input and strobe select, changed only at STEP |
+| ph1, ph2 | in | non-overlapping phases from the clock generator |
+| ib | in | bias current from the SCBM, 100 nA at 1 MHz, 12.5 nA at 125 kHz |
+| d, db | out | decision and its complement, held from one decision to the next |
+
+## Sizing
+
+| Device | Size | Reason |
+|---|---|---|
+| input pair XMin1, XMin2 | 20 um by 2 um, two fingers | 40 um2 each, 0.75 mV of pair sigma from threshold alone, weak inversion |
+| tail XMtail | 32 um by 2 um | sixteen times the bias diode (4 um by 4 um) |
+| tail switch XMtsw | 1 um by 0.15 um, above the mirror | the mirror's source never moves, so the strobe does not kick ib |
+| drain resets XMrs1, XMrs2 | 0.42 um by 0.5 um | weak, so the strobe edge lifts the drains and the latch little |
+| latch limiter XMlt | 1 um by 12 um, gate at vss | about 1 uA |
+| output capacitors XCo1, XCo2 | 5 um by 5 um MIM | about 50 fF, so regeneration is slower than the 10 ns step of the conversion decks |
+| latch inputs XMli1, XMli2 | 3 um by 1.5 um PMOS | their mismatch reaches the input divided by the first-stage gain of about 27 |
+| holds XMlh1, XMlh2 | 0.42 um by 8 um | weak, so each inverter switches late in the integration, after a gain of about 27 |
+| cross-coupled XMlp, XMln | 1 um by 1 um | 1 um2 each, below 0.01 mV of input offset per 5 mV of threshold |
+| output clears XMlr1, XMlr2 | 0.42 um by 0.15 um, gate strn | clear o1 and o2 before the drains rise and lift them above vdd |
+| input gates | 2 um N and 2 um P, L = 0.15 um | conduct over the whole integrator swing |
+| SR latch | L = 1 um | its nodes carry charge of their own, see the step failure below |
+
+## Results
+
+All figures are from the schematic (device netlist with the kit symbols' junction areas and estimated wire loads,
+no layout). They come from these runs of this change:
+
+- `signoff sim signoff/halis.toml comparator --corner tt,ss_cold,ff_hot` (folder build/signoff/cmp_main)
+- `signoff sim signoff/halis.toml comparator_step --corner tt,ss_cold,ff_hot`
+- `make comparator-offset`, 30 mismatch seeds at tt
+- `signoff sim signoff/halis.toml comparator_noise --corner tt`
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| int_wrong_decisions, moving integrator output, 16 strobes at 1 MHz and 4 at 125 kHz | 0 | 0 | 0 |
+| glitches of d and db, nine comparators | 0 | 0 | 0 |
+| small_wrong_decisions, plus and minus 0.5 mV in both modes | 0 | 0 | 0 |
+| weak_levels, d not at a full level at STEP, 0 V to 0.5 mV in both modes | 0 | 0 | 0 |
+| step_dependent_decisions, 10 ns against 0.05 ns step, 0 V, 3 uV and 0.5 mV in both modes | 0 | 0 | 0 |
+| offset_mv, systematic, either input | 0.00 | 0.00 | 0.00 |
+| sar_offset_spread_mv, integrator held at -VR, 0 and +VR | 0.00 | 0.00 | 0.00 |
+| delay_ns, top plates, 1 mV after 200 mV of the other sign, 125 kHz | 520 | 536 | 518 |
+| kick_mv, one floating top plate, common mode during the decision | 179 | 163 | 199 |
+| kick_diff_mv, differential, during the decision | 0.073 | 0.073 | 0.072 |
+| kick_left_uv, differential charge left on floating top plates after eight decisions | 74 | 91 | 76 |
+| kick_left_cm_mv, common mode left after eight decisions | -13.6 | -13.1 | -13.4 |
+| power_int_uw, 1 MHz, sel low | 1.49 | 1.16 | 2.48 |
+| power_dac_uw, 1 MHz, sel high | 1.30 | 1.00 | 2.29 |
+
+The offsets are found from ramps of 0.24 mV a strobe, so a systematic offset and a spread below that step read as
+zero. Every bench feeds the top plates through a switch that closes during ph1 and opens before ph2, so they float
+through the decision as in the SAR.
+
+**Random offset.** Over 30 mismatch seeds at tt the top-plate offset has a mean of 0.08 mV and a sigma of
+0.94 mV, so the 3-sigma band runs from -2.75 to +2.91 mV against one SAR LSB of 3.35 mV at the top plates (row
+comparator_offset_3sigma). By the kit's threshold coefficient the pair alone gives about 0.75 mV of that sigma. A
+5 mV threshold step on one latch input or one hold moves the offset by 0.18 mV, and on one cross-coupled device by
+under 0.01 mV (single-device steps in the offset testbench).
+
+**Noise (estimate).** At tt and 1 MHz the drains fall by 0.8 V within 44 ns of the strobe, which is taken as the
+integration time, though the latch switches later. The input pair held at its integration bias has an input-referred density of 49 nV per root Hz at 10 MHz
+(`.noise` of a copy of the pair in comparator_noise). Averaged over the integration time, that gives 0.16 mV rms at
+the input, against the 0.4 mV budget. This is an estimate: ngspice devices are silent in a transient, and the
+latch's own noise is left out, divided by the first-stage gain.
+
+**Power.** The two first-stage drains swing fully every cycle into about 80 fF each (estimated from the device
+sizes), which costs about 0.5 uW at 1 MHz, and the bias diode takes 0.18 uW. The latch inverters conduct while their inputs cross the threshold, and the
+latch outputs, logic and strobe make up the rest. The result is 1.3 to 1.5 uW at tt against the 0.3 uW planned,
+and 2.5 uW at ff_hot.
+
+## Conversions with this cell
+
+`signoff sim signoff/halis.toml convert --corner tt --samples 0 --at vin_vr=0.3` stopped at the bench's 9-minute
+limit. The same deck, run by hand in its folder with signoff's start-up file, took 1000 s of one core and converted
++0.3 VR to code 1232 against 1229 (+3 LSB13), with a residue of -311.5 mV. The earlier cell, run beside it on the
+same machine, took 817 s and gave 1228 (-1 LSB13) with a residue of -293.7 mV. The new cell makes a conversion about
+22% slower, and on this machine even the earlier cell no longer fits the 9-minute limit.
+
+RESIDUE_RESULT
+
+## Failures found and fixed
+
+**Crowbar current of the first double tail.** The first version had NMOS latch inputs that held the outputs low
+and a strobed PMOS latch tail. While the drains fell, 5.4 uA ran through tail and inputs for 300 ns, so the cell
+drew 3.8 uW at 1 MHz, and decisions came 300 to 430 ns after the strobe. The latch inputs became PMOS devices that
+are off while the drains sit at vdd.
+
+**Strobe kicked the bias.** With the strobe switch below the tail mirror, the mirror's source fell by 0.8 V at each
+strobe and pulled ib down through 260 fF of gate capacitance. The tail carried 40% of its current, and integration
+began 80 ns late. The switch now sits above the mirror.
+
+**Runaway node under a long, narrow PMOS.** A PMOS of W = 0.42 um, L = 8 um, and later 1 um by 12 um, feeding the
+latch through a strobe switch left a node of under 0.5 fF between them. In the kit's model that node ran to -8 V
+and, in a 0.1 ns run, to -27 V at the strobe edge, which no circuit can do. The limiter now feeds the latch inputs
+directly, with its gate at vss, because the inputs are off while the strobe is low.
+
+**Offset of the cross-coupled PMOS.** In the double tail with a cross-coupled PMOS pair carrying the latch current,
+5 mV of threshold on one PMOS moved the input offset by 0.9 to 1.6 mV, and 30 seeds gave a sigma of 1.67 mV
+(3 sigma of 5.0 mV). The decision was made while the PMOS pair set the current and the drains' holds had little
+gain left. The inverter latch moves the offset by 0.18 mV for the same step, and with the pair grown from 24 to
+40 um2 the sigma is 0.94 mV.
+
+**Decisions and the SR latch followed the solver.** At the conversion decks' 10 ns step with `trtol=1`, the SR latch
+flipped with neither set nor reset asserted while the regenerative latch sat near balance (0 V, 3 uV), and d glitched
+for about 10 ns. This happened with the trapezoidal rule and with Gear integration alike, and decisions at plus and
+minus 3 uV came out differently at 10 ns and at 1 ns. `reltol=1e-4` cured both, but a conversion at tt then ran
+past 15 minutes, so the decks keep their settings and the circuit was changed instead. The SR latch uses L = 1 um
+devices, whose nodes carry charge of their own, and a 5 um by 5 um MIM capacitor (about 50 fF) on each latch output
+slows the regeneration below the step. With both, every decision at 10 ns equals the one at 0.05 ns at all three
+corners (comparator_step), and no glitch is left.
+
+**Latch lifted above vdd.** When the drains were reset, their gate coupling through the latch inputs and holds
+lifted the winning output and the limiter node to 2.4 V. The outputs are now cleared by small NMOS devices on strn,
+which act as soon as the strobe falls, and the highest node stays at 1.80 V.
+
+## Open items
+
+The first stage discharges fully in every decision, so a floating top plate moves by up to 200 mV in common mode
+while the strobe is high. The charge returns at reset, leaving 74 to 91 uV differential after eight decisions.
+Stopping the tail once the latch has decided would cut the common-mode kick and about a third of the power.
+
+The comparator noise is not yet in a model SNDR, because the model is not built.
+
+Mismatch is simulated at tt only.
+
+The earlier cell held two comparators that shared only the SR latch, a dynamic latch on the integrator outputs and
+a static preamplifier with a PMOS-input latch on the top plates. Its failures (a preamplifier memory of 1 to 2 us,
+an idle pair loading the preamplifier, latch inputs starved at 0.2 uA) went with it.
