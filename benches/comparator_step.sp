@@ -72,25 +72,29 @@ let both_high = vecmax((v(d_g) gt half)*(v(db_g) gt half)) + vecmax((v(d_h) gt h
 * the same at a 0.05 ns step
 reset
 tran 0.05n 6.1u 0 0.05n
+* Count the 0.5 mV inputs, which must not follow the step, apart from the ties of 3 uV and 0 V, whose
+* outcome is set by noise in silicon and by the integration error in a run
 let step_dependent_decisions = 0
+let tie_decisions_following_step = 0
 let k = 0
 while k lt 5
   let tstep = (k + 2)*1u - 5n
   meas tran dg find v(d_g) at=$&tstep
   meas tran dh find v(d_h) at=$&tstep
-  if (dg gt tran1.half) ne tran1.decisions[2*k]
-    echo "top-plate decision of cycle $&k follows the step"
-    let step_dependent_decisions = step_dependent_decisions + 1
+  let moved = ((dg gt tran1.half) ne tran1.decisions[2*k]) + ((dh gt tran1.half) ne tran1.decisions[2*k + 1])
+  if moved gt 0
+    echo "decision of cycle $&k follows the step on $&moved inputs"
   end
-  if (dh gt tran1.half) ne tran1.decisions[2*k + 1]
-    echo "integrator-input decision of cycle $&k follows the step"
-    let step_dependent_decisions = step_dependent_decisions + 1
+  if k lt 2
+    let step_dependent_decisions = step_dependent_decisions + moved
+  else
+    let tie_decisions_following_step = tie_decisions_following_step + moved
   end
   let k = k + 1
 end
 let both_high_fine = vecmax((v(d_g) gt tran1.half)*(v(db_g) gt tran1.half)) + vecmax((v(d_h) gt tran1.half)*(v(db_h) gt tran1.half))
 let weak_levels = tran1.weak_levels
 let both_high = tran1.both_high
-print weak_levels both_high both_high_fine step_dependent_decisions
+print weak_levels both_high both_high_fine step_dependent_decisions tie_decisions_following_step
 .endc
 .end
