@@ -9,7 +9,8 @@ item stands in ``signoff/pending``.
 
 Rows 12 to 16 come from working the change to one shared comparator through before it was designed. Their
 figures come from small scratch decks on the kit's models (schematic, ideal sources) where they say "run", and from
-hand calculation elsewhere.
+hand calculation elsewhere. Rows 17 to 24 are faults found later in the landed design, and rows 25 to 27 come from a
+second reading of the plan, each worked as a case.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +161,97 @@ hand calculation elsewhere.
      - Budget the comparator noise beside the C5 kT/C and OTA noise, from a .noise estimate of the first stage
        labelled as an estimate, and size its integration node for at most 0.4 mV rms.
      - Rows sndr and sndr_stretch of the model testbench with the comparator noise term included.
+   * - 17
+     - One tt conversion took 268 s on one machine and 458 s on another, and over 540 s with eight runs side by
+       side, so the whole sign-off needed about 360 core-minutes and ran into the convert bench's time limit on
+       the slower machine. A 50 us record counted about 400 accepted time points a microsecond, most of them
+       20 ps steps forced by the default 10 fC charge floor of the truncation-error check on every minimum gate
+       at each clock edge, and about six Newton iterations a point.
+     - serious
+     - The conversion decks raise the charge floor to 100 fC, which leaves the integrator's charges under the
+       relative tolerance, and allow a 50 ns step between edges (200 ns at 125 kHz). The residue of a tt
+       conversion moved by 1.1 mV against a run with a 1 fC floor. Every bench's ``minutes`` follows the
+       measured time with eight runs side by side.
+     - The CI log's run times and the README's measured conversion time.
+   * - 18
+     - The comparator held two regenerative comparators that shared only the SR latch, where one latched
+       comparator is asked for, and d glitched for about 10 ns after most strobes that kept their value.
+     - serious
+     - One double-tail latch with its input chosen by SEL in front of it, and set and reset made exclusive
+       (rows 12 to 16).
+     - Project rows comparator_wrong_decisions and comparator_glitches at every corner; bench ``residue``.
+   * - 19
+     - At ff_hot the static error grew with the input (13 LSB13 at -0.7 and +0.8 VR, 17 near -FS), the same at
+       125 kHz, so the incremental stage lost gain at 70 C.
+     - serious
+     - The cause was charge injection that followed D: when the C5 summing switch opens, part of its channel
+       charge goes to the summing node, and that part depends on how firmly the input plate is held. VRP was
+       held by a 2 um PMOS (3.8 kOhm at ff_hot) and VRN by a 2 um NMOS (0.7 kOhm), so the error acted as a
+       reference error, which the inversion does not cancel. Both VRP switches are now 6 um, and the residue
+       error at +0.8 VR at ff_hot fell from 9.7 to 0.05 LSB13 (integrator testbench, schematic).
+     - Project row integrator_dc_error (integrator alone, at -0.7 and +0.8 VR, both modes, every corner);
+       row static_error.
+   * - 20
+     - The OTA rows were taken with ideal bias sources and ideal capacitors for the SAR bottom plates, and the
+       settling bench left the outputs unloaded while its two integrators shared one pair of input resistors.
+     - serious
+     - ``ota_ac`` biases each OTA with the current that a transient of the bias cell and the clock generator
+       gives at that rate and corner; ``step`` runs both cells itself. The outputs carry the sardac and
+       comparator cells in their sampling state, and each integrator has its own sources.
+     - Rows ota_gain_fast to cm_pm_slow and project row settle_error_pct at every corner.
+   * - 21
+     - The leaf schematics were grids of devices with a label on every pin, written by a generator, so no
+       designer could read a circuit from them.
+     - minor
+     - The OTA, CMFB, intcap and comparator are drawn by hand, each matched against the device list that it
+       replaced with netgen before the list was removed.
+     - ``make schematic-check``; the drawn cells' own sign-off configurations.
+   * - 22
+     - The 125 kHz phase margin at ff_hot was 63 degrees and the CM loop's 51, and extraction adds capacitance
+       at the first-stage and output nodes.
+     - minor
+     - The OTA and CMFB are drawn with their wire loads taken from extraction, and the OTA rows are judged on
+       the extracted cells.
+     - Rows ota_pm_slow and cm_pm_slow on the extracted OTA and CMFB.
+   * - 23
+     - One input between +0.9 and +1 VR gave a code 51 LSB13 low, with a residue of -674 mV, outside the SAR's
+       range. The counter came out 2 lower than an ideal loop, as one decision counted otherwise than it acted
+       would make it, and the same deck run outside sign-off converted within 7 LSB13. With exactly balanced
+       integrator outputs both set inputs of the NOR latch stayed high through the phase (row 15), so d was
+       left to numerical resolution when the strobe ended.
+     - serious
+     - Exclusive set and reset (row 15): an unresolved latch leaves d as it was, so the reference switches and
+       the counter see the same decision.
+     - Project row static_error_fullscale at +0.95 VR at tt. ``make sweep`` converts the whole range at tt with
+       steps of 0.01 VR from 0.9 to 1 VR at both ends; it has not been run with the new comparator yet (listed).
+   * - 24
+     - The C5 summing-plate switches are wide transmission gates instead of the bootstrapped switches of the
+       plan, which could leave charge on C5 at the slow crossings.
+     - minor
+     - None yet. The crossing runs of the step bench decide whether the gates settle within settle_error_pct at
+       every crossing, or whether the bootstrapped switches are built.
+     - Project row settle_error_pct at every corner; ``make crossings``, not run yet (listed).
+   * - 25
+     - After a change from 125 kHz to 1 MHz the bias branches must rise eightfold from about 10 nA, with the
+       start-up circuit off, and no bench changed MODE.
+     - serious
+     - The bias bench switches its clock from 1 MHz to 125 kHz and back, and bias_settle_cycles takes the worse
+       direction, which is the change to 1 MHz (17 cycles at every corner against the 32-cycle wait). The
+       sequencer starts the wait when it acknowledges the new mode, and the divider follows within two cycles.
+     - Project row bias_settle_cycles. A transistor conversion right after a change to 1 MHz is not run, for its
+       cost (listed).
+   * - 26
+     - After a supply ramp the summing nodes and outputs sit near 0 V, where the NMOS input pair is off and the
+       CMFB can only lower the sink current, so the first code after power-up could be wrong.
+     - serious
+     - The OTA's latch detector pulls both first-stage nodes down whenever its CM control falls well below its
+       working level, which lifts the outputs, and C3 is shorted through the reset and the bias wait.
+     - Project row first_code_after_ramp: one conversion from a 10 us supply ramp at ss_cold.
+   * - 27
+     - Ripple at half the clock has one edge a cycle, and the supply bench placed every edge at CLK rising,
+       far from the sampling edge at PH1 falling and the SAR strobe at PH2 rising.
+     - serious
+     - The supply bench places the edges at CLK rising for -0.7 and +0.8 VR, 2 ns before CLK falls (just
+       before PH1 falls) for -0.2 VR and 20 ns after CLK falls (just before PH2 rises) for +0.3 VR, each in
+       both polarities.
+     - Row supply_rejection at ss_cold and ff_hot.

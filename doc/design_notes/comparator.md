@@ -4,7 +4,7 @@ One latched comparator with an SR latch serves both stages of the converter. Tra
 integrator outputs (inp, inn, while sel is low) or the SAR top plates (dacp, dacn, while sel is high) on one input
 pair. The strobe is ph1 while sel is low and ph2 while sel is high. sel changes only at STEP, while both phases are
 low, so no gate moves while the top plates float. The drawing is cells/comparator.sch, and its picture is
-doc/img/comparator_sch.png (`make comparator-image`).
+doc/img/comparator_sch.png (`make schematic-images`).
 
 ![Comparator schematic](../img/comparator_sch.png)
 
