@@ -7,7 +7,7 @@ vinn_source vinn_s 0 {vcm-vin_vr*vr/2}
 .control
 set num_threads=1
 save v(xdut.outp) v(xdut.outn) v(vinp_s) v(vinn_s) v(vrp_s) v(vrn_s) v(done) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 10n 87u 0 50n
+tran 10n 83u 0 50n
 
 * Record the residue that the SAR converts, held by the integrator until the next reset
 let residue_v = v(xdut.outp)-v(xdut.outn)

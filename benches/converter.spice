@@ -6,7 +6,7 @@
 * Supply, with an optional ramp and square ripple
 * A conversion lasts an odd number of ripple half-periods, so conversions after the ripple starts alternate in
 * polarity.
-.param vcm=0.9 supply_start=1 tramp=1n rst_release=5u mode_level=0 mode_change=1
+.param vcm=0.9 supply_start=1 tramp=1n rst_release=1u mode_level=0 mode_change=1
 .param ripple=0 ripple_start=1 ripple_phase=0
 vsupply vdd_dc 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
 vripple vdd_a vdd_dc pulse(0 {ripple} {ripple_start+ripple_phase} 2n 2n 998n 2u)

@@ -1,4 +1,4 @@
-# Comparator offset over 30 mismatch seeds at the typical corner
+# Comparator offset over 30 mismatch seeds at the typical corner, outside CI
 .PHONY: comparator-offset
-comparator-offset:
-	signoff sim -j 2 $(CONFIG) comparator_offset --samples 30 --out build/signoff/comparator_offset
+comparator-offset: all
+	signoff run signoff/offset/offset.toml -j $(shell nproc) --out build/signoff/comparator_offset

@@ -26,47 +26,35 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 
 ## Results
 
-Every transistor figure below is from the schematic (leaf netlists with the kit symbols' junction areas and
-estimated wire loads, no layout). They come from the spec table of the CI run of commit d6c18f8 on 2026-12-20
-(`.ci/run` on a clean clone, `signoff run signoff/halis.toml` ending SIGNOFF OPEN, about 48 minutes on 8 cores).
+This change has not been signed off as a whole. A run of `.ci/run` on a clean clone of it was stopped after its
+first eight conversion runs, because the whole run would not have finished within the session (see Run time). The
+figures below each name the run that made them, and every one is from the schematic unless it says otherwise.
 
-| Row | Limit | Result | Worst at | Source |
-|---|---|---|---|---|
-| Static error at 1 MHz, typical corner | at most 16 LSB13 | 4 LSB13 | tt, -0.7 VR | schematic |
-| Static error at 1 MHz, every corner | at most 16 LSB13 | 13 LSB13 | ff_hot, -0.7 VR | schematic |
-| Static error at 1 MHz, 3 mismatch seeds | at most 16 LSB13 | 5 LSB13 | tt, +0.8 VR | schematic |
-| Code shift from 50 mV supply ripple, both phases | at most 8 LSB13 | 3 LSB13 | ff_hot, -0.2 VR | schematic |
-| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 81.0 / 77.8 dB | ss_cold | schematic |
-| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 110.1 / 63.0 deg | ff_hot | schematic |
-| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 64.6 / 51.1 deg | ff_hot | schematic |
-| OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 7.93 to 8.03 | all corners | schematic |
-| Bias start after a 10 us supply ramp | at most 200 us | 19 us | ss_cold | schematic |
-| Power at 1 MHz / 125 kHz | at most 25 / 5 uW | 18.4 / 2.43 uW | tt | schematic |
-| Static error at 125 kHz (stretch) | at most 8 LSB13 | 13 LSB13, missed | ff_hot, -0.7 VR | schematic |
-| Model SNDR, model agreement, controller bench and flow | | not built yet | | |
-
-Project rows, from the same run:
-
-| Row | Limit | Result | Worst at |
+| Row | Limit | Result | Run |
 |---|---|---|---|
-| residue_error, five inputs chosen by residue, second of two conversions | at most 16 LSB13 | 13 LSB13 | tt, +0.5031 VR |
-| settle_error_pct, charge left on C5 after a 0.9 V step | at most 0.1% | 0.064% | ss_cold |
-| bias_settle_cycles, after a clock change | at most 24 | 17 | all corners |
-| bias_ripple_pct, tail current under 50 mV ripple | at most 5% | 0.95% | ss_cold |
-| bias_start_dc, bias start with the supply up at t = 0 | at most 20 us | 14 us | ss_cold |
-| comparator_wrong_decisions, moving integrator output | 0 | 0 | all corners |
+| Static error at 1 MHz, tt | at most 16 LSB13 | 4 LSB13 (+3, +3, +1, -4 at -0.7, -0.2, +0.3, +0.8 VR) | the stopped CI run |
+| Static error at 1 MHz, ss_cold | at most 16 LSB13 | 4 LSB13 (+3, +2, 0, -4) | the stopped CI run |
+| Static error at 1 MHz, ff_hot | at most 16 LSB13 | 3 LSB13 at -0.7 VR, 2 at +0.8 VR | decks run by hand after the VRP switch change, previous comparator |
+| Static error at 125 kHz, ff_hot (stretch) | at most 8 LSB13 | 3 LSB13 at -0.7 VR | deck run by hand, previous comparator |
+| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 81.0 / 77.8 dB | `signoff sim` of ota_ac on the bias cell's currents, ss_cold |
+| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 115.5 / 75.8 deg | the same, ff_hot |
+| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 67.8 / 54.0 deg | the same, worst corner |
+| Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.067% | `signoff sim` of step, tt, 1 MHz |
+| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 2.1 LSB13 | `signoff sim` of integrator_dc, tt, +0.8 VR |
+| Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 | `signoff sim` of comparator and comparator_step, three corners |
+| Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | 2.9 mV | `make comparator-offset` |
 
-The static error at ff_hot grows with the input (4 LSB13 at -0.2 VR, 13 at -0.7 and +0.8 VR), and the residue
-moves with the input there instead of staying at -0.6 VR. The cause was charge from C5's summing switch that
-followed the comparator decision, because the VRP switch held its plate more weakly than the VRN switch. The VRP
-switches are now 6 um wide (design note "Integrator gain error at ff_hot"), and the table above predates that
-change. The planted fault (the bias cell's PMOS decoupling capacitor returned to vss) was caught by bias_ripple_pct.
-`signoff/pending` lists every row and part that is not met or not built yet.
+The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
+`signoff/cmfb.toml` and `signoff/intcap.toml`). The extracted OTA keeps at least 82 dB of DC gain at every corner and the
+extracted CMFB holds the output common mode within 4 mV of VCM. The extracted intcap gives a step 2.0 to 2.9% short
+of g = 1, which is still open, so the converter benches simulate intcap's schematic for now. The previous landing's
+figures (CI run of commit d6c18f8) are in the README of commit 11f7df5, and the rows that are not met or not built yet are listed
+in `signoff/pending`.
 
 ## Getting started
 
 The project needs the tools of a chip-design machine on the PATH (ngspice 45 with its XSPICE code models and
-vlnggen, xschem, Magic, Verilator, g++ and make), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
+vlnggen, xschem, Magic, Netgen, KLayout, Verilator, g++ and make), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
 sign-off command that judges the design against its specification. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -78,8 +66,11 @@ make convert
 ```
 
 `make schematic-check` matches each hand-drawn schematic against the device list it replaced, with netgen.
-`make images` redraws the schematic and layout pictures in `doc/img`, which also needs KLayout and `rsvg-convert`
-(Debian's librsvg2-bin).
+`make images` redraws the schematic and layout pictures in `doc/img`, which also needs `rsvg-convert` (Debian's
+librsvg2-bin). Three longer runs are make targets outside CI, whose results go in the design notes:
+`make sweep` converts the whole input range at tt, `make crossings` runs the block benches at the crossings of
+the supply, temperature, process and passive ranges, and `make comparator-offset` draws 30 mismatch seeds of the
+comparator.
 
 Run the tests:
 
@@ -90,23 +81,27 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source, runs
 `signoff run` on every configuration in `signoff/`, runs the tests and prints `signoff/pending`.
 
-One conversion run (reset, the 32-cycle bias wait and one 47-cycle conversion, 87 us simulated) took 268 s on
-one core at tt and 252 s at ss_cold, each measured as `signoff sim signoff/halis.toml convert --samples 0 --at
-vin_vr=0.3` with one other run beside it on an 8-core machine. A whole sign-off run takes about 48 minutes on
-8 cores, and every bench's `minutes` keeps it under 100 minutes even if every run hits its limit.
+## Run time
+
+One conversion run (reset, the 32-cycle bias wait and one 47-cycle conversion) took about 12.5 minutes of one core
+with eight runs side by side on the machine of this change's stopped CI run, and about 6 minutes with four. The
+conversion decks' tolerances cut the Newton iterations of a run by 41% (see the conversion testbench note), and
+the shared comparator made a run about 22% slower again. The whole sign-off needs about 70 conversion-lengths of
+simulation, which is more than the 180 core-minutes that CI may take, so that item is listed in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells` | xschem schematics of the leaf cells: `ota` and `cmfb` are drawn by hand, the others are generated by `tools/mksch.py` from `cells/src` |
+| `cells` | xschem schematics of the leaf cells: `ota`, `cmfb`, `intcap` (with its switch groups) and `comparator` are drawn by hand, `scbm`, `clockgen` and `sardac` are still generated by `tools/mksch.py` from `cells/src` |
 | `cells/src` | the leaf cells not yet drawn, as device lists with the reason for each size beside the device |
-| `layout` | Magic scripts that draw the layout of each drawn cell (`make layout` writes `build/gds`) |
+| `layout` | Magic scripts that draw the layout of `ota`, `cmfb` and `intcap` (`make layout` writes `build/gds`) |
 | `spice` | the levels above the leaves: `integrator`, `sar` and the top `halis` |
 | `rtl` | the conversion control in SystemVerilog, and its co-simulation wrapper |
-| `benches` | ngspice testbenches, one per bench of `signoff/halis.toml`, and the script that runs the two decks of ota_ac |
+| `benches` | ngspice testbenches, one per bench of the configurations, and the script that runs the two decks of ota_ac |
 | `halis` | the Python error extractor and the code assembly |
-| `signoff` | the sign-off configuration, the locked limits and the list of open items |
+| `tools` | the schematic generator of the cells not yet drawn, the controller build, the writer of the ota_ac deck and the layout picture script |
+| `signoff` | the converter's configuration, one analog configuration for each drawn cell, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
 | `doc` | the design review, the design notes and their pictures (`make images`) |
 
 ## Tools and packages

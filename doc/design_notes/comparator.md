@@ -91,7 +91,8 @@ through the decision as in the SAR.
 
 **Random offset.** Over 30 mismatch seeds at tt the top-plate offset has a mean of 0.08 mV and a sigma of
 0.94 mV, so the 3-sigma band runs from -2.75 to +2.91 mV against one SAR LSB of 3.35 mV at the top plates (row
-comparator_offset_3sigma). By the kit's threshold coefficient the pair alone gives about 0.75 mV of that sigma. A
+comparator_offset_3sigma of signoff/offset/offset.toml, which `make comparator-offset` runs outside CI because its
+30 runs cost more than CI can give). By the kit's threshold coefficient the pair alone gives about 0.75 mV of that sigma. A
 5 mV threshold step on one latch input or one hold moves the offset by 0.18 mV, and on one cross-coupled device by
 under 0.01 mV (single-device steps in the offset testbench).
 
@@ -114,7 +115,11 @@ limit. The same deck, run by hand in its folder with signoff's start-up file, to
 same machine, took 817 s and gave 1228 (-1 LSB13) with a residue of -293.7 mV. The new cell makes a conversion about
 22% slower, and on this machine even the earlier cell no longer fits the 9-minute limit.
 
-RESIDUE_RESULT
+With the conversion decks' present settings (100 fC charge floor, 50 ns step limit, reset released at 5 us), a run
+of `.ci/run` on a clean clone of this change was stopped after its first eight conversion runs, for time. Those
+runs converted the four specified inputs within 4 LSB13 at tt (+3, +3, +1 and -4 LSB13 at -0.7, -0.2, +0.3 and
++0.8 VR) and at ss_cold (+3, +2, 0 and -4 LSB13), from the schematic. Each took about 12.5 minutes of
+one core with eight runs side by side. The residue bench was not run with this cell.
 
 ## Failures found and fixed
 
