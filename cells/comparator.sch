@@ -399,7 +399,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=Mlh1 L=8 W=0.42 nf=1 mult=1 mo
 N 400 -100 430 -100 {lab=vss}
 C {devices/lab_pin.sym} 430 -100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {holds o1 low until di1 falls,
-weak so the inverter switches near 1 V} 50 -40 0 0 0.15 0.15 {}
+weak so the inverter switches
+late in the integration} 50 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -100 0 1 {name=Mlh2 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 600 -100 570 -100 {lab=vss}
 C {devices/lab_pin.sym} 570 -100 0 1 {name=l97 sig_type=std_logic lab=vss}

@@ -65,7 +65,7 @@ no layout). They come from these runs of this change:
 
 - `signoff sim signoff/halis.toml comparator --corner tt,ss_cold,ff_hot` (folder build/signoff/cmp_main)
 - `signoff sim signoff/halis.toml comparator_step --corner tt,ss_cold,ff_hot`
-- `make comparator-offset`, 30 mismatch seeds at tt
+- `make comparator-offset`, 30 mismatch seeds at tt (folder build/signoff/comparator_offset)
 - `signoff sim signoff/halis.toml comparator_noise --corner tt`
 
 | Figure | tt | ss_cold | ff_hot |
@@ -74,38 +74,39 @@ no layout). They come from these runs of this change:
 | glitches of d and db, nine comparators | 0 | 0 | 0 |
 | small_wrong_decisions, plus and minus 0.5 mV in both modes | 0 | 0 | 0 |
 | weak_levels, d not at a full level at STEP, 0 V to 0.5 mV in both modes | 0 | 0 | 0 |
-| step_dependent_decisions, 10 ns against 0.05 ns step, 0 V, 3 uV and 0.5 mV in both modes | 0 | 0 | 0 |
+| decisions at 0 V and plus and minus 3 uV that follow the step, 10 ns against 0.05 ns, of 10 | 4 | 1 | 3 |
 | offset_mv, systematic, either input | 0.00 | 0.00 | 0.00 |
 | sar_offset_spread_mv, integrator held at -VR, 0 and +VR | 0.00 | 0.00 | 0.00 |
-| delay_ns, top plates, 1 mV after 200 mV of the other sign, 125 kHz | 520 | 536 | 518 |
-| kick_mv, one floating top plate, common mode during the decision | 179 | 163 | 199 |
-| kick_diff_mv, differential, during the decision | 0.073 | 0.073 | 0.072 |
-| kick_left_uv, differential charge left on floating top plates after eight decisions | 74 | 91 | 76 |
-| kick_left_cm_mv, common mode left after eight decisions | -13.6 | -13.1 | -13.4 |
-| power_int_uw, 1 MHz, sel low | 1.49 | 1.16 | 2.48 |
-| power_dac_uw, 1 MHz, sel high | 1.30 | 1.00 | 2.29 |
+| delay_ns, top plates, 1 mV after 200 mV of the other sign, 125 kHz | 590 | 666 | 563 |
+| kick_mv, one floating top plate, common mode during the decision | 177 | 167 | 199 |
+| kick_diff_mv, differential, during the decision | 0.072 | 0.072 | 0.071 |
+| kick_left_uv, differential charge left on floating top plates after eight decisions | 182 | 223 | 80 |
+| kick_left_cm_mv, common mode left after eight decisions | -13.2 | -12.5 | -13.0 |
+| power_int_uw, 1 MHz, sel low | 1.87 | 1.38 | 3.40 |
+| power_dac_uw, 1 MHz, sel high | 1.66 | 1.22 | 3.17 |
 
 The offsets are found from ramps of 0.24 mV a strobe, so a systematic offset and a spread below that step read as
 zero. Every bench feeds the top plates through a switch that closes during ph1 and opens before ph2, so they float
 through the decision as in the SAR.
 
-**Random offset.** Over 30 mismatch seeds at tt the top-plate offset has a mean of 0.08 mV and a sigma of
-0.94 mV, so the 3-sigma band runs from -2.75 to +2.91 mV against one SAR LSB of 3.35 mV at the top plates (row
-comparator_offset_3sigma of signoff/offset/offset.toml, which `make comparator-offset` runs outside CI because its
-30 runs cost more than CI can give). By the kit's threshold coefficient the pair alone gives about 0.75 mV of that sigma. A
-5 mV threshold step on one latch input or one hold moves the offset by 0.18 mV, and on one cross-coupled device by
-under 0.01 mV (single-device steps in the offset testbench).
+**Random offset.** Over 30 mismatch seeds at tt (`make comparator-offset`) the top-plate offset has a mean of
+0.12 mV and a sigma of 0.96 mV, so the 3-sigma band runs from -2.77 to +3.01 mV against one SAR LSB of 3.35 mV at
+the top plates (row comparator_offset_3sigma of signoff/offset/offset.toml, which `make comparator-offset` runs
+outside CI, because its 30 runs cost more than CI can give). By the kit's threshold coefficient the pair alone gives about
+0.75 mV of that sigma. A 5 mV threshold step on one latch input or one hold moves the offset by 0.18 mV, and on one
+cross-coupled device by under 0.01 mV (single-device steps in the offset testbench).
 
 **Noise (estimate).** At tt and 1 MHz the drains fall by 0.8 V within 44 ns of the strobe, which is taken as the
-integration time, though the latch switches later. The input pair held at its integration bias has an input-referred density of 49 nV per root Hz at 10 MHz
-(`.noise` of a copy of the pair in comparator_noise). Averaged over the integration time, that gives 0.16 mV rms at
-the input, against the 0.4 mV budget. This is an estimate: ngspice devices are silent in a transient, and the
-latch's own noise is left out, divided by the first-stage gain.
+integration time, though the latch switches later. The input pair held at its integration bias has an
+input-referred density of 49 nV per root Hz at 10 MHz (`.noise` of a copy of the pair in comparator_noise).
+Averaged over the integration time, that gives 0.16 mV rms at the input, against the 0.4 mV budget. This is an
+estimate: ngspice devices are silent in a transient, and the latch's own noise, divided by the first-stage gain, is
+left out.
 
 **Power.** The two first-stage drains swing fully every cycle into about 80 fF each (estimated from the device
-sizes), which costs about 0.5 uW at 1 MHz, and the bias diode takes 0.18 uW. The latch inverters conduct while their inputs cross the threshold, and the
-latch outputs, logic and strobe make up the rest. The result is 1.3 to 1.5 uW at tt against the 0.3 uW planned,
-and 2.5 uW at ff_hot.
+sizes), which costs about 0.5 uW at 1 MHz, and the bias diode takes 0.18 uW. The latch inverters conduct while
+their inputs cross the threshold, the 50 fF latch capacitors add about 0.2 uW (estimate), and the logic and strobe
+make up the rest. The result is 1.7 to 1.9 uW at tt against the 0.3 uW planned, and 3.4 uW at ff_hot.
 
 ## Conversions with this cell
 
@@ -115,11 +116,15 @@ limit. The same deck, run by hand in its folder with signoff's start-up file, to
 same machine, took 817 s and gave 1228 (-1 LSB13) with a residue of -293.7 mV. The new cell makes a conversion about
 22% slower, and on this machine even the earlier cell no longer fits the 9-minute limit.
 
-With the conversion decks' present settings (100 fC charge floor, 50 ns step limit, reset released at 5 us), a run
+`signoff sim signoff/halis.toml residue --corner tt --at vin_vr=0.5031` stopped at its 12-minute limit as well.
+Run by hand in the same way (1445 s), the second conversion gave 2062 against 2061 (+1 LSB13), where the sign-off
+run of the earlier cell recorded 13 LSB13 at this input.
+
+With the conversion decks' later settings (100 fC charge floor, 50 ns step limit, reset released at 5 us), a run
 of `.ci/run` on a clean clone of this change was stopped after its first eight conversion runs, for time. Those
 runs converted the four specified inputs within 4 LSB13 at tt (+3, +3, +1 and -4 LSB13 at -0.7, -0.2, +0.3 and
-+0.8 VR) and at ss_cold (+3, +2, 0 and -4 LSB13), from the schematic. Each took about 12.5 minutes of
-one core with eight runs side by side. The residue bench was not run with this cell.
++0.8 VR) and at ss_cold (+3, +2, 0 and -4 LSB13), from the schematic. Each took about 12.5 minutes of one core
+with eight runs side by side.
 
 ## Failures found and fixed
 
@@ -141,7 +146,7 @@ directly, with its gate at vss, because the inputs are off while the strobe is l
 5 mV of threshold on one PMOS moved the input offset by 0.9 to 1.6 mV, and 30 seeds gave a sigma of 1.67 mV
 (3 sigma of 5.0 mV). The decision was made while the PMOS pair set the current and the drains' holds had little
 gain left. The inverter latch moves the offset by 0.18 mV for the same step, and with the pair grown from 24 to
-40 um2 the sigma is 0.94 mV.
+40 um2 the sigma is 0.96 mV.
 
 **Decisions and the SR latch followed the solver.** At the conversion decks' 10 ns step with `trtol=1`, the SR latch
 flipped with neither set nor reset asserted while the regenerative latch sat near balance (0 V, 3 uV), and d glitched
@@ -149,18 +154,35 @@ for about 10 ns. This happened with the trapezoidal rule and with Gear integrati
 minus 3 uV came out differently at 10 ns and at 1 ns. `reltol=1e-4` cured both, but a conversion at tt then ran
 past 15 minutes, so the decks keep their settings and the circuit was changed instead. The SR latch uses L = 1 um
 devices, whose nodes carry charge of their own, and a 5 um by 5 um MIM capacitor (about 50 fF) on each latch output
-slows the regeneration below the step. With both, every decision at 10 ns equals the one at 0.05 ns at all three
-corners (comparator_step), and no glitch is left.
+slows the regeneration below the step. With both, no glitch is left at any corner, and every decision at 0.5 mV is
+the same at 10 ns and at 0.05 ns. Decisions at 0 V and at plus and minus 3 uV still differ in 1 to 4 of the 10 cases
+at each corner (comparator_step, see the open items).
 
 **Latch lifted above vdd.** When the drains were reset, their gate coupling through the latch inputs and holds
 lifted the winning output and the limiter node to 2.4 V. The outputs are now cleared by small NMOS devices on strn,
-which act as soon as the strobe falls, and the highest node stays at 1.80 V.
+which act as soon as the strobe falls, and in a 30 us run of one comparator at tt the highest node stays at 1.80 V.
 
 ## Open items
 
+The larger input pair and its gates load each top plate more. The sar_dac testbench at tt with this cell, run by
+hand in its folder (217 s) after `signoff sim signoff/halis.toml sar_dac --corner tt` stopped at its 5-minute limit
+beside another run, gives a DAC gain of 0.745 (0.857 with the earlier cell), one SAR LSB of 2.91 mV at the top
+plates (3.35 mV), a DNL of 0.096 LSB, an offset of -0.29 LSB and decisions_ok = 1. Against the new LSB the
+comparator's 3-sigma offset of 3.01 mV is 1.03 LSB, just over the budget of one LSB, although it meets the
+3.35 mV of row comparator_offset_3sigma. A wider pair lowers the offset faster than the extra load shrinks the
+LSB (by an estimate from these two runs, 60 um2 a side would give about 0.9 LSB), and is the next step. The figures
+of the DAC note are still those of the earlier cell.
+
+At the conversion decks' settings, decisions at 0 V and at plus and minus 3 uV follow the step (4, 1 and 3 of 10
+at tt, ss_cold and ff_hot at a 10 ns step, and 4 of 10 at tt with the later 100 fC charge floor and 50 ns step limit).
+Row comparator_step_decisions therefore counts the decisions at plus and minus 0.5 mV, which never follow the step,
+and the bench prints the ties apart. 3 uV makes about
+80 uV between the drains, less than the solver's tolerance of about 1.8 mV at 1.8 V, and `reltol=1e-4`, which
+made them agree, slows a conversion past 15 minutes. Such inputs lie within 0.03 LSB13 of a code edge.
+
 The first stage discharges fully in every decision, so a floating top plate moves by up to 200 mV in common mode
-while the strobe is high. The charge returns at reset, leaving 74 to 91 uV differential after eight decisions.
-Stopping the tail once the latch has decided would cut the common-mode kick and about a third of the power.
+while the strobe is high. The charge returns at reset, leaving 80 to 223 uV differential (at most 0.07 SAR LSB)
+after eight decisions. Stopping the tail once the latch has decided would cut the common-mode kick.
 
 The comparator noise is not yet in a model SNDR, because the model is not built.
 
