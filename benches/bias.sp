@@ -33,15 +33,20 @@ Rinn vcm inn 1k
 Xota vdd 0 inp inn outp outn cmc ib_ota ota
 Xcmfb vdd 0 outp outn vcm cmc ib_cmfb ph1 ph1b ph2 ph2b cmfb
 
+* tail current, read on a replica of the OTA's tail device on the OTA's own bias node
+* The OTA is simulated from its extracted layout, whose devices carry no schematic names to probe.
+XMtailrep tailrep ib_ota 0 0 sky130_fd_pr__nfet_01v8 L=2 W=16 nf=8
+Vtaildrain tailrep 0 0.33
+
 * comparator bias input
 XMcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 
-.save @m.xota.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmota.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmcmfb.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmcmp.msky130_fd_pr__pfet_01v8[id] v(vramp) i(vcg) i(vsc) v(clka) v(ph1) v(ph1d) v(ph2) v(ph2d) v(step)
+.save i(vtaildrain) @m.xbias.xmota.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmcmfb.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmcmp.msky130_fd_pr__pfet_01v8[id] v(vramp) i(vcg) i(vsc) v(clka) v(ph1) v(ph1d) v(ph2) v(ph2d) v(step)
 
 .control
 set num_threads=1
 tran 5n 448u
-let it = @m.xota.xmtail.msky130_fd_pr__nfet_01v8[id]
+let it = -i(vtaildrain)
 let vmid = 0.5 * v(vramp)[length(v(vramp)) - 1]
 
 * period averages of the tail current
@@ -199,7 +204,7 @@ end
 let vsup = v(vramp)[length(v(vramp)) - 1]
 alter @vramp[pwl] = [ 0 $&vsup 10u $&vsup ]
 tran 5n 40u
-let it = @m.xota.xmtail.msky130_fd_pr__nfet_01v8[id]
+let it = -i(vtaildrain)
 let n4 = 40
 let a4 = vector(n4)
 let k = 0

@@ -18,7 +18,7 @@ Note that the detector needs the clock. Without it the switched-capacitor resist
 
 ## Results
 
-The bias bench (benches/bias.sp) runs the cell with the clock generator, the integrator OTA and the CMFB. It ramps vdd in 10 us with the clock at 1 MHz, changes to 125 kHz and back, and then adds 50 mV of square ripple at half the clock. A second transient starts with the supply already up, from the DC operating point, with the clock at 1 MHz. Every figure is taken from period averages of the OTA tail current. The table is from `signoff sim` of the bias bench on the schematic at each corner; the rows that sign-off judges gave the same values in the CI run of commit d6c18f8.
+The bias bench (benches/bias.sp) runs the cell with the clock generator, the integrator OTA and the CMFB. It ramps vdd in 10 us with the clock at 1 MHz, changes to 125 kHz and back, and then adds 50 mV of square ripple at half the clock. A second transient starts with the supply already up, from the DC operating point, with the clock at 1 MHz. Every figure is taken from period averages of the OTA tail current. Since the OTA is simulated from its extracted layout, whose devices carry no schematic names, the bench reads that current on a replica of the tail device (W = 16 um, L = 2 um, eight fingers) whose gate is the OTA's own bias node and whose drain is held at 0.33 V, the tail node's level at VCM. The table is from `signoff sim` of the bias bench on the schematic at each corner; the rows that sign-off judges gave the same values in the CI run of commit d6c18f8.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
