@@ -246,7 +246,8 @@ second reading of the plan, each worked as a case.
      - serious
      - The OTA's latch detector pulls both first-stage nodes down whenever its CM control falls well below its
        working level, which lifts the outputs, and C3 is shorted through the reset and the bias wait.
-     - Project row first_code_after_ramp: one conversion from a 10 us supply ramp at ss_cold.
+     - Project row first_code_after_ramp: one conversion from a 10 us supply ramp at ss_cold (4 LSB13 at
+       +0.8 VR in a ``signoff sim`` run of this change).
    * - 27
      - Ripple at half the clock has one edge a cycle, and the supply bench placed every edge at CLK rising,
        far from the sampling edge at PH1 falling and the SAR strobe at PH2 rising.

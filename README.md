@@ -36,9 +36,11 @@ figures below each name the run that made them, and every one is from the schema
 | Static error at 1 MHz, ss_cold | at most 16 LSB13 | 4 LSB13 (+3, +2, 0, -4) | the stopped CI run |
 | Static error at 1 MHz, ff_hot | at most 16 LSB13 | 3 LSB13 at -0.7 VR, 2 at +0.8 VR | decks run by hand after the VRP switch change, previous comparator |
 | Static error at 125 kHz, ff_hot (stretch) | at most 8 LSB13 | 3 LSB13 at -0.7 VR | deck run by hand, previous comparator |
+| OTA tail current, 1 MHz over 125 kHz; bias start after a 10 us ramp | 6.5 to 9.5; at most 200 us | 8.14; 18 us | `signoff sim` of bias, tt, extracted OTA and CMFB |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 81.0 / 77.8 dB | `signoff sim` of ota_ac on the bias cell's currents, ss_cold |
 | OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 115.5 / 75.8 deg | the same, ff_hot |
 | CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 67.8 / 54.0 deg | the same, worst corner |
+| First code after a 10 us supply ramp, ss_cold, +0.8 VR (project row) | at most 16 LSB13 | 4 LSB13 | `signoff sim` of convert_ramp |
 | Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.067% | `signoff sim` of step, tt, 1 MHz |
 | Integrator residue against its charge equations (project row) | at most 4 LSB13 | 2.1 LSB13 | `signoff sim` of integrator_dc, tt, +0.8 VR |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 | `signoff sim` of comparator and comparator_step, three corners |
