@@ -255,4 +255,5 @@ second reading of the plan, each worked as a case.
      - The supply bench places the edges at CLK rising for -0.7 and +0.8 VR, 2 ns before CLK falls (just
        before PH1 falls) for -0.2 VR and 20 ns after CLK falls (just before PH2 rises) for +0.3 VR, each in
        both polarities.
-     - Row supply_rejection at ss_cold and ff_hot.
+     - Row supply_rejection at ss_cold and ff_hot (1 LSB13 at ss_cold, -0.2 VR and at ff_hot, +0.3 VR in
+       ``signoff sim`` runs of this change).

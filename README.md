@@ -34,7 +34,9 @@ figures below each name the run that made them, and every one is from the schema
 |---|---|---|---|
 | Static error at 1 MHz, tt | at most 16 LSB13 | 4 LSB13 (+3, +3, +1, -4 at -0.7, -0.2, +0.3, +0.8 VR) | the stopped CI run |
 | Static error at 1 MHz, ss_cold | at most 16 LSB13 | 4 LSB13 (+3, +2, 0, -4) | the stopped CI run |
-| Static error at 1 MHz, ff_hot | at most 16 LSB13 | 3 LSB13 at -0.7 VR, 2 at +0.8 VR | decks run by hand after the VRP switch change, previous comparator |
+| Static error at 1 MHz, ff_hot | at most 16 LSB13 | 4 LSB13 at -0.7 VR, 5 at +0.8 VR | `signoff sim` of convert |
+| Code shift from 50 mV ripple at half the clock | at most 8 LSB13 | 1 LSB13 at ss_cold, -0.2 VR (edges before PH1 falls) and at ff_hot, +0.3 VR (edges before PH2 rises) | `signoff sim` of supply |
+| Residue bench, +0.5031 VR, second conversion (project row) | at most 16 LSB13 | 1 LSB13 | `signoff sim` of residue, tt |
 | Static error at 125 kHz, ff_hot (stretch) | at most 8 LSB13 | 3 LSB13 at -0.7 VR | deck run by hand, previous comparator |
 | OTA tail current, 1 MHz over 125 kHz; bias start after a 10 us ramp | 6.5 to 9.5; at most 200 us | 8.14; 18 us | `signoff sim` of bias, tt, extracted OTA and CMFB |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 81.0 / 77.8 dB | `signoff sim` of ota_ac on the bias cell's currents, ss_cold |
