@@ -12,7 +12,7 @@ vsupply vdd_dc 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
 vripple vdd_a vdd_dc pulse(0 {ripple} {ripple_start+ripple_phase} 2n 2n 998n 2u)
 vripple_mean vdd vdd_a pwl(0 0 {ripple_start} 0 {ripple_start+2n} {-ripple/2})
 
-* Keep the latches' regeneration inside the truncation-error control, so that no decision is numerical
+* Match the comparator testbenches' truncation settings
 .option trtol=1
 
 * Raise the charge floor of the truncation-error check from 10 fC to 100 fC
