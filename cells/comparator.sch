@@ -250,12 +250,12 @@ N -1300 540 -1300 600 {lab=dacn}
 C {devices/lab_pin.sym} -1300 660 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {first stage: integrates on its drains while the strobe
 is high, drains reset to vdd while it is low} -780 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -520 0 0 0 {name=Min1 L=2 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -520 0 0 0 {name=Min1 L=1 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N -500 0 -470 0 {lab=vss}
 C {devices/lab_pin.sym} -470 0 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {40 um2 for 0.75 mV sigma,
-weak inversion} -750 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -280 0 0 1 {name=Min2 L=2 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {10 um2, 1.5 mV sigma, a larger
+pair loads the integrator outputs} -750 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -280 0 0 1 {name=Min2 L=1 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N -300 0 -330 0 {lab=vss}
 C {devices/lab_pin.sym} -330 0 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {matched to XMin1} -240 40 0 0 0.15 0.15 {}

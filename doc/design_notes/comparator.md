@@ -45,7 +45,7 @@ d is high when the selected p input is above the n input.
 
 | Device | Size | Reason |
 |---|---|---|
-| input pair XMin1, XMin2 | 20 um by 2 um, two fingers | 40 um2 each, 0.75 mV of pair sigma from threshold alone, weak inversion |
+| input pair XMin1, XMin2 | 10 um by 1 um, two fingers | 10 um2 each, about 1.5 mV of pair sigma from threshold alone, because a larger pair loads the integrator outputs (see the failures) |
 | tail XMtail | 32 um by 2 um | sixteen times the bias diode (4 um by 4 um) |
 | tail switch XMtsw | 1 um by 0.15 um, above the mirror | the mirror's source never moves, so the strobe does not kick ib |
 | drain resets XMrs1, XMrs2 | 0.42 um by 0.5 um | weak, so the strobe edge lifts the drains and the latch little |
@@ -127,6 +127,14 @@ runs converted the four specified inputs within 4 LSB13 at tt (+3, +3, +1 and -4
 with eight runs side by side.
 
 ## Failures found and fixed
+
+**Integrator outputs loaded by the input pair.** With a 20 um by 2 um pair (40 um2 a side), the gates hung on the
+integrator outputs through the input gates while sel is low, and the step testbench missed settle_error_pct:
+0.37% at tt and 0.22% at ff_hot at 1 MHz, 0.12% at ss_cold at 1 MHz and 1.4% at ff_hot at 125 kHz. The pair is now
+10 um by 1 um, and the same testbench gives 0.087% at tt at 1 MHz and 0.013 to 0.056% at ss_cold and ff_hot in both
+modes (`signoff sim` of step on the schematic). The offset figures and the 30-seed run above were taken with the
+larger pair and have not been run again. The smaller pair is expected to about double the sigma, so the offset is
+listed as open.
 
 **Crowbar current of the first double tail.** The first version had NMOS latch inputs that held the outputs low
 and a strobed PMOS latch tail. While the drains fell, 5.4 uA ran through tail and inputs for 300 ns, so the cell
