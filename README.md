@@ -38,20 +38,22 @@ figures below each name the run that made them, and every one is from the schema
 | Code shift from 50 mV ripple at half the clock | at most 8 LSB13 | 1 LSB13 at ss_cold, -0.2 VR (edges before PH1 falls) and at ff_hot, +0.3 VR (edges before PH2 rises) | `signoff sim` of supply |
 | Residue bench, +0.5031 VR, second conversion (project row) | at most 16 LSB13 | 1 LSB13 | `signoff sim` of residue, tt |
 | Static error at 125 kHz, ff_hot (stretch) | at most 8 LSB13 | 3 LSB13 at -0.7 VR | deck run by hand, previous comparator |
-| OTA tail current, 1 MHz over 125 kHz; bias start after a 10 us ramp | 6.5 to 9.5; at most 200 us | 8.14; 18 us | `signoff sim` of bias, tt, extracted OTA and CMFB |
+| OTA tail current, 1 MHz over 125 kHz; bias start after a 10 us ramp | 6.5 to 9.5; at most 200 us | 8.14; 18 us | `signoff sim` of bias, tt, with the extracted OTA and CMFB |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 81.0 / 77.8 dB | `signoff sim` of ota_ac on the bias cell's currents, ss_cold |
 | OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 115.5 / 75.8 deg | the same, ff_hot |
 | CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 67.8 / 54.0 deg | the same, worst corner |
 | First code after a 10 us supply ramp, ss_cold, +0.8 VR (project row) | at most 16 LSB13 | 4 LSB13 | `signoff sim` of convert_ramp |
-| Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.067% | `signoff sim` of step, tt, 1 MHz |
+| Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.087% | `signoff sim` of step, tt, 1 MHz, with the comparator's final 10 um2 pair |
 | Integrator residue against its charge equations (project row) | at most 4 LSB13 | 2.1 LSB13 | `signoff sim` of integrator_dc, tt, +0.8 VR |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 | `signoff sim` of comparator and comparator_step, three corners |
-| Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | 2.9 mV | `make comparator-offset` |
+| Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | 3.0 mV with the earlier 40 um2 pair, not run with the final pair | `make comparator-offset` |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
 `signoff/cmfb.toml` and `signoff/intcap.toml`). The extracted OTA keeps at least 82 dB of DC gain at every corner and the
 extracted CMFB holds the output common mode within 4 mV of VCM. The extracted intcap gives a step 2.0 to 2.9% short
-of g = 1, which is still open, so the converter benches simulate intcap's schematic for now. The previous landing's
+of g = 1, and with the extracted OTA and CMFB the step testbench missed its settling limit, so the converter and OTA
+benches simulate the schematics of all three for now (both listed). The rows above whose run names extracted cells
+were taken before that change; the others come from the schematics. The previous landing's
 figures (CI run of commit d6c18f8) are in the README of commit 11f7df5, and the rows that are not met or not built yet are listed
 in `signoff/pending`.
 
