@@ -28,7 +28,10 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 
 This change has not been signed off as a whole. A run of `.ci/run` on a clean clone of it was stopped after its
 first eight conversion runs, because the whole run would not have finished within the session (see Run time). The
-figures below each name the run that made them, and every one is from the schematic unless it says otherwise.
+figures below each name the run that made them. The conversion, supply, residue, ramp and bias runs were made
+before the last two changes of this change (the comparator's input pair cut from 40 to 10 um2 a side, and the OTA
+and CMFB simulated from their schematics again), with the extracted OTA and CMFB in the converter. The CI run after
+this change lands is the first whole run of its final state.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -52,8 +55,7 @@ The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extractio
 `signoff/cmfb.toml` and `signoff/intcap.toml`). The extracted OTA keeps at least 82 dB of DC gain at every corner and the
 extracted CMFB holds the output common mode within 4 mV of VCM. The extracted intcap gives a step 2.0 to 2.9% short
 of g = 1, and with the extracted OTA and CMFB the step testbench missed its settling limit, so the converter and OTA
-benches simulate the schematics of all three for now (both listed). The rows above whose run names extracted cells
-were taken before that change; the others come from the schematics. The previous landing's
+benches simulate the schematics of all three for now (both listed). The previous landing's
 figures (CI run of commit d6c18f8) are in the README of commit 11f7df5, and the rows that are not met or not built yet are listed
 in `signoff/pending`.
 
