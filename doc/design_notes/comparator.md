@@ -136,6 +136,14 @@ modes (`signoff sim` of step on the schematic). The offset figures and the 30-se
 larger pair and have not been run again. The smaller pair is expected to about double the sigma, so the offset is
 listed as open.
 
+This is not settled. With the 10 um2 pair the comparator testbench at ff_hot lost its 125 kHz delay figure: the top
+plates' -1 mV after +200 mV of the other sign was not decided within three strobes, so that run gives no value for
+comparator_wrong_decisions and comparator_glitches (tt and ss_cold met both rows). A pair of 14 um by 1.5 um
+(21 um2) gave 0.015% and 0.011% on the step at 1 MHz, but 1.5% at tt at 125 kHz, and 8 glitches of d at ff_hot.
+Three pair sizes have now been tried (40, 21 and 10 um2), and each misses a different row, so the input stage's
+load on the integrator outputs and its decisions at the 125 kHz bias must be reworked together, for example by
+disconnecting the pair during ph2, when the integrator settles, and reconnecting it early in ph1.
+
 **Crowbar current of the first double tail.** The first version had NMOS latch inputs that held the outputs low
 and a strobed PMOS latch tail. While the drains fell, 5.4 uA ran through tail and inputs for 300 ns, so the cell
 drew 3.8 uW at 1 MHz, and decisions came 300 to 430 ns after the strobe. The latch inputs became PMOS devices that
