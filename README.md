@@ -30,8 +30,9 @@ This change has not been signed off as a whole. A run of `.ci/run` on a clean cl
 first eight conversion runs, because the whole run would not have finished within the session (see Run time). The
 figures below each name the run that made them. The conversion, supply, residue, ramp and bias runs were made
 before the last two changes of this change (the comparator's input pair cut from 40 to 10 um2 a side, and the OTA
-and CMFB simulated from their schematics again), with the extracted OTA and CMFB in the converter. The CI run after
-this change lands is the first whole run of its final state.
+and CMFB simulated from their schematics again), with the extracted OTA and CMFB in the converter. The comparator's
+input pair is not settled: each of the three sizes tried misses a row (comparator note), and with the drawn 10 um2
+pair the comparator testbench gives no value at ff_hot, so the sign-off of this state is expected to fail there.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -48,7 +49,7 @@ this change lands is the first whole run of its final state.
 | First code after a 10 us supply ramp, ss_cold, +0.8 VR (project row) | at most 16 LSB13 | 4 LSB13 | `signoff sim` of convert_ramp |
 | Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.087% | `signoff sim` of step, tt, 1 MHz, with the comparator's final 10 um2 pair |
 | Integrator residue against its charge equations (project row) | at most 4 LSB13 | 2.1 LSB13 | `signoff sim` of integrator_dc, tt, +0.8 VR |
-| Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 | `signoff sim` of comparator and comparator_step, three corners |
+| Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at tt and ss_cold; no value at ff_hot with the 10 um2 pair | `signoff sim` of comparator and comparator_step |
 | Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | 3.0 mV with the earlier 40 um2 pair, not run with the final pair | `make comparator-offset` |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
