@@ -7,6 +7,10 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/halis_ctrl.sv rtl/halis_cosim.sv
 CONFIG := signoff/halis.toml
 
+# xschem takes only the last --tcl option, so every call starts its own with this setup.
+# The cells folder holds the symbols of the drawn cells' own subcircuits.
+XSCHEM_SETUP := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells
+
 .PHONY: all setup netlists schematics logic test signoff convert clean
 all: netlists logic
 

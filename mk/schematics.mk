@@ -6,19 +6,11 @@ CHANGED_SINCE_LIST := comparator
 XSCHEM := xschem --rcfile $(XSCHEMRC) -q -x
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
-# xschem takes only the last --tcl option, so every call starts its own with this setup.
-# The cells folder holds the symbols of the drawn cells' own subcircuits.
-XSCHEM_SETUP := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells
-
 # The device lists were retired at this commit, once each drawing matched its own list less the wire loads.
 DEVICE_LISTS := 11f7df5
 
 # Lists retired later are read from the last commit that still holds them.
 DEVICE_LISTS_intcap = $(shell git log -1 --format=%h --diff-filter=D -- cells/src/intcap.cir)~1
-DEVICE_LISTS_comparator = $(shell git log -1 --format=%h --diff-filter=D -- cells/src/comparator.cir)~1
-
-# Cells not laid out yet keep their estimated wire loads in the drawing
-WIRE_LOADS := comparator
 
 # Drawings in their own subcircuits, whose device names differ from the list
 HIERARCHICAL := intcap
@@ -41,7 +33,7 @@ build/schematic-check/%.out: cells/%.sch tools/mksch.py
 	@mkdir -p $(@D)/drawn $(@D)/list $(HOME)/.xschem
 	@if [ -f cells/src/$*.cir ]; then source="cells/src/$*.cir"; cat $$source; \
 	    else source="$(or $(DEVICE_LISTS_$*),$(DEVICE_LISTS)):cells/src/$*.cir"; git show $$source; fi \
-	    | $(if $(filter $*,$(WIRE_LOADS)),cat,grep -v '^Cwire') | $(or $(SPLIT_$*),cat) > $(@D)/list/$*.cir
+	    | grep -v '^Cwire' | $(or $(SPLIT_$*),cat) > $(@D)/list/$*.cir
 	@echo "schematic-check: $* against its device list, wire loads dropped"
 	python3 tools/mksch.py $(@D)/list/$*.cir $(@D)/list/$*.sch
 	$(XSCHEM) -n -s --tcl '$(XSCHEM_SETUP); set lvs_netlist 1; set top_subckt 1' -o $(@D)/list $(@D)/list/$*.sch
