@@ -157,7 +157,7 @@ cdbk db_k 0 60f
 set num_threads=1
 
 * Run at the conversion testbenches' step and settings, because theirs are the decisions that count
-option trtol=1 chgtol=1e-13
+option trtol=1 chgtol=1e-13 xmu=0.3
 save v(d_a) v(db_a) v(d_b0) v(db_b0) v(d_bp) v(db_bp) v(d_bn) v(db_bn) v(d_c) v(db_c) v(d_d) v(db_d)
 save v(d_e) v(db_e) v(d_f) v(db_f) v(d_k) v(db_k)
 save v(inpa) v(inna) v(xbpsrc) v(xbnsrc) v(dacpb0) v(dacnb0) v(dacpbp) v(dacnbp) v(dacpbn) v(dacnbn) v(dacpk) v(dacnk)

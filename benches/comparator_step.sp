@@ -43,7 +43,7 @@ cdbh db_h 0 60f
 .control
 set num_threads=1
 * Use the conversion testbenches' tolerances first
-option trtol=1 chgtol=1e-13
+option trtol=1 chgtol=1e-13 xmu=0.3
 save v(d_g) v(db_g) v(d_h) v(db_h) v(vddx)
 
 * conversion testbenches' step

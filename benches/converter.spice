@@ -20,6 +20,12 @@ vripple_mean vdd vdd_a pwl(0 0 {ripple_start} 0 {ripple_start+2n} {-ripple/2})
 * forces 20 ps steps. The residue of a tt conversion moved by 1.1 mV against a run with a 1 fC floor.
 .option chgtol=1e-13
 
+* Damp the trapezoidal rule
+* At the pure rule (xmu 0.5) each step's solution carries the last step's capacitor currents, which ring on the
+* stiff logic nodes, and the comparator's latches changed state within one step with no input asserted. 0.3 mixes
+* in backward Euler, at 9% more Newton iterations.
+.option xmu=0.3
+
 * References, each through its source impedance
 vcm_source vcm_s 0 {vcm}
 rcm vcm_s vcm 1k

@@ -136,13 +136,12 @@ modes (`signoff sim` of step on the schematic). The offset figures and the 30-se
 larger pair and have not been run again. The smaller pair is expected to about double the sigma, so the offset is
 listed as open.
 
-This is not settled. With the 10 um2 pair the comparator testbench at ff_hot lost its 125 kHz delay figure: the top
-plates' -1 mV after +200 mV of the other sign was not decided within three strobes, so that run gives no value for
-comparator_wrong_decisions and comparator_glitches (tt and ss_cold met both rows). A pair of 14 um by 1.5 um
-(21 um2) gave 0.015% and 0.011% on the step at 1 MHz, but 1.5% at tt at 125 kHz, and 8 glitches of d at ff_hot.
-Three pair sizes have now been tried (40, 21 and 10 um2), and each misses a different row, so the input stage's
-load on the integrator outputs and its decisions at the 125 kHz bias must be reworked together, for example by
-disconnecting the pair during ph2, when the integrator settles, and reconnecting it early in ph1.
+With the 10 um2 pair the comparator testbench at ff_hot first lost its 125 kHz delay figure: the top plates' -1 mV
+after +200 mV of the other sign was not decided within three strobes. That was the integration rule and not the
+pair (see the failures below), and with `xmu=0.3` the testbench gives 0 wrong decisions and 0 glitches at all three
+corners (`signoff sim` of comparator at each corner). A pair of 14 um by 1.5 um (21 um2) gave 0.015% and 0.011% on
+the step at 1 MHz, but 1.5% at tt at 125 kHz, so the 10 um2 pair stays. The offset figures above were taken with the
+40 um2 pair and have not been run again.
 
 **Crowbar current of the first double tail.** The first version had NMOS latch inputs that held the outputs low
 and a strobed PMOS latch tail. While the drains fell, 5.4 uA ran through tail and inputs for 300 ns, so the cell
@@ -173,6 +172,20 @@ devices, whose nodes carry charge of their own, and a 5 um by 5 um MIM capacitor
 slows the regeneration below the step. With both, no glitch is left at any corner, and every decision at 0.5 mV is
 the same at 10 ns and at 0.05 ns. Decisions at 0 V and at plus and minus 3 uV still differ in 1 to 4 of the 10 cases
 at each corner (comparator_step, see the open items).
+
+**Latch states that the trapezoidal rule made up.** The comparator testbench at ff_hot gave no delay figure in a
+CI run, because the 125 kHz top-plate case (-1 mV after +200 mV) never moved d. A record of that run (`signoff sim`
+of comparator at ff_hot, the same deck rerun with the signoff start-up file) shows the regenerating latch with o2
+110 mV ahead of o1 at 28.38 us, and o1 100 mV ahead one 50 ns step later, with the input unchanged. In a deck of that
+case alone the SR latch changed state 35 ns before reset rose, with set and reset both at 0 V. With the charge floor
+back at 10 fC the SR latch still flipped with both inputs low, at a tie input at tt (29.29 us), and d glitched at
+every corner (6, 4 and 2 counts at tt, ss_cold and ff_hot). At each of these points the latch nodes rang from step
+to step by 10 to 40 mV, which is the trapezoidal rule's own undamped ringing on stiff nodes: each solution carries
+the capacitor currents of the step before. Both Gear integration and the trapezoidal rule with `xmu=0.3` (part
+backward Euler) removed every wrong decision and glitch at all three corners, and comparator_step kept 0
+step-dependent decisions at 0.5 mV. On a tt conversion at +0.3 VR the costs were 159,021 Newton iterations with Gear
+and 127,148 with `xmu=0.3`, against 117,327 for the pure rule, with the same code within 1 LSB13 and the residue
+within 0.8 mV. The conversion decks and both comparator testbenches now use `xmu=0.3` with the 100 fC floor.
 
 **Latch lifted above vdd.** When the drains were reset, their gate coupling through the latch inputs and holds
 lifted the winning output and the limiter node to 2.4 V. The outputs are now cleared by small NMOS devices on strn,
