@@ -87,10 +87,12 @@ N -840 -410 -840 0 {lab=kick}
 N -840 0 -840 330 {lab=kick}
 N -840 0 -800 0 {lab=kick}
 C {devices/lab_pin.sym} -800 0 0 0 {name=l11 sig_type=std_logic lab=kick}
-C {sky130_fd_pr/nfet_01v8.sym} -860 360 0 0 {name=MKN L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {latch detector, matched to
-MC, low whenever MC
-carries its share} -900 410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -860 360 0 0 {name=MKN L=2 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {latch detector, twice MC, low
+while MC carries half its share:
+the pull-up reaches 40 nA at
+125 kHz, ss_cold, as does MC
+with the drawn loads} -900 410 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 360 0 1 {name=l12 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} -840 360 0 0 {name=l13 sig_type=std_logic lab=vss}
 N -840 390 -840 560 {lab=vss}

@@ -172,13 +172,22 @@ set xP0 [expr {-[llength $plist] * $pitch / 2.0}]
 # Pins: n and p for source and drain tracks, g for gate tracks
 set pins {}
 proc pin {band net x} { lappend ::pins [list $band $net $x] }
+
+# SR's output strip takes no track of its own. It joins the neighbouring SI strip of the same net on a
+# short metal2 jumper, because a stub beside SR's summing-node stub adds to C3.
+proc jumped {name net} { expr {[string match MSR* $name] && [string match out* $net]} }
+proc jumper {x y sx} {
+    set nx [expr {$sx < $x + 0.79 ? $sx - 1.14 : $sx + 1.14}]
+    via1 $sx $y v v
+    hwire m2 $y $sx $nx 0.26
+}
 foreach row {n p} list [list $nlist $plist] x0 [list $xN0 $xP0] rail {vss vdd} {
     set k 0
     foreach dev $list {
         lassign $dev name w left gate right
         set x [expr {$x0 + $k * $pitch}]
         foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01}]] {
-            if {$net ne $rail} { pin $row $net $sx }
+            if {$net ne $rail && ![jumped $name $net]} { pin $row $net $sx }
         }
         pin g $gate [expr {$x + 0.79}]
         incr k
@@ -201,20 +210,19 @@ array set plates {
     C5P {t5p a5p} C3P {sump outp} C4P {s4p o4p}
     C5N {t5n a5n} C3N {sumn outn} C4N {s4n o4n}
 }
-# Track order in each channel: each summing node beside its own C5 top plate and a free track,
-# so that no plate but C5's couples into it
-set order {s4p o4p {} t5p sump {} sumn t5n {} o4n s4n {} outp a5p a5n outn}
+# Track order in each channel. The summing nodes and C5's top plates lie farthest from the row above,
+# so that no other plate's stub crosses them, between two grounded shield tracks.
+set order {o4p s4p outp a5p a5n outn s4n o4n shield t5p sump sumn t5n shield}
 
-# Array buses: C5's top plate and the summing node nearest the array, the others beyond wide gaps
+# Array buses on a 0.84 um grid: C5's top plate and the summing node nearest the array, between
+# grounded shield columns, and the other plates beyond a wide gap
 set columns {}
+set shields {}
 foreach side {p n} sign {-1 1} {
-    set k 0
-    foreach net [list t5$side sum$side - s4$side o4$side - out$side a5$side] {
-        if {$net eq "-"} { incr k 3; continue }
+    foreach {net k} [list shield -1 t5$side 0 sum$side 1 shield 3 s4$side 5 o4$side 6 out$side 10 a5$side 11] {
         set x [expr {$sign * ($ax1 + 2.4 + 0.84 * $k)}]
-        set column($net) $x
         lappend columns $x
-        incr k
+        if {$net eq "shield"} { lappend shields $x } else { set column($net) $x }
     }
 }
 
@@ -225,6 +233,14 @@ foreach p $pins {
     dict lappend xs $net $x
 }
 set buses $columns
+
+# Logic columns stay off the spans of C5's top-plate tracks, which float between the phases and would
+# carry a gate's edge into the summing node.
+set keepout {}
+foreach net {t5p t5n} {
+    set list [concat [dict get $xs $net] $column($net)]
+    lappend keepout [list [expr {[tcl::mathfunc::min {*}$list] - 1.5}] [expr {[tcl::mathfunc::max {*}$list] + 1.5}]]
+}
 set vsscolumn [expr {$xN0 - 2.0}]
 lappend columns $vsscolumn
 foreach net [lsort [dict keys $bands]] {
@@ -243,6 +259,7 @@ foreach net [lsort [dict keys $bands]] {
             set free 1
             foreach c $columns { if {abs($c - $x) < 0.8} { set free 0; break } }
             foreach c $buses { if {abs($c - $x) < 3.0} { set free 0; break } }
+            foreach zone $keepout { if {$x > [lindex $zone 0] && $x < [lindex $zone 1]} { set free 0 } }
             if {$free && $best eq {}} { set best $x }
         }
         if {$best ne {}} break
@@ -284,6 +301,17 @@ proc tracks {band} {
             incr first
         }
         incr first
+
+        # The summing-node tracks span the same width mirrored, so that every logic column crossing
+        # one crosses the other.
+        if {[info exists ::span($band,sump)] && [info exists ::span($band,sumn)]} {
+            lassign $::span($band,sump) a1 a2
+            lassign $::span($band,sumn) b1 b2
+            set x1 [expr {min($a1, -$b2)}]
+            set x2 [expr {max($a2, -$b1)}]
+            set ::span($band,sump) [list $x1 $x2]
+            set ::span($band,sumn) [list [expr {-$x2}] [expr {-$x1}]]
+        }
         set kept {}
         foreach span $spans { if {[info exists lo([lindex $span 0])]} { lappend kept $span } }
         set spans $kept
@@ -322,16 +350,22 @@ proc ytrack {band t} {
 }
 proc yof {band net} { ytrack $band $::track($band,$net) }
 
+# SR's source and drain carry metal1 only over the lowest fifth of their strips, where the stubs
+# land, which halves the coupling between C3's plates through the device.
+proc contacts {name} { expr {[string match MSR* $name] ? "viasrc +20 viadrn +20" : ""} }
+
 # NMOS row
 set k 0
 foreach dev $nlist {
     lassign $dev name w left gate right
     set x [expr {$xN0 + $k * $pitch}]
     set last [expr {$k == [llength $nlist] - 1}]
-    device $name nfet_01v8 $x $yN "w $w l 0.15 nf 1 guard 1 botc 0 viagl 100 grc $last viagr [expr {100 * $last}]"
+    device $name nfet_01v8 $x $yN "w $w l 0.15 nf 1 guard 1 botc 0 viagl 100 grc $last viagr [expr {100 * $last}] [contacts $name]"
     foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01}]] {
         if {$net eq "vss"} {
             rect m1 [expr {$sx - 0.115}] [expr {$yN - 0.115}] [expr {$sx + 0.115}] [expr {$yN + 0.6}]
+        } elseif {[jumped $name $net]} {
+            jumper $x [expr {$yN + 0.725}] $sx
         } else {
             set yt [yof n $net]
             via1 $sx [expr {$yN + 0.725}] v v
@@ -353,11 +387,13 @@ foreach dev $plist {
     lassign $dev name w left gate right
     set x [expr {$xP0 + $k * $pitch}]
     set last [expr {$k == [llength $plist] - 1}]
-    device $name pfet_01v8 $x $yP "w $w l 0.15 nf 1 guard 1 topc 0 viagl 100 grc $last viagr [expr {100 * $last}]"
+    device $name pfet_01v8 $x $yP "w $w l 0.15 nf 1 guard 1 topc 0 viagl 100 grc $last viagr [expr {100 * $last}] [contacts $name]"
     if {$w < 4} { rect m1 $x [expr {$yP + $w + 1.195}] [expr {$x + $pitch}] [expr {$yP + 5.3}] }
     foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01}]] {
         if {$net eq "vdd"} {
             rect m1 [expr {$sx - 0.115}] [expr {$yP + $w + 0.7}] [expr {$sx + 0.115}] [expr {$yP + $w + 1.31}]
+        } elseif {[jumped $name $net]} {
+            jumper $x [expr {$yP + 1.085}] $sx
         } else {
             set yt [yof p $net]
             via1 $sx [expr {$yP + 1.085}] v v
@@ -455,6 +491,27 @@ for {set row 0} {$row < 4} {incr row} {
         }
     }
 }
+
+# Shield tracks across every channel, tied to the dummy ring and to the shield columns, which run from
+# the summing nodes' lowest track landing to the top channel
+set yshield0 [tcl::mathfunc::min {*}[lmap net {t5p sump sumn} {yof n $net}]]
+foreach t [lsearch -all $order shield] {
+    for {set r 1} {$r < 5} {incr r} {
+        set yt [expr {[unity $r] - 1.7 - 0.6 * $t}]
+        hwire m2 $yt [tcl::mathfunc::min {*}$shields] [tcl::mathfunc::max {*}$shields]
+        foreach x $shields {
+            via2 $x $yt h
+            box2 m3 $x $yt 0.25 0.25
+            via3 $x $yt
+        }
+        foreach sign {-1 1} {
+            set x [expr {$sign * ($ax1 + 2.4 - 0.84)}]
+            rect m3 [expr {min($sign * $xr, $x)}] [expr {$yt - 0.25}] [expr {max($sign * $xr, $x)}] [expr {$yt + 0.25}]
+        }
+    }
+}
+set ytop [expr {[unity 4] - 1.7 - 0.6 * [lsearch $order shield]}]
+foreach x $shields { vwire m4 $x $yshield0 $ytop }
 
 # Metal4 columns, from the lowest to the highest landing of each net
 foreach net [array names column] {

@@ -90,7 +90,7 @@ set xM7N 12.16
 nmos MB $xMB 2 2 1
 nmos MPB $xMPB 2 2 1
 nmos MC $xMC 2.5 2 1
-nmos MKN $xMKN 2.5 2 1
+nmos MKN $xMKN 5 2 1
 nmos M7P $xM7P 2 2 10
 nmos MKA $xMKA 1 1 1
 nmos MTAIL $xMTAIL 2 2 8
@@ -118,7 +118,9 @@ for {set k 0} {$k < 8} {incr k} { via1 [gate $xMTAIL 2 $k] 2.75 }
 
 # cmc gate track
 hwire m2 3.25 -44.5 -36.2
-foreach x [list $xMC $xMKN] { via1 [gate $x 2 0] 3.25 }
+via1 [gate $xMC 2 0] 3.25
+via1 [gate $xMKN 2 0] 5.75
+vwire m2 [gate $xMKN 2 0] 3.25 5.75 0.26
 
 # NMOS drains
 foreach {x net} [list $xMPB pb $xMC cd $xMKN kick] {

@@ -2,7 +2,7 @@
 DRAWN := ota cmfb intcap comparator
 
 # Drawings changed since their list was retired, which the check therefore leaves out
-CHANGED_SINCE_LIST := comparator
+CHANGED_SINCE_LIST := comparator ota
 XSCHEM := xschem --rcfile $(XSCHEMRC) -q -x
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 

@@ -43,20 +43,21 @@ pair the comparator testbench gives no value at ff_hot, so the sign-off of this 
 | Residue bench, +0.5031 VR, second conversion (project row) | at most 16 LSB13 | 1 LSB13 | `signoff sim` of residue, tt |
 | Static error at 125 kHz, ff_hot (stretch) | at most 8 LSB13 | 3 LSB13 at -0.7 VR | deck run by hand, previous comparator |
 | OTA tail current, 1 MHz over 125 kHz; bias start after a 10 us ramp | 6.5 to 9.5; at most 200 us | 8.14; 18 us | `signoff sim` of bias, tt, with the extracted OTA and CMFB |
-| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 81.0 / 77.8 dB | `signoff sim` of ota_ac on the bias cell's currents, ss_cold |
-| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 115.5 / 75.8 deg | the same, ff_hot |
-| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 67.8 / 54.0 deg | the same, worst corner |
+| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.4 / 79.5 dB | `signoff sim` of ota_ac on the bias cell's currents, extracted OTA, CMFB and intcap, ss_cold |
+| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 114.4 / 78.8 deg | the same, ff_hot |
+| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 59.3 / 50.3 deg | the same, ff_hot |
 | First code after a 10 us supply ramp, ss_cold, +0.8 VR (project row) | at most 16 LSB13 | 4 LSB13 | `signoff sim` of convert_ramp |
-| Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.087% | `signoff sim` of step, tt, 1 MHz, with the comparator's final 10 um2 pair |
+| Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.087% | `signoff sim` of step, ff_hot, 125 kHz, extracted OTA, CMFB and intcap, comparator's 10 um2 pair |
 | Integrator residue against its charge equations (project row) | at most 4 LSB13 | 2.1 LSB13 | `signoff sim` of integrator_dc, tt, +0.8 VR |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at tt and ss_cold; no value at ff_hot with the 10 um2 pair | `signoff sim` of comparator and comparator_step |
 | Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | 3.0 mV with the earlier 40 um2 pair, not run with the final pair | `make comparator-offset` |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
 `signoff/cmfb.toml` and `signoff/intcap.toml`). The extracted OTA keeps at least 82 dB of DC gain at every corner and the
-extracted CMFB holds the output common mode within 4 mV of VCM. The extracted intcap gives a step 2.0 to 2.9% short
-of g = 1, and with the extracted OTA and CMFB the step testbench missed its settling limit, so the converter and OTA
-benches simulate the schematics of all three for now (both listed). The previous landing's
+extracted CMFB holds the output common mode within 4 mV of VCM. The extracted intcap gives a step 0.16 to 0.36% short
+of g = 1 against a limit of 0.8%. The converter benches now simulate all three from their extracted layouts, and the
+step and ota_ac testbenches meet their rows with them at tt, ss_cold and ff_hot (integrator notes). The other converter
+benches have not been run with the extracted cells yet (listed). The previous landing's
 figures (CI run of commit d6c18f8) are in the README of commit 11f7df5, and the rows that are not met or not built yet are listed
 in `signoff/pending`.
 

@@ -55,7 +55,9 @@ xschem takes the subcircuit symbols from `cells`, which every xschem call of the
 
 `layout/intcap.tcl` draws the cell in Magic, and `make layout` writes `build/gds/intcap.gds`. All 97 NMOS and 100 PMOS devices sit in one NMOS row on the vss rail and one PMOS row under the vdd rail, abutted as in the OTA. From the left, each row holds six control buffers and two gates, the p switches, the rest of the logic, the n switches in mirror order, and six more buffers and two gates. The switch blocks sit under the two sides of the capacitor array. The second top-plate driver's PMOS is drawn as two 1 um devices, so the PMOS row has an even count and its gate contacts fall halfway between those of the NMOS row.
 
-Source and drain tracks run on metal3 below the vss rail and above the PMOS row, and gate tracks on metal2 between the rows. Every strip reaches its own track on a metal2 stub, and a net that lands in more than one band gets a metal4 column. The plate nets take the tracks next to the rows in a fixed order, in which each summing node lies between VCM and a reference, and a free track parts them from the logic tracks, which are packed by the left-edge rule. The logic columns keep 3 um from the array buses.
+Source and drain tracks run on metal3 below the vss rail and above the PMOS row, and gate tracks on metal2 between the rows. Every strip reaches its own track on a metal2 stub, and a net that lands in more than one band gets a metal4 column. The plate nets take the tracks next to the rows in a fixed order, in which each summing node lies between VCM and a reference, and a free track parts them from the logic tracks, which are packed by the left-edge rule. The two summing-node tracks of a band span the same width mirrored about the centre line, so that a logic column crossing one also crosses the other. The logic columns keep 3 um from the array buses and stay off the x range of C5's top-plate tracks, which float between the phases.
+
+SR is the only switch whose output strips take no track. Each of its two devices joins its output strip to the neighbouring SI strip of the same net on a 1.14 um metal2 jumper, and its source and drain carry metal1 only over the lowest fifth of the strip (the generator's `viasrc` and `viadrn` of +20), where the stubs land.
 
 The array holds 8 by 6 units at a pitch of 6.595 by 17.4 um. The outer ring of 24 units are dummies whose top plates are tied to their own bottom plates, and the metal3 ring under them goes to vss. The 24 active units take this pattern (top row first), which puts every capacitor's centroid at the centre of the array and mirrors the p side onto the n side:
 
@@ -66,7 +68,9 @@ The array holds 8 by 6 units at a pitch of 6.595 by 17.4 um. The outer ring of 2
 | C4N | C5N | C3N | C3P | C5P | C4P |
 | C5N | C3N | C4N | C4P | C3P | C5P |
 
-Each unit sends its bottom plate down on metal3 and its top plate on metal4 into the channel below its row, where each plate net has its own metal2 track out to its bus on the array's side (p nets on the left, n nets on the right). In each channel a summing node lies only beside its own C5 top plate and a free track.
+Each unit sends its bottom plate down on metal3 and its top plate on metal4 into the channel below its row, where each plate net has its own metal2 track out to its bus on the array's side (p nets on the left, n nets on the right). The channel holds 14 tracks. The eight tracks of C3's and C5's bottom plates and of both C4 plates lie nearest the row above, then a grounded shield track, then t5p, sump, sumn and t5n, then a second shield track. No other plate's stub therefore reaches a summing-node track. The shield tracks run across the array between the shield columns and tie to the dummy ring.
+
+The buses are metal4 columns on a 0.84 um grid beside the array, in this order outward from it: a grounded shield, C5's top plate, the summing node, a second shield, then C4's top and bottom plates and, beyond a wider gap, the output and C5's bottom plate. The shields part the summing-node and C5 buses from the logic columns on one side and from C4's buses on the other.
 
 | Port | Layer | Port | Layer |
 |---|---|---|---|
@@ -78,18 +82,25 @@ The intcap_step testbench runs the cell alone with ideal 1 MHz phases and a beha
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| intcap_step.step_error_pct | -2.52 | -2.05 | -2.94 | extracted layout, `signoff run signoff/intcap.toml` |
+| intcap_step.step_error_pct | -0.35 | -0.36 | -0.16 | extracted layout, `signoff run signoff/intcap.toml` |
+| intcap_step.vo0 (offset after reset) | +0.09 mV | -0.06 mV | +0.06 mV | extracted layout, `signoff sim signoff/intcap.toml intcap_step` at each corner |
 | intcap_step.step_error_pct | +0.31 | -0.002 | -0.002 | schematic, `signoff sim signoff/intcap.toml intcap_step --schematic` at each corner |
-| cell area | 27161 um2 | | | extracted layout, same run |
-| extracted wiring capacitance | 2271 fF | | | extracted layout, same run |
+| cell area | 27161 um2 | | | extracted layout, `signoff run signoff/intcap.toml` |
+| extracted wiring capacitance | 2342 fF in 2280 capacitors | | | extracted layout, same run |
 
-The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the extracted devices to the schematic. The step row is not met and stands in signoff/pending. Magic extracts 2.16 fF between the plates of every unit beside the MIM device, which adds the same to C3, C4 and C5 and leaves the ratio alone. The loss comes from wiring that adds to C3 alone. SR's own strips and stubs add 2.7 fF between each summing node and its output (found by extracting a copy with SR's nets renamed), the other plate wiring 1.6 fF more, against 1.0 fF added to C5. C4 floats during a normal step, and its plates couple each output into both summing nodes. The fix would have to shorten SR's parallel strips or trim C3's units, which the unit array was meant to avoid.
+The run is clean in Magic's rules and in the PDK's KLayout deck, netgen matches the extracted devices to the schematic, and the planted fault (a unit of C3 wired to C5) fails the LVS. Magic extracts 2.16 fF between the plates of every unit beside the MIM device, which adds the same 8.6 fF to C3, C4 and C5 and leaves the ratio alone. Beyond that, the wiring adds 1.7 fF to C3 (sump to outp, 10.3 fF in all) against 0.5 fF to C5 (t5p to a5p, 9.1 fF), which accounts for most of the remaining -0.35%. C4's bottom plate couples 0.4 fF into C5's top plate and its top plate 0.9 fF into the summing node of its own side. The d and db buffers sit beside the p switches, so db_b and db_t still couple 0.2 fF each into t5p with no partner on the n side. Their effect on the converter's static error has not been measured.
 
 ## Layout failures and fixes
 
 The transmission gates first gave the NMOS and PMOS halves of each switch the same instance name, so the kit's generator rebuilt the NMOS instance as a PMOS in the NMOS row. LVS then found 20 NMOS missing, and DRC found n-well in the NMOS row. Each half now carries its own suffix.
 
 The metal3 tracks were first 0.3 um wide at a 0.6 um pitch. The pads of via2 and via3 are taller than the track, so pads on neighbouring tracks came within 0.28 um, and two pads side by side on one track left a notch narrower than the spacing rule. The tracks are now 0.34 um wide at a 0.7 um pitch, as in the CMFB. Tracks shorter than 0.7 um failed the metal3 area rule and are now lengthened to 1.2 um, and the via stacks in the array channels carry a 0.5 um metal3 pad.
+
+The first drawn channel order gave a step 2.0 to 2.9% short of g = 1 (-2.52% tt, -2.05% ss_cold, -2.94% ff_hot). Removing groups of the extracted capacitors from the netlist (a scratch run of the intcap_step testbench) located the loss. C3 carried 4.2 fF of wiring beyond the unit fringe against 0.8 fF on C5, which cost 1.5%. SR alone gave 2.5 fF of it, about half in its parallel stubs and half in its own strips. The floating C4 coupled each output into C5's top plate and the summing node (o4p to t5p 4.3 fF, s4p to sump 4.1 fF) through channel tracks 1.2 um apart and through bus columns 3.4 um apart, which cost about 1%. The channels now place the summing-node group farthest from the units between shield tracks, the buses have shield columns, and SR has its jumper and short metal1, so the step error is now -0.16 to -0.36%.
+
+The new channel order first moved the offset after reset from below 0.2 mV to 0.75 mV at tt and 1.95 mV at ss_cold. The inner shield column pushed several logic columns across the span of one summing-node track only (rst_t coupled 0.22 fF into sump and nothing into sumn, and rst falls just before the offset is read). The summing-node tracks now span the same mirrored width, and the logic columns stay off the x range of C5's top-plate tracks (ph2d_t had coupled 0.18 fF into t5n alone). The offset is now below 0.1 mV at every corner.
+
+The shield columns first stopped at the lower shield track of the top channel, so the upper shield track's via pads on metal4 were isolated and failed the metal4 area rule. The columns now reach the upper track.
 
 The first extracted run gave 3.7 mV of output offset after reset and -5.9% on the step at ss_cold. The column of gin_b stood next to the sump bus and the tracks were packed without regard to the plate nets, so gin and gin_b coupled 3.4 fF into sump and 2.0 fF into sumn, and the output moved by 30 mV in each ph1. The plate nets now take fixed tracks, the logic columns keep away from the buses, and the channel order keeps the summing nodes beside their own C5 plates only. The offset after reset is now below 0.2 mV at every corner.
 

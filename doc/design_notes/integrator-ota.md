@@ -57,6 +57,27 @@ The output sinks were tried at 2.7 uA to save power. The large step then slews o
 
 When the nulling resistor went to 115 kOhm, only XRZP was lengthened, so XRZN stayed at 100 kOhm and the two halves had different zeros. A read of the device list found it. Both are now L = 124 um. With the halves matched, the 125 kHz margin at ff_hot is 63.0 degrees (was 61.9), and settle_error_pct at ss_cold is 0.064% (was 0.077%), from `signoff sim` of ota_ac and step.
 
+## Drawn devices against the schematic
+
+The extracted OTA first lost the 125 kHz CM loop at ss_cold (cm_pm_slow 7.1 deg against 55.7 deg on the schematic, `signoff sim` of ota_ac with the extracted OTA and CMFB and the schematic intcap). The slow CM loop gain had risen by 18 dB at 1 kHz and crossed over with almost -180 deg of phase. Removing every wiring capacitor from the extracted OTA left the margin at 13 deg, and the extracted CMFB alone in the schematic converter kept 55 deg (scratch decks of the hold network at ss_cold, bias currents from the ota_ac run). The cause was therefore in the devices, not the wiring.
+
+The latch detector was half on. At 125 kHz and ss_cold the operating point gave kick at 0.46 V against 0.02 V on the schematic, because XMC carried 40.6 nA against the 39.4 nA of the pull-up XMKP. The kick node has no other load, so XMKA and XMKB added a high-gain path with a low pole to the CM loop. XMC carries less in the layout because the drawn devices conduct differently from the schematic's single instances. The loads, drawn as two 4 um fingers a side, give 85 nA where the single 8 um device of the schematic gives 65 nA, so the CM share falls. The 2 um fingers of the tail and the output sinks give 1.96 uA and 2.68 uA at 1 MHz and ss_cold, against 2.34 uA and 3.19 uA from the schematic's multi-finger instances. The narrow pull-up (W = 0.42 um) also carries 40 nA at 125 kHz, far more than an eighth of the CM control current. XMKN is now 5 um wide, twice XMC, so kick stays at 0.02 V while XMC carries half the pull-up's current or more. The scratch deck then gave 53 deg for the hold network.
+
+With the wider XMKN, `signoff sim` of ota_ac with the extracted OTA, CMFB and intcap (the converter's configuration, comparator with its 10 um2 pair) gives:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| gain_fast_db | 83.3 | 82.4 | 83.5 | 70 min |
+| gain_slow_db | 80.0 | 79.5 | 80.3 | 70 min |
+| pm_fast_deg | 123.5 | 139.4 | 114.4 | 60 min |
+| pm_slow_deg | 82.0 | 80.8 | 78.8 | 60 min |
+| cm_pm_fast_deg | 64.4 | 69.8 | 59.3 | 45 min |
+| cm_pm_slow_deg | 51.3 | 53.2 | 50.3 | 45 min |
+
+The hold network's CM loop at 125 kHz still has the least margin, now at ff_hot (5.3 deg above the limit). The extracted intcap in all twelve networks makes the loop-gain deck take 11 to 13 minutes, so the bench now allows 30.
+
+The sign-off of the drawn OTA (`signoff run signoff/ota.toml`) passes with the wider XMKN, and its extracted DC gain is unchanged (83.3, 82.3 and 83.5 dB). `make schematic-check` now leaves the OTA out, because the drawing no longer equals its retired device list.
+
 ## Start-up
 
 The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic.
@@ -73,7 +94,7 @@ The OTA is drawn by hand in `cells/ota.sch`, with the input pair, loads and outp
 | cell area | 5650 um2 | `signoff run signoff/ota.toml` |
 | open-loop DC gain, outputs held at VCM by a behavioural loop, 250 nA bias | 83.3 dB tt, 82.3 dB ss_cold, 83.5 dB ff_hot | extracted layout, same run |
 
-The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the 34 extracted devices to the schematic.
+The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the 34 extracted devices to the schematic. XMKN is drawn 5 um tall, and its gate contact reaches the cmc track over a short metal2 riser.
 
 ## Layout failures and fixes
 

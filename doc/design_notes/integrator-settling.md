@@ -12,6 +12,16 @@ From `signoff sim` of the step bench on the schematic, after the VRP switches we
 | ss_cold | 0.053% | 0.033% | 258 / 31.3 nA | 0.1% |
 | ff_hot | 0.009% | 0.0002% | 251 / 30.9 nA | 0.1% |
 
+With the drawn OTA, CMFB and intcap extracted (capacitance only, `layout` keys in signoff/halis.toml) and the comparator of cells/comparator.sch with its 10 um2 pair, `signoff sim` of the step bench gives:
+
+| Corner | 1 MHz | 125 kHz | Limit |
+|---|---|---|---|
+| tt | 0.033% | 0.011% | 0.1% |
+| ss_cold | 0.063% | 0.020% | 0.1% |
+| ff_hot | 0.039% | 0.087% | 0.1% |
+
+Before the latch detector's pull-down was widened (OTA note, drawn devices against the schematic), the extracted OTA and CMFB with the schematic intcap gave 0.103% at tt and 0.108% at ff_hot at 1 MHz, and 0.12% at ss_cold and 3.8% at ff_hot at 125 kHz. The 125 kHz case at ff_hot keeps the least margin, against 0.0002% on the schematic.
+
 The bias cell now starts from the DC operating point well within the reset cycles in both modes, so the testbench needs no ideal bias source and no initial condition.
 
 At 1 MHz the large step first slews and then settles with the integration network's crossover. At tt the output still overshoots at the end of ph2 (Vo 1.7 mV above 0.9 V). The earlier testbench, with ideal bias sources and unloaded outputs, gave 0.016% at tt, and the bias cell and the SAR load came in together, so this run does not tell which of the two costs the difference. The testbench's maximum step of one fiftieth of a period makes the figure conservative.
