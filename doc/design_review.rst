@@ -170,8 +170,10 @@ second reading of the plan, each worked as a case.
      - serious
      - The conversion decks raise the charge floor to 100 fC, which leaves the integrator's charges under the
        relative tolerance, and allow a 50 ns step between edges (200 ns at 125 kHz). The residue of a tt
-       conversion moved by 1.1 mV against a run with a 1 fC floor. Every bench's ``minutes`` follows the
-       measured time with eight runs side by side.
+       conversion moved by 1.1 mV against a run with a 1 fC floor. The trapezoidal rule is damped
+       (``xmu=0.3``), because its ringing on the logic nodes let the comparator's latches change state within
+       one step at that floor (comparator note). Every bench's ``minutes`` follows the measured time with eight
+       runs side by side.
      - The CI log's run times and the README's measured conversion time.
    * - 18
      - The comparator held two regenerative comparators that shared only the SR latch, where one latched
