@@ -12,8 +12,8 @@ vsupply vdd_dc 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
 vripple vdd_a vdd_dc pulse(0 {ripple} {ripple_start+ripple_phase} 2n 2n 998n 2u)
 vripple_mean vdd vdd_a pwl(0 0 {ripple_start} 0 {ripple_start+2n} {-ripple/2})
 
-* Match the comparator testbenches' truncation settings
-.option trtol=1
+* ngspice runs any deck with XSPICE devices at trtol 1 unless xtrtol is set, and the comparator testbenches set
+* the same trtol themselves
 
 * Raise the charge floor of the truncation-error check from 10 fC to 100 fC
 * The integrator's charges stay above it, so they keep the relative tolerance, while every minimum gate no longer
