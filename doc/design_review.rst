@@ -223,9 +223,11 @@ second reading of the plan, each worked as a case.
        left to numerical resolution when the strobe ended.
      - serious
      - Exclusive set and reset (row 15): an unresolved latch leaves d as it was, so the reference switches and
-       the counter see the same decision.
-     - Project row static_error_fullscale at +0.95 VR at tt. ``make sweep`` converts the whole range at tt with
-       steps of 0.01 VR from 0.9 to 1 VR at both ends; it has not been run with the new comparator yet (listed).
+       the counter see the same decision. The damped trapezoidal rule of row 17 keeps the solver from changing
+       a latch's state within one step.
+     - Project row static_error_fullscale at +0.95 VR at tt. ``make sweep`` converts the whole range at tt;
+       its steps of 0.01 VR from 0.9 to 1 VR at both ends gave errors within 1 LSB13 with the new comparator
+       (conversion testbench note), and its coarse steps were not run (listed).
    * - 24
      - The C5 summing-plate switches are wide transmission gates instead of the bootstrapped switches of the
        plan, which could leave charge on C5 at the slow crossings.

@@ -145,6 +145,22 @@ than the 180 core-minutes that CI may take, so that item stays in signoff/pendin
 minutes of CPU with five to eight other runs beside it, so the aim of 150 s alone (with the integrator extracted)
 is not met either. The measured time of the last whole run is in the README.
 
+## Input sweep
+
+`make sweep` converts the whole input range at tt (steps of 0.1 VR, and of 0.01 VR from 0.9 to 1 VR at both
+ends). Only the fine steps at both ends were run for this change, with `signoff sim` of convert at tt on the
+schematic (shared comparator, `xmu=0.3`, before the extracted OTA and CMFB were taken into the converter), two
+runs at a time. The coarse steps were not run.
+
+| Inputs | Error (LSB13) |
+|---|---|
+| +0.90 to +0.99 VR | 0 or +1 at each of the ten |
+| +1.00 VR | -1 (code 4095, the top code) |
+| -0.90 to -0.99 VR | 0 or +1 at each of the ten |
+
+No input near either end repeats the 51 LSB13 miss that the previous comparator gave between +0.9 and +1 VR, and
+the project row static_error_fullscale keeps +0.95 VR in every sign-off run.
+
 ## Failures met and fixed
 
 **Decisions that depended on the time step.** With `tran 10n` a latch of the first comparator could regenerate
