@@ -157,6 +157,7 @@ runs at a time. The coarse steps were not run.
 | +0.90 to +0.99 VR | 0 or +1 at each of the ten |
 | +1.00 VR | -1 (code 4095, the top code) |
 | -0.90 to -0.99 VR | 0 or +1 at each of the ten |
+| -1.00 VR | +1 (code -4095) |
 
 No input near either end repeats the 51 LSB13 miss that the previous comparator gave between +0.9 and +1 VR, and
 the project row static_error_fullscale keeps +0.95 VR in every sign-off run.
