@@ -50,7 +50,8 @@ pair the comparator testbench gives no value at ff_hot, so the sign-off of this 
 | Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.087% | `signoff sim` of step, tt, 1 MHz, with the comparator's final 10 um2 pair |
 | Integrator residue against its charge equations (project row) | at most 4 LSB13 | 2.1 LSB13 | `signoff sim` of integrator_dc, tt, +0.8 VR |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at tt and ss_cold; no value at ff_hot with the 10 um2 pair | `signoff sim` of comparator and comparator_step |
-| Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | 3.0 mV with the earlier 40 um2 pair, not run with the final pair | `make comparator-offset` |
+| Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | band -3.95 to +3.82 mV with the final 10 um2 pair, not met | `make comparator-offset` |
+| OTA offset left after the inversion, 3 sigma over 30 seeds (outside CI) | at most 2 LSB13 | 0.87 LSB13 (band -1.14 to +0.60) | `make ota-offset` |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
 `signoff/cmfb.toml` and `signoff/intcap.toml`). The extracted OTA keeps at least 82 dB of DC gain at every corner and the
@@ -76,10 +77,10 @@ make convert
 
 `make schematic-check` matches each hand-drawn schematic against the device list it replaced, with netgen.
 `make images` redraws the schematic and layout pictures in `doc/img`, which also needs `rsvg-convert` (Debian's
-librsvg2-bin). Three longer runs are make targets outside CI, whose results go in the design notes:
+librsvg2-bin). Four longer runs are make targets outside CI, whose results go in the design notes:
 `make sweep` converts the whole input range at tt, `make crossings` runs the block benches at the crossings of
-the supply, temperature, process and passive ranges, and `make comparator-offset` draws 30 mismatch seeds of the
-comparator.
+the supply, temperature, process and passive ranges (results in the crossings design note), and
+`make comparator-offset` and `make ota-offset` draw 30 mismatch seeds of the comparator and of the integrator.
 
 Run the tests:
 

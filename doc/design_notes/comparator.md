@@ -65,7 +65,9 @@ no layout). They come from these runs of this change:
 
 - `signoff sim signoff/halis.toml comparator --corner tt,ss_cold,ff_hot` (folder build/signoff/cmp_main)
 - `signoff sim signoff/halis.toml comparator_step --corner tt,ss_cold,ff_hot`
-- `make comparator-offset`, 30 mismatch seeds at tt (folder build/signoff/comparator_offset)
+- `signoff run signoff/offset/offset.toml -j 1 --out build/signoff/comparator_offset` (the command of
+  `make comparator-offset` with one job), 30 mismatch seeds at tt, with the 10 um2 pair
+- `signoff sim signoff/halis.toml sar_dac --corner tt` (folder build/signoff/wt_cross_sar_dac), with the 10 um2 pair
 - `signoff sim signoff/halis.toml comparator_noise --corner tt`
 
 | Figure | tt | ss_cold | ff_hot |
@@ -89,12 +91,16 @@ The offsets are found from ramps of 0.24 mV a strobe, so a systematic offset and
 zero. Every bench feeds the top plates through a switch that closes during ph1 and opens before ph2, so they float
 through the decision as in the SAR.
 
-**Random offset.** Over 30 mismatch seeds at tt (`make comparator-offset`) the top-plate offset has a mean of
-0.12 mV and a sigma of 0.96 mV, so the 3-sigma band runs from -2.77 to +3.01 mV against one SAR LSB of 3.35 mV at
-the top plates (row comparator_offset_3sigma of signoff/offset/offset.toml, which `make comparator-offset` runs
-outside CI, because its 30 runs cost more than CI can give). By the kit's threshold coefficient the pair alone gives about
-0.75 mV of that sigma. A 5 mV threshold step on one latch input or one hold moves the offset by 0.18 mV, and on one
-cross-coupled device by under 0.01 mV (single-device steps in the offset testbench).
+**Random offset.** Over 30 mismatch seeds at tt with the 10 um2 pair (`make comparator-offset`) the top-plate
+offset has a mean of -0.07 mV and a sigma of 1.30 mV, so the 3-sigma band runs from -3.95 to +3.82 mV. That misses
+row comparator_offset_3sigma of signoff/offset/offset.toml (at most 3.35 mV), which `make comparator-offset` runs
+outside CI because its 30 runs cost more than CI can give. The sar_dac testbench with this pair gives a DAC gain of
+0.870 and one SAR LSB of 3.40 mV at the top plates, so the 3-sigma offset is 1.16 LSB against the budget of one LSB.
+The 40 um2 pair gave a sigma of 0.96 mV (3-sigma band -2.77 to +3.01 mV), so a quarter of the area raised the sigma
+by only 35%, less than the kit's threshold coefficient predicts for the pair alone (0.75 mV at 40 um2, about 1.5 mV
+at 10 um2). A sigma from 30 seeds is itself uncertain by about 13%. A 5 mV threshold step on one latch input or one hold moves the offset by
+0.18 mV, and on one cross-coupled device by under 0.01 mV (single-device steps in the offset testbench, 40 um2
+pair). The 30 runs took 310 s of one core.
 
 **Noise (estimate).** At tt and 1 MHz the drains fall by 0.8 V within 44 ns of the strobe, which is taken as the
 integration time, though the latch switches later. The input pair held at its integration bias has an
@@ -132,16 +138,15 @@ with eight runs side by side.
 integrator outputs through the input gates while sel is low, and the step testbench missed settle_error_pct:
 0.37% at tt and 0.22% at ff_hot at 1 MHz, 0.12% at ss_cold at 1 MHz and 1.4% at ff_hot at 125 kHz. The pair is now
 10 um by 1 um, and the same testbench gives 0.087% at tt at 1 MHz and 0.013 to 0.056% at ss_cold and ff_hot in both
-modes (`signoff sim` of step on the schematic). The offset figures and the 30-seed run above were taken with the
-larger pair and have not been run again. The smaller pair is expected to about double the sigma, so the offset is
-listed as open.
+modes (`signoff sim` of step on the schematic). The systematic offsets in the table above were taken with the larger
+pair and have not been run again. The 30-seed offset with the smaller pair is in the results (sigma 1.30 mV against
+0.96 mV), and it misses its row.
 
 With the 10 um2 pair the comparator testbench at ff_hot first lost its 125 kHz delay figure: the top plates' -1 mV
 after +200 mV of the other sign was not decided within three strobes. That was the integration rule and not the
 pair (see the failures below), and with `xmu=0.3` the testbench gives 0 wrong decisions and 0 glitches at all three
 corners (`signoff sim` of comparator at each corner). A pair of 14 um by 1.5 um (21 um2) gave 0.015% and 0.011% on
-the step at 1 MHz, but 1.5% at tt at 125 kHz, so the 10 um2 pair stays. The offset figures above were taken with the
-40 um2 pair and have not been run again.
+the step at 1 MHz, but 1.5% at tt at 125 kHz, so the 10 um2 pair stays.
 
 **Crowbar current of the first double tail.** The first version had NMOS latch inputs that held the outputs low
 and a strobed PMOS latch tail. While the drains fell, 5.4 uA ran through tail and inputs for 300 ns, so the cell
@@ -193,14 +198,13 @@ which act as soon as the strobe falls, and in a 30 us run of one comparator at t
 
 ## Open items
 
-The larger input pair and its gates load each top plate more. The sar_dac testbench at tt with this cell, run by
-hand in its folder (217 s) after `signoff sim signoff/halis.toml sar_dac --corner tt` stopped at its 5-minute limit
-beside another run, gives a DAC gain of 0.745 (0.857 with the earlier cell), one SAR LSB of 2.91 mV at the top
-plates (3.35 mV), a DNL of 0.096 LSB, an offset of -0.29 LSB and decisions_ok = 1. Against the new LSB the
-comparator's 3-sigma offset of 3.01 mV is 1.03 LSB, just over the budget of one LSB, although it meets the
-3.35 mV of row comparator_offset_3sigma. A wider pair lowers the offset faster than the extra load shrinks the
-LSB (by an estimate from these two runs, 60 um2 a side would give about 0.9 LSB), and is the next step. The figures
-of the DAC note are still those of the earlier cell.
+The comparator's 3-sigma offset with the 10 um2 pair is 3.95 mV on its far side, 1.16 SAR LSB against the budget
+of one LSB and over the 3.35 mV of row comparator_offset_3sigma. The pair can't grow, because the integrator's
+settling limits it (21 um2 missed the step at 125 kHz), so the offset has to come down elsewhere in the cell, or
+the budget has to move. The sar_dac testbench with this pair (221 s of one core at tt) gives a DAC
+gain of 0.870 (0.745 with the 40 um2 pair, 0.857 with the earlier cell), one SAR LSB of 3.40 mV at the top plates, a
+DNL of 0.023 LSB, an offset of -0.007 LSB and decisions_ok = 1. The figures of the DAC note are still those of the
+earlier cell.
 
 At the conversion decks' settings, decisions at 0 V and at plus and minus 3 uV follow the step (4, 1 and 3 of 10
 at tt, ss_cold and ff_hot at a 10 ns step, and 4 of 10 at tt with the later 100 fC charge floor and 50 ns step limit).
@@ -214,6 +218,11 @@ while the strobe is high. The charge returns at reset, leaving 80 to 223 uV diff
 after eight decisions. Stopping the tail once the latch has decided would cut the common-mode kick.
 
 The comparator noise is not yet in a model SNDR, because the model is not built.
+
+At the crossing corner ff_rc_high (ff, 1.95 V, 70 C, capacitors high) the comparator bench counts 2 glitches: the SR
+latch of comparator K lost its state within one 49 ns solver step, with set and reset both low, and a 10 ns step
+limit removes them. The L = 1 um SR latch and the 50 fF latch capacitors no longer hold the state through such a
+step there (crossings note).
 
 Mismatch is simulated at tt only.
 

@@ -39,6 +39,20 @@ The smallest margins are the 125 kHz ones: the reset network's differential loop
 
 The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance. The hold network at ss_cold then read a crossover at 27 MHz and a margin of -158 deg, because the ratio rose above 0 dB again above 40 MHz. The two injections together give a crossover at 10.6 MHz, where the phase leads by 53 deg, which is 127 deg from -180 deg. Elsewhere the voltage injection read the crossovers high and the margins low (the reset network at 125 kHz: 67.1 deg at tt and 62.8 deg at ff_hot with the voltage alone), so the figures of the earlier testbench were conservative.
 
+## Offset left after the charge inversion
+
+The charge inversion cancels the OTA offset that each integration step adds, but not the offset that the reset leaves on the outputs or the part that the inversion itself adds. The ota_offset testbench (`benches/ota_offset.sp`, run with `make ota-offset`) measures what is left. It runs the integrator (ota, cmfb and intcap from their schematics, phases from the clockgen cell, 250 nA and 100 nA bias from ideal sources) with a zero input through 9 kOhm. After 8 reset cycles for the CMFB to settle, it resets once, integrates two steps with d high and then low, inverts, and integrates two swapped steps with d high and then low. Every ideal Vo after the reset is then zero, so Vo at the end of ph2 of the last step is the error, and the steps' own offsets and the C4 to C3 ratio drop out. The figure is that Vo in LSB13 at the residue (128 Vo / VR), which is also the code error it causes. The testbench takes 16 us of simulated time and about 40 s of one core.
+
+Row ota_offset_3sigma of `signoff/offset/ota_offset.toml` holds the 3-sigma spread over 30 mismatch seeds at tt to 2 LSB13. The static error budget gives 3 LSB13 at 3 sigma to the OTA offset left by the halving and inversion steps, of which the inversion takes about two of the three offsets.
+
+| Figure, 30 seeds at tt | Mean | Sigma | 3-sigma band |
+|---|---|---|---|
+| offset_lsb, Vo after the sequence | -0.27 LSB13 | 0.29 LSB13 | -1.14 to +0.60 LSB13 |
+| reset_offset_mv, Vo at the end of the reset cycle | -0.19 mV | 0.93 mV | -2.97 to +2.60 mV |
+| inversion_sum_mv, Vo before plus Vo after the inversion | -1.28 mV | 2.19 mV | -7.83 to +5.28 mV |
+
+These figures are from the schematic, run `signoff run signoff/offset/ota_offset.toml -j 1 --out build/signoff/ota_offset` (the command of `make ota-offset` with one job, 1150 s of one core for the 30 seeds). The row is met with a 3-sigma spread of 0.87 LSB13 (3.4 mV at Vo). Over the 30 seeds the final Vo follows the reset offset with a slope of 1.19 and a residual sigma of 0.26 mV, so the inversion leaves about 1.2 times the offset that the OTA shows in unity feedback, not the 2 that the budget assumed. The mean of -0.27 LSB13 is the charge injection of the sequence, which every seed shares (-0.19 LSB13 without mismatch). The halving step's own g Vos is not in this testbench, and adds about one more offset to the residue.
+
 ## Design failures and fixes
 
 The OTA first settled with both outputs at vss. During reset C3 is shorted, so the input common mode equals the output common mode, and at 0 V the pair and tail are off, the first-stage nodes sit at vdd and nothing pulls them down. The CMFB can't recover from this state because it can only act through the pair's current. A latch detector (XMKN, XMKP) now compares XMC's drive against a 50 nA pull-up and turns on XMKA and XMKB, which pull both first-stage nodes down, whenever cmc falls well below its working level.
@@ -59,7 +73,7 @@ When the nulling resistor went to 115 kOhm, only XRZP was lengthened, so XRZN st
 
 ## Start-up
 
-The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic.
+The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic. At the crossing corner ss_rc_low (ss, 1.65 V, 0 C, resistors and capacitors low) and 125 kHz, the detector also fires on the large step of the step testbench and drives the output common mode into a limit cycle, which leaves 1.10% on C5 (crossings note). Its threshold has to move further below the working level of cmc without losing the low start-up state.
 
 
 ## Schematic and layout

@@ -34,6 +34,20 @@ At ss_cold a transmission gate at VCM is in weak inversion on both sides, and it
 | S11 (C4 to the summing node) | TG | 8 + 8 | about 33 kOhm | 7 ns |
 | CMFB switches (50 fF) | TG or NMOS | 0.5 | below 400 kOhm | below 20 ns |
 
-The switches on the C5 summing plate are wide transmission gates in this first cut, not bootstrapped switches. At 33 kOhm and 200 fF they add a pole near 24 MHz to the integration loop, which crosses over near 2.2 MHz at 1 MHz, so they cost about 5 degrees of margin. A bootstrapped switch of 1 um would be 1.1 kOhm. It replaces these gates if the step testbench at ss_cold misses 0.1%.
+The switches on the C5 summing plate are wide transmission gates in this first cut, not bootstrapped switches. At 33 kOhm and 200 fF they add a pole near 24 MHz to the integration loop, which crosses over near 2.2 MHz at 1 MHz, so they cost about 5 degrees of margin. A bootstrapped switch of 1 um would be 1.1 kOhm. It replaces these gates if the step testbench misses 0.1% at a corner where the gates are the cause.
 
 The VRP switch is wider than its on-resistance rule asks. At 2 um it held its input plate more weakly than the VRN switch, so the summing switch's charge split differently on the two sides and followed the decision (design note "Integrator gain error at ff_hot").
+
+## Transmission gates at the crossing corners
+
+The step testbench at the four crossing corners (`make crossings`, see the crossings note) decides whether the gates on the C5 summing plate are enough. The figures are settle_error_pct, the charge left on C5 at the end of ph2, from the schematic.
+
+| Corner | 1 MHz | 125 kHz |
+|---|---|---|
+| ff_hot_low (ff, 1.65 V, 70 C, res and cap low) | 0.029% | 0.010% |
+| ss_hot (ss, 1.65 V, 70 C, res and cap high) | 0.038% | 0.019% |
+| ss_rc_low (ss, 1.65 V, 0 C, res and cap low) | 0.027% | 1.10% |
+| ff_rc_high (ff, 1.95 V, 70 C, res and cap high) | 0.0004% | 0.016% |
+
+At 1 MHz, where the gates' resistance counts most, every corner settles within the 0.1% limit, and so does 125 kHz at three corners. The miss at ss_rc_low and 125 kHz is not the gates. The OTA's output common mode runs in a limit cycle of about 1.3 us there, driven by its latch detector (see the crossings note), and Vo is still 29 mV past its final value when ph2 ends. A scratch copy with the detector's pull-up halved gave 0.062% at that corner. Because that cycle hides whatever the gates leave at that corner, the plan's bootstrapped switches stay an open item until the OTA is fixed and the step is run there again.
+
