@@ -26,41 +26,40 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 
 ## Results
 
-This change has not been signed off as a whole. A run of `.ci/run` on a clean clone of it was stopped after its
-first eight conversion runs, because the whole run would not have finished within the session (see Run time). The
-figures below each name the run that made them. The conversion, supply, residue, ramp and bias runs were made
-before the last two changes of this change (the comparator's input pair cut from 40 to 10 um2 a side, and the OTA
-and CMFB simulated from their schematics again), with the extracted OTA and CMFB in the converter. The comparator's
-input pair is not settled: each of the three sizes tried misses a row (comparator note), and with the drawn 10 um2
-pair the comparator testbench gives no value at ff_hot, so the sign-off of this state is expected to fail there.
+The figures below come from one run of `.ci/run` on a clean clone of commit a2b2d3e on this project's 8-core
+machine, which ended with every configuration signed off or open (`SIGNOFF OPEN` for the converter, whose only
+failing rows are those of the model, the controller's checks and its flow, not built yet) and the tests passed.
+Later commits changed only design notes, the open-items list and the configurations outside CI. The OTA and CMFB
+are simulated from their extracted layouts (capacitance only) in every converter bench; the other cells from
+their schematics.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Static error at 1 MHz, tt | at most 16 LSB13 | 4 LSB13 (+3, +3, +1, -4 at -0.7, -0.2, +0.3, +0.8 VR) | the stopped CI run |
-| Static error at 1 MHz, ss_cold | at most 16 LSB13 | 4 LSB13 (+3, +2, 0, -4) | the stopped CI run |
-| Static error at 1 MHz, ff_hot | at most 16 LSB13 | 4 LSB13 at -0.7 VR, 5 at +0.8 VR | `signoff sim` of convert |
-| Code shift from 50 mV ripple at half the clock | at most 8 LSB13 | 1 LSB13 at ss_cold, -0.2 VR (edges before PH1 falls) and at ff_hot, +0.3 VR (edges before PH2 rises) | `signoff sim` of supply |
-| Residue bench, +0.5031 VR, second conversion (project row) | at most 16 LSB13 | 1 LSB13 | `signoff sim` of residue, tt |
-| Static error at 125 kHz, ff_hot (stretch) | at most 8 LSB13 | 3 LSB13 at -0.7 VR | deck run by hand, previous comparator |
-| OTA tail current, 1 MHz over 125 kHz; bias start after a 10 us ramp | 6.5 to 9.5; at most 200 us | 8.14; 18 us | `signoff sim` of bias, tt, with the extracted OTA and CMFB |
-| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.4 / 79.5 dB | `signoff sim` of ota_ac on the bias cell's currents, extracted OTA, CMFB and intcap, ss_cold |
-| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 114.4 / 78.8 deg | the same, ff_hot |
-| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 59.3 / 50.3 deg | the same, ff_hot |
-| First code after a 10 us supply ramp, ss_cold, +0.8 VR (project row) | at most 16 LSB13 | 4 LSB13 | `signoff sim` of convert_ramp |
-| Charge left on C5 after a 0.9 V step (project row) | at most 0.1% | 0.087% | `signoff sim` of step, ff_hot, 125 kHz, extracted OTA, CMFB and intcap, comparator's 10 um2 pair |
-| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 2.1 LSB13 | `signoff sim` of integrator_dc, tt, +0.8 VR |
-| Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at tt and ss_cold; no value at ff_hot with the 10 um2 pair | `signoff sim` of comparator and comparator_step |
-| Comparator offset, 3 sigma over 30 seeds (outside CI) | at most 3.35 mV | band -3.95 to +3.82 mV with the final 10 um2 pair, not met | `make comparator-offset` |
-| OTA offset left after the inversion, 3 sigma over 30 seeds (outside CI) | at most 2 LSB13 | 0.87 LSB13 (band -1.14 to +0.60) | `make ota-offset` |
+| Row | Limit | Result (worst of the run) |
+|---|---|---|
+| Static error at 1 MHz, tt, ss_cold, ff_hot, and three mismatch seeds at tt | at most 16 LSB13 | 2 LSB13 (every run 0 to 2) |
+| Static error at 125 kHz (stretch) | at most 8 LSB13 | 2 LSB13 |
+| Static error at +0.95 VR, tt (project row) | at most 16 LSB13 | 1 LSB13 |
+| Code shift from 50 mV ripple at half the clock, ss_cold and ff_hot | at most 8 LSB13 | 1 LSB13 |
+| Residue bench, five inputs, second conversion (project row) | at most 16 LSB13 | 2 LSB13 |
+| First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 0 LSB13 |
+| Supply power at 1 MHz / 125 kHz, tt | at most 25 / 5 uW | 19.4 / 2.55 uW |
+| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.4 / 79.5 dB (ss_cold), extracted OTA |
+| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 117.4 / 76.5 deg (ff_hot), extracted OTA |
+| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 58.4 / 50.2 deg (ff_hot), extracted OTA and CMFB |
+| OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 8.08 to 8.17 |
+| Bias start after a 10 us ramp / from the operating point | at most 200 / 20 us | 20 / 14 us |
+| Bias settling after a clock change (project row) | at most 24 cycles | 18 cycles |
+| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.089% (ss_cold, 1 MHz) |
+| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.38 LSB13 (ff_hot) |
+| Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at every corner |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
-`signoff/cmfb.toml` and `signoff/intcap.toml`). The extracted OTA keeps at least 82 dB of DC gain at every corner and the
-extracted CMFB holds the output common mode within 4 mV of VCM. The extracted intcap gives a step 0.16 to 0.36% short
-of g = 1 against a limit of 0.8%. The converter benches now simulate all three from their extracted layouts, and the
-step and ota_ac testbenches meet their rows with them at tt, ss_cold and ff_hot (integrator notes). The other converter
-benches have not been run with the extracted cells yet (listed). The previous landing's
-figures (CI run of commit d6c18f8) are in the README of commit 11f7df5, and the rows that are not met or not built yet are listed
-in `signoff/pending`.
+`signoff/cmfb.toml` and `signoff/intcap.toml`, the last with its planted layout fault caught), in the same run.
+The extracted intcap meets its own step row (-0.16 to -0.36%), but with it in the converter a tt conversion at
++0.3 VR came out 17 LSB13 off, so the converter keeps intcap's schematic for now (listed). Runs outside CI, each
+recorded in a design note: the input sweep near both ends of the range (every error within 1 LSB13), the crossings
+(two rows missed, listed), and 30 mismatch seeds of the comparator (3-sigma band -3.95 to +3.82 mV against
+3.35 mV, listed) and of the OTA offset left after the inversion (0.87 LSB13 at 3 sigma, within 2). Every row that
+is not met or not built yet stands in `signoff/pending`.
 
 ## Getting started
 
@@ -94,11 +93,12 @@ make test
 
 ## Run time
 
-One conversion run (reset, the 32-cycle bias wait and one 47-cycle conversion) took about 12.5 minutes of one core
-with eight runs side by side on the machine of this change's stopped CI run, and about 6 minutes with four. The
-conversion decks' tolerances cut the Newton iterations of a run by 41% (see the conversion testbench note), and
-the shared comparator made a run about 22% slower again. The whole sign-off needs about 70 conversion-lengths of
-simulation, which is more than the 180 core-minutes that CI may take, so that item is listed in `signoff/pending`.
+The CI run above took 116 minutes on 8 cores, with up to four other simulations beside it for about its first 70 minutes,
+and 770 minutes of CPU in all; the previous landing's CI run took 81 minutes. The converter's sign-off took 112 of
+them. One conversion run (reset, the 32-cycle bias wait and one 47-cycle conversion) took 5 to 7 minutes of one
+core with five to eight other runs beside it, and 10 to 12.5 minutes with eight side by side. The whole sign-off
+makes about 70 conversion-lengths of transistor runs, far more than the 180 core-minutes that CI may take, so
+that item stays listed. The conversion testbench note gives the profile and the settings tried.
 
 ## Layout of the repository
 
