@@ -211,15 +211,17 @@ array set plates {
     C5N {t5n a5n} C3N {sumn outn} C4N {s4n o4n}
 }
 # Track order in each channel. The summing nodes and C5's top plates lie farthest from the row above,
-# so that no other plate's stub crosses them, between two grounded shield tracks.
-set order {o4p s4p outp a5p a5n outn s4n o4n shield t5p sump sumn t5n shield}
+# so that no other plate's stub crosses them, between two grounded shield tracks. C4's summing plates
+# lie between shield tracks of their own, because their coupling to C4's output plates adds to C4 and
+# their coupling to the outputs enters the inversion.
+set order {o4p outp a5p a5n outn o4n shield s4p s4n shield t5p sump sumn t5n shield}
 
 # Array buses on a 0.84 um grid: C5's top plate and the summing node nearest the array, between
-# grounded shield columns, and the other plates beyond a wide gap
+# grounded shield columns, C4's summing plate between two more, and the other plates beyond a gap
 set columns {}
 set shields {}
 foreach side {p n} sign {-1 1} {
-    foreach {net k} [list shield -1 t5$side 0 sum$side 1 shield 3 s4$side 5 o4$side 6 out$side 10 a5$side 11] {
+    foreach {net k} [list shield -1 t5$side 0 sum$side 1 shield 3 s4$side 4 shield 5 o4$side 7 out$side 10 a5$side 11] {
         set x [expr {$sign * ($ax1 + 2.4 + 0.84 * $k)}]
         lappend columns $x
         if {$net eq "shield"} { lappend shields $x } else { set column($net) $x }
@@ -329,8 +331,8 @@ proc tracks {band} {
 
 # The plate nets take the tracks nearest the rows, p and n sharing one where their spans allow,
 # and each summing node lies between two fixed levels. A free track then parts them from the logic.
-set fixed(n) {{t5p t5n} vcm sump vrn sumn vinp {s4p s4n} {o4p o4n} {outp outn} {a5p a5n} vinn}
-set fixed(p) {{t5p t5n} vcm sump vrp sumn vinp {s4p s4n} {o4p o4n} {outp outn} {a5p a5n} vinn}
+set fixed(n) {{t5p t5n} vcm sump vrn sumn vinp {s4p s4n} vinn {o4p o4n} {outp outn} {a5p a5n}}
+set fixed(p) {{t5p t5n} vcm sump vrp sumn vinp {s4p s4n} vinn {o4p o4n} {outp outn} {a5p a5n}}
 set count(n) [tracks n]
 set count(g) [tracks g]
 set count(p) [tracks p]
