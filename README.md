@@ -29,7 +29,8 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 The figures below come from one run of `.ci/run` on a clean clone of commit a2b2d3e on this project's 8-core
 machine, which ended with every configuration signed off or open (`SIGNOFF OPEN` for the converter, whose only
 failing rows are those of the model, the controller's checks and its flow, not built yet) and the tests passed.
-Later commits changed only design notes, the open-items list and the configurations outside CI. The OTA and CMFB
+Later commits changed design notes, the open-items list, the configurations outside CI and intcap's layout,
+which the converter benches do not use and whose own sign-off passes again. The OTA and CMFB
 are simulated from their extracted layouts (capacitance only) in every converter bench; the other cells from
 their schematics.
 
@@ -54,8 +55,9 @@ their schematics.
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
 `signoff/cmfb.toml` and `signoff/intcap.toml`, the last with its planted layout fault caught), in the same run.
-The extracted intcap meets its own step row (-0.16 to -0.36%), but with it in the converter a tt conversion at
-+0.3 VR came out 17 LSB13 off, so the converter keeps intcap's schematic for now (listed). Runs outside CI, each
+The extracted intcap meets its own step row, but in the converter it still misses the integrator's residue row
+at tt and ff_hot (intcap note), so the converter keeps intcap's schematic for now (listed). Its last layout change
+(C4's top-plate tracks shielded) came after the CI run; `signoff run signoff/intcap.toml` of it passes. Runs outside CI, each
 recorded in a design note: the input sweep near both ends of the range (every error within 1 LSB13), the crossings
 (two rows missed, listed), and 30 mismatch seeds of the comparator (3-sigma band -3.95 to +3.82 mV against
 3.35 mV, listed) and of the OTA offset left after the inversion (0.87 LSB13 at 3 sigma, within 2). Every row that
