@@ -25,6 +25,8 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_SETUP)' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	# Drop xschem's path comments, which name the machine's folders
+	@sed -i '/^\*\* s[cy][hm]_path: /d' $@
 
 # Controller for co-simulation
 logic: build/logic/halis_cosim.so
