@@ -91,11 +91,12 @@ let offset_lsb = 128 * vo_end / vr_dm
 echo "Vo after reset $&vo_reset V, before and after the inversion $&vo_before and $&vo_after V"
 echo "step of cycle 6 $&step_mv mV, output common mode $&cm_end V"
 
-* a sequence that never integrated fails
+* Print no figure for a sequence that never integrated, so the run fails
+print reset_offset_mv inversion_sum_mv
 if abs(step_mv + 1000 * vr_dm) > 50
   echo "cycle 6 did not integrate -VR"
-  let offset_lsb = 100
+else
+  print offset_lsb
 end
-print reset_offset_mv inversion_sum_mv offset_lsb
 .endc
 .end
