@@ -190,7 +190,10 @@ the capacitor currents of the step before. Both Gear integration and the trapezo
 backward Euler) removed every wrong decision and glitch at all three corners, and comparator_step kept 0
 step-dependent decisions at 0.5 mV. On a tt conversion at +0.3 VR the costs were 159,021 Newton iterations with Gear
 and 127,148 with `xmu=0.3`, against 117,327 for the pure rule, with the same code within 1 LSB13 and the residue
-within 0.8 mV. The conversion decks and both comparator testbenches now use `xmu=0.3` with the 100 fC floor.
+within 0.8 mV. The conversion decks and both comparator testbenches now use `xmu=0.3` with the 100 fC floor. This treats the
+symptom rather than the cause: the SR latch's nodes hold less charge than the 100 fC floor, so the truncation
+check can't see them change state. At the ff_rc_high crossing the latch still lost its state once within a 49 ns
+step (crossings note, listed).
 
 **Latch lifted above vdd.** When the drains were reset, their gate coupling through the latch inputs and holds
 lifted the winning output and the limiter node to 2.4 V. The outputs are now cleared by small NMOS devices on strn,
