@@ -14,7 +14,7 @@ xcmp vddc 0 vcm vcm vcm vcm sel ph1 ph2 ibc d db comparator
 * the same input pair held in integration, drains at 1.2 V, tail at sixteen times ib
 vinp gp 0 dc 0.9 ac 1
 vinn gn 0 0.9
-.param wpair=20 lpair=2
+.param wpair=10 lpair=1
 xin1 di1 gp cs 0 sky130_fd_pr__nfet_01v8 W={wpair} L={lpair} nf=2 ad={0.29*wpair/2} as={0.29*wpair} pd={2*(wpair/2 + 0.29)} ps={4*(wpair/2 + 0.29)}
 xin2 di2 gn cs 0 sky130_fd_pr__nfet_01v8 W={wpair} L={lpair} nf=2 ad={0.29*wpair/2} as={0.29*wpair} pd={2*(wpair/2 + 0.29)} ps={4*(wpair/2 + 0.29)}
 itail cs 0 1.6u
