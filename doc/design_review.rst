@@ -42,7 +42,8 @@ second reading of the plan, each worked as a case.
      - serious
      - The divider follows MODE while RST_N is low, so CLKA runs in reset. The sequencer waits 32 cycles after
        every reset release and MODE change. The bias settles to 1% within 24 cycles.
-     - Project row bias_settle_cycles at every corner. The controller's own bench with this case is not built yet.
+     - Project row bias_settle_cycles at every corner. Row logic_bench (bench ``logic``) checks the 32-cycle wait
+       after every reset and every mode change, on the controller's RTL with an ideal converter.
    * - 4
      - A weak-inversion input pair slews at about 2.3 V/us at 0 C. Each 0.9 V step then slews for 290 ns, and
        the inversion adds the two periods' slewing errors (+9.3 LSB13 at ss_cold in a step model).
@@ -91,8 +92,8 @@ second reading of the plan, each worked as a case.
      - A select flop that switches CLKA between CLK and CLK/8 can make a runt CLKA pulse.
      - minor
      - A glitch-free clock switch, each enable changing on its own clock's falling edge.
-     - Not covered yet: the gate-level run of the routed controller with MODE toggled both ways comes with the
-       controller's flow.
+     - Row logic_bench checks every CLKA high and low time against half the source period through switches both
+       ways, on the RTL. Not covered yet: the gate-level run of the routed controller comes with its flow.
    * - 12
      - A bare dynamic latch on the top plates misses the SAR offset budget by about ten times. A StrongARM latch with
        an 8 um by 2 um NMOS pair (16 um2, 1.2 mV sigma of pair threshold from the kit's 3.356 mV um) and minimum

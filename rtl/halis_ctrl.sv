@@ -51,8 +51,17 @@ module halis_ctrl (
     end
 
     // Follow MODE in reset, else the sequencer's acknowledged mode
+    // The handover waits until the acknowledge agrees with MODE. A reset shorter than three STEP cycles leaves the
+    // acknowledge stale, which would send CLKA back to the old rate for a few cycles, or unknown at power-up, which
+    // stops CLKA in simulation.
+    logic follow_mode;
     logic want_slow;
-    assign want_slow = reset_clk[1] ? ack_clk[1] : mode_clk[1];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                                          follow_mode <= 1'b1;
+        else if (reset_clk[1] && ack_clk[1] == mode_clk[1]) follow_mode <= 1'b0;
+
+    assign want_slow = follow_mode ? mode_clk[1] : ack_clk[1];
 
     // Divide by eight; the default branch also clears an unknown start
     logic [2:0] count;
@@ -107,8 +116,10 @@ module halis_ctrl (
     wire mode_change = mode_step[1] != mode_ack;
 
     // Take a new mode in reset, or between conversions
+    // Reloading an unchanged mode does nothing, so the load is not gated by mode_change, which an unknown
+    // acknowledge would leave unknown for good.
     always_ff @(posedge step)
-        if (!running || ((waiting || cycle == OUTPUT_CYCLE) && mode_change))
+        if (!running || waiting || cycle == OUTPUT_CYCLE)
             mode_ack <= mode_step[1];
 
     wire [6:0] decision = d ? 7'd1 : 7'h7f;
@@ -141,7 +152,10 @@ module halis_ctrl (
             wait_count <= '0;
             cycle      <= '0;
         end else if (waiting) begin
-            wait_count <= mode_change ? 5'd0 : wait_count + 5'd1;
+            if (mode_change)
+                wait_count <= 5'd0;
+            else
+                wait_count <= wait_count + 5'd1;
             if (wait_count == WAIT_LAST && !mode_change) begin
                 waiting <= 1'b0;
                 cycle   <= RESET_CYCLE;

@@ -111,7 +111,7 @@ that item stays listed. The conversion testbench note gives the profile and the 
 | `layout` | Magic scripts that draw the layout of `ota`, `cmfb` and `intcap` (`make layout` writes `build/gds`) |
 | `spice` | the levels above the leaves: `integrator`, `sar` and the top `halis` |
 | `rtl` | the conversion control in SystemVerilog, and its co-simulation wrapper |
-| `benches` | ngspice testbenches, one per bench of the configurations, and the script that runs the two decks of ota_ac |
+| `benches` | ngspice testbenches, one per bench of the configurations, the script that runs the two decks of ota_ac, and the controller's Icarus testbenches (`benches/logic`) with their script |
 | `halis` | the Python error extractor and the code assembly |
 | `tools` | the schematic generator of the cells not yet drawn, the controller build, the writer of the ota_ac deck and the layout picture script |
 | `signoff` | the converter's configuration, one analog configuration for each drawn cell, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
