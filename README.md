@@ -84,6 +84,13 @@ librsvg2-bin). Four longer runs are make targets outside CI, whose results go in
 the supply, temperature, process and passive ranges (results in the crossings design note), and
 `make comparator-offset` and `make ota-offset` draw 30 mismatch seeds of the comparator and of the integrator.
 
+The real-number model of the analog top runs under the unchanged controller in Icarus Verilog. `make model` runs it
+over a coherent full-scale sine at 1 MHz and at 125 kHz and prints the SNDR of each, with the parameters of
+`tests/cases/model_params_tt.txt` (a hand-written tt case) or of the file that you give as
+`MODEL_PARAMS=FILE`. It takes about half a minute. `make model-linearity` gives DNL and INL from a slow ramp,
+built with Verilator, in about half a minute. The model note gives the equations, the parameter names and the
+figures.
+
 Run the tests:
 
 ```
@@ -110,9 +117,9 @@ that item stays listed. The conversion testbench note gives the profile and the 
 | `cells/src` | the leaf cells not yet drawn, as device lists with the reason for each size beside the device |
 | `layout` | Magic scripts that draw the layout of `ota`, `cmfb` and `intcap` (`make layout` writes `build/gds`) |
 | `spice` | the levels above the leaves: `integrator`, `sar` and the top `halis` |
-| `rtl` | the conversion control in SystemVerilog, and its co-simulation wrapper |
+| `rtl` | the conversion control in SystemVerilog, its co-simulation wrapper and the real-number model of the analog top |
 | `benches` | ngspice testbenches, one per bench of the configurations, and the script that runs the two decks of ota_ac |
-| `halis` | the Python error extractor and the code assembly |
+| `halis` | the Python error extractor, the code assembly and the SNDR measurement |
 | `tools` | the schematic generator of the cells not yet drawn, the controller build, the writer of the ota_ac deck and the layout picture script |
 | `signoff` | the converter's configuration, one analog configuration for each drawn cell, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
 | `doc` | the design review, the design notes and their pictures (`make images`) |
@@ -121,4 +128,5 @@ that item stays listed. The conversion testbench note gives the profile and the 
 
 The controller runs inside ngspice through the XSPICE `d_cosim` model with a library built by Verilator (`vlnggen`).
 The Icarus shim of `d_cosim` (`ivlng`) deadlocks on this machine (see `doc/design_notes/cosim-icarus.md`), so
-Verilator serves in its place. SciPy is not used yet, so it is not installed.
+Verilator serves in its place. The real-number model runs in Icarus Verilog (`iverilog`, `vvp`) on its own, and
+the SNDR measurement uses NumPy and SciPy.

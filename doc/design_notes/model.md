@@ -1,0 +1,162 @@
+# Real-number model
+
+`rtl/halis_model.sv` is a SystemVerilog model of the analog top (clock generator, integrator, SAR DAC and
+comparator) with the same digital ports as the `halis` subcircuit. The unchanged controller `rtl/halis_ctrl.sv`
+drives it in `benches/model_tb.sv` exactly as the co-simulated controller drives the transistors, and the testbench
+runs in Icarus Verilog (`iverilog -g2012`, `vvp`). Voltages in the model are taken against VCM.
+
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| clka, rst, inv[2:0], swap, half, ref_en, sel, pre, smp, b[7:0] | input | logic | as on the analog top |
+| vin | input | real | differential input VINP - VINN (V) |
+| vr | input | real | differential reference VRP - VRN (V) |
+| step, d | output | logic | as on the analog top |
+
+## Clock generator and decisions
+
+The model makes PH1, PH2 and STEP from CLKA with the tt gaps of the clock generator note. On a rising CLKA, PH2
+falls, STEP rises 16.4 ns later and PH1 rises at 56.4 ns. On a falling CLKA, PH1 and STEP fall and PH2 rises
+28.2 ns later. The controller therefore changes its outputs while both phases are low.
+
+With sel low, the comparator decides at PH1 rising on the integrator output held from the last PH2, and d sets the
+reference of the PH2 that follows in the same cycle. With sel high, it decides at PH2 rising on the DAC's top
+plates. The controller counts that d at the next STEP. d is high when the comparator's input exceeds
+`comparator_offset`.
+
+## Integrator
+
+Each summing node is treated as an island of charge that holds C3 to its own output and csum to VCM. Whenever a
+switch joins another capacitor to the island (C5 in an integration step, the opposite side's C4 in inv2), the model
+settles the network with three conditions: the island's charge is conserved, the CMFB holds outp = -outn, and the
+OTA sets Vo = -A (sump - sumn - Vos). The common mode of the summing nodes floats. The finite gain therefore leaves
+both the leak and the gain error of each step, with the feedback factor set by C3, C5 and csum, and the p and n
+capacitors may differ.
+
+| Event | Action |
+|---|---|
+| PH1 rising, rst or inv1 | SR closes: each output joins its summing node, Vo = A Vos / (1 + A) |
+| PH1 rising, inv0 | C4 cleared |
+| PH1 falling | C5 holds Vin/2 (-Vin/2 with swap, 0 with half) on each side, plus kT/C |
+| PH1 falling, smp | the DAC holds Vo |
+| PH2 rising, ref_en | C5 moves to the reference that d selects (plus kT/C) and onto the summing node |
+| PH2 rising, inv0 | C4 takes each output's charge with its summing plate at VCM |
+| PH2 rising, inv2 | each C4 gives its charge to the opposite summing node |
+
+The OTA noise (`ota_noise`) is added to the offset in every settling of an integration or inversion step, and the
+comparator noise to every decision. Both kT/C draws of C5 (sampling and transfer) use `temperature`. Every draw
+comes from one `$dist_normal` sequence whose seed is `+model_seed` (default 1), so a run repeats exactly.
+
+## SAR DAC
+
+The differential top-plate voltage is
+
+    topp - topn = sum over bits of (w_p,i + w_n,i)/2 (+VR if b_i is high, else -VR) - w_dummy VR - dac_gain Vo
+
+where the dummy's weight is what the eight bit weights leave of `dac_gain` on each side. With the ideal weights
+(2^i/256 times the gain) this is the DAC note's k (R VR/128 - Vo). The top-plate parasitic, the bridge error and
+the unit mismatch enter through the weights.
+
+## Parameters
+
+The model reads a text file given by `+model_params=PATH`, with one `name = value` a line in SI units and `#`
+comments. Every name below must appear once. A missing, repeated or unknown name, or a value that does not parse,
+stops the run with a non-zero exit.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| ota_gain | V/V | OTA DC differential gain at the run's clock |
+| ota_offset | V | OTA offset, input-referred, signed |
+| ota_noise | V rms | OTA noise, input-referred, per integration sample |
+| comparator_offset | V | comparator trip point at its input, signed |
+| comparator_noise | V rms | comparator noise at its input |
+| c3p, c3n, c4p, c4n, c5p, c5n | F | integrator capacitors |
+| csum | F | parasitic at each summing node |
+| dac_weight_p_0 to dac_weight_p_7, dac_weight_n_0 to dac_weight_n_7 | | share of each bit's bottom-plate swing at the comparator's top plate, LSB first |
+| dac_gain | | share of the sampled residue at the top plates |
+| temperature | K | for kT/C (0 turns it off) |
+
+`tests/cases/model_params_ideal.txt` is the ideal set (gain 1e12, no offsets or noise, exact ratios).
+`tests/cases/model_params_tt.txt` is a hand-written set of plausible tt values and is no simulation result.
+
+## Benches
+
+`benches/model.py PARAMS` compiles the controller, the model and the testbench into its work folder (`--out`, or
+`SIGNOFF_DIR` under signoff), runs 4096 conversions of a coherent sine at 1 MHz and again at 125 kHz (MODE high,
+with its bias wait and divider), and prints `sndr_db` and `sndr_slow_db`. The sine has an amplitude of 0.977 VR
+(-0.2 dBFS) and 67 periods in the record, which is 348 Hz at 1 MHz and 43.5 Hz at 125 kHz. It moves by less than
+half an LSB13 within one conversion. The noise seed is `SIGNOFF_SEED` and the reference `SIGNOFF_VR` when they are
+set. Each run takes about 10 s (1 MHz) and 17 s (125 kHz) of one core.
+
+`halis/spectrum.py` measures the SNDR of a code record with a rectangular window, because the record is coherent
+and the sine falls in one bin. DC is excluded and every other bin counts as noise or distortion. The signal bin is
+taken from the record's `# cycles` header, and a record whose largest tone lies elsewhere, or whose length differs
+from its `# record` header, or that holds a code that is not an integer from -4096 to 4095, is refused. A Hann or
+Blackman-Harris window can be chosen for records that are not coherent.
+
+You run the model with the tt case by `make model`, and with another file by
+`make model MODEL_PARAMS=FILE`. `make model-linearity` runs a ramp from -1.01 to +1.01 VR over 131072 conversions
+at 1 MHz (about 16 a code) and gives DNL and end-point INL from the code density, with the table in
+`build/model_linearity/linearity.txt`. The lowest and highest codes of the ramp are left out, because they also
+collect the inputs beyond the range.
+
+Both scripts take `--simulator verilator`, which builds the same three sources with `verilator --binary --timing`
+in the work folder. The build takes about 13 s and a 1 MHz record then runs in 0.4 s instead of 9 s, so the
+linearity target uses it. Without noise the two simulators give identical codes. With noise they differ, because
+Verilator's `$dist_normal` hands out each pair of draws in the opposite order, and the SNDR moves by about 0.1 dB
+(73.98 and 73.85 dB with Verilator for the tt case).
+
+## Results
+
+All figures below come from the model, not from transistor runs, at seed 1.
+
+| Case | 1 MHz | 125 kHz | Command |
+|---|---|---|---|
+| ideal set | 79.82 dB | 79.87 dB | `python3 benches/model.py tests/cases/model_params_ideal.txt --out build/model_ideal` |
+| tt case | 73.86 dB | 74.05 dB | `make model` |
+| tt case, ota_gain 300 | 62.61 dB | 62.68 dB | `benches/model.py` with that line changed |
+| tt case, kT/C alone | 74.97 dB | 75.03 dB | as above, ota_noise and comparator_noise 0 |
+| tt case, OTA noise alone | 77.57 dB | 77.18 dB | as above, temperature and comparator_noise 0 |
+| tt case, no noise | 79.80 dB | 79.68 dB | as above, all three 0 |
+
+The ideal set reaches the quantisation limit of a -0.2 dBFS sine (79.8 dB). In the tt case kT/C leaves about
+50 uV rms at the input and the OTA noise about 29 uV, as the plan's noise budget estimates, and the SNDR of
+73.9 dB lies close to its 73 dB.
+
+The DC sweep of `tests/test_model.py` (156 inputs from -1.05 to +1.05 VR at 1 MHz, 39 of them at 125 kHz) gives
+the code of the ideal two-step conversion (`halis.codes.convert`) for every input off a code boundary, a code 0 or
+1 LSB13 above round(4096 Vin/VR) everywhere (the SAR's truncation), and 4095 and -4096 beyond the range. The tt
+case gives static errors of 0 to +1 LSB13 at seven inputs from -0.95 to +0.95 VR.
+
+Code density, from `benches/model_linearity.py` with Verilator (131072 conversions at 1 MHz):
+
+| Case | DNL (LSB13) | INL (LSB13) | Missing codes |
+|---|---|---|---|
+| ideal set | -0.05 to +0.01 | 0.04 | 0 |
+| tt case (`make model-linearity`) | -0.75 to +0.89 | 1.09 | 0 |
+| tt case without noise | -0.56 to +0.52 | 0.78 | 0 |
+| tt case without noise or comparator offset | -0.24 to +0.20 | 0.46 | 0 |
+
+The largest steps of the tt case sit at multiples of 256 codes, where the count S changes and the residue crosses
+the SAR's end, so the comparator's offset in the SAR is the main static DNL term. The rest of the spread with noise
+comes from the counts of about 16 hits a code.
+
+Single terms on the ideal set, at eight inputs from -0.95 to +0.95 VR, code minus round(4096 Vin/VR):
+
+| Term | Error (LSB13) | Budget (LSB13) |
+|---|---|---|
+| ota_offset 3.9 mV (3 sigma) | -2 to -1 | 3 |
+| comparator_offset 5 mV | -1 | 1 for 3 sigma |
+| C4 0.5% above C3 | 0 to +1 | 0.5 |
+| ota_gain 3162 (70 dB), csum 45 fF | -1 to +2 | 2 |
+
+## Failures met
+
+The first 125 kHz run never ended. The testbench released RST_N at 5 us, before CLKA had made two STEPs, so the
+controller's mode acknowledge was still unknown in Icarus's four-state logic, and the clock switch held both
+enables low. No STEP came, so the run was not bounded either. The testbench now holds RST_N low for 100 us, and it
+stops a run that has not written its codes within a CLK count. In silicon the flop holds 0 or 1 and the
+controller recovers through its mode change, so only four-state simulations of the controller meet this.
+
+The first ideal sweep differed from the ideal conversion at inputs exactly on a code boundary (0.25 VR and
+-VR). There the residue sits exactly on a SAR level, so the comparator's decision depends on the last bit of
+rounding. The test now compares codes exactly only off the boundaries and checks the 1 LSB13 window everywhere.
