@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
 
-from halis import spectrum  # noqa: E402
+from halis import blocks, spectrum  # noqa: E402
 
 SOURCES = ["rtl/halis_ctrl.sv", "rtl/halis_model.sv", "benches/model_tb.sv"]
 RUNS = [("sndr_db", 0, "1 MHz"), ("sndr_slow_db", 1, "125 kHz")]
@@ -52,7 +52,12 @@ def build(simulator, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="model parameter file, one 'name = value' a line")
+    parser.add_argument("params", nargs="?", help="model parameter file, one 'name = value' a line")
+    parser.add_argument("--slow-params", help="parameter file for the 125 kHz run (default: the same file)")
+    parser.add_argument("--blocks", action="store_true",
+                        help="take both parameter files from block runs on $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
+    parser.add_argument("--dc", type=float, help="convert this one input (in VR) instead of the sine, and print its code")
+    parser.add_argument("--mode", type=int, default=0, choices=[0, 1], help="MODE of a --dc conversion")
     parser.add_argument("--out", help="work folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--record", type=int, default=4096, help="conversions in each record")
     parser.add_argument("--cycles", type=int, default=67, help="sine periods in each record, odd")
@@ -74,12 +79,42 @@ def main(argv=None):
         return 2
 
     try:
+        # Take the parameters from the block runs, or from the files given
+        if arguments.blocks:
+            header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+            if not (header and netlist):
+                raise BenchError("--blocks needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
+            measured = blocks.measure(out, header, netlist, float(os.environ.get("SIGNOFF_TEMP") or 27))
+            sources = blocks.write_params(measured, out, os.environ.get("SIGNOFF_CORNER", "?"),
+                                          os.environ.get("SIGNOFF_SEED"))
+        elif arguments.params:
+            sources = [arguments.params, arguments.slow_params or arguments.params]
+        else:
+            raise BenchError("give a parameter file or --blocks")
+
         # Keep the parameters beside the results
-        params = out / "model_params.txt"
-        shutil.copyfile(arguments.params, params)
-        print(f"model: parameters {arguments.params}, seed {seed}, VR {vr} V, work folder {out}", flush=True)
+        params = [out / "model_params.txt", out / "model_params_slow.txt"]
+        for source, copy in zip(sources, params):
+            if pathlib.Path(source).resolve() != copy:
+                shutil.copyfile(source, copy)
+        print(f"model: parameters {sources[0]} and {sources[1]}, seed {seed}, VR {vr} V, work folder {out}",
+              flush=True)
 
         simulation = build(arguments.simulator, out)
+
+        # Convert one DC input
+        if arguments.dc is not None:
+            inputs = out / "dc_input.txt"
+            inputs.write_text(f"{arguments.dc * vr:.9f}\n")
+            codes = out / "codes_dc.txt"
+            codes.unlink(missing_ok=True)
+            run([*simulation, f"+codes={codes}", f"+inputs={inputs}", f"+mode={arguments.mode}", f"+vr={vr}",
+                 f"+model_params={params[arguments.mode]}", f"+model_seed={seed}"], out / "run_dc.log", 600)
+            rows = [line.split() for line in codes.read_text().splitlines() if line and not line.startswith("#")]
+            if len(rows) != 1 or len(rows[0]) != 2:
+                raise BenchError(f"{codes} does not hold one code")
+            print(f"code = {int(rows[0][1])}")
+            return 0
 
         figures = {}
         for name, mode, label in RUNS:
@@ -88,7 +123,7 @@ def main(argv=None):
             print(f"model: {arguments.record} conversions at {label}", flush=True)
             seconds = run([*simulation, f"+codes={codes}", f"+mode={mode}", f"+vr={vr}",
                            f"+record={arguments.record}", f"+cycles={arguments.cycles}",
-                           f"+amplitude={arguments.amplitude}", f"+model_params={params}",
+                           f"+amplitude={arguments.amplitude}", f"+model_params={params[mode]}",
                            f"+model_seed={seed}"],
                           out / f"run_mode{mode}.log", 600)
             record, header = spectrum.read_record(codes)
@@ -98,7 +133,7 @@ def main(argv=None):
             print(f"model: {label}, {seconds:.1f} s of CPU, signal {result['signal_dbfs']:.2f} dBFS, "
                   f"SFDR {result['sfdr_db']:.1f} dB, ENOB {result['enob']:.2f}", flush=True)
             figures[name] = result["sndr_db"]
-    except (OSError, BenchError, spectrum.RecordError) as error:
+    except (OSError, BenchError, blocks.BlockError, spectrum.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -38,10 +38,10 @@ def transistor_code(out, header, netlist, vin_vr):
     return found[0][2], figures
 
 
-def model_code(out, params, vin_vr, rate="fast"):
+def model_code(out, params, vin_vr):
     """One model conversion at vin_vr, run by the model bench's own runner"""
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--params", str(params),
-                             "--out", str(out / "model"), "--dc", str(vin_vr), "--rate", rate],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), str(params),
+                             "--out", str(out / "model"), "--dc", str(vin_vr)],
                             capture_output=True, text=True)
     (out / "model.log").write_text(result.stdout + result.stderr)
     match = re.search(r"^code\s*=\s*(-?\d+)\s*$", result.stdout, re.M)
@@ -64,14 +64,14 @@ def main(argv=None):
     try:
         # Take the model's parameters from this run's block runs
         params = blocks.measure(out, header, netlist, float(os.environ.get("SIGNOFF_TEMP", "27")))
-        blocks.write_params(params, out / "model_params.txt", os.environ.get("SIGNOFF_CORNER", "?"),
-                            os.environ.get("SIGNOFF_SEED"))
+        fast, _ = blocks.write_params(params, out, os.environ.get("SIGNOFF_CORNER", "?"),
+                                      os.environ.get("SIGNOFF_SEED"))
 
         # Convert the same input on transistors and in the model
         print(f"agree: transistor conversion at {args.vin_vr} VR", flush=True)
         code_transistors, _ = transistor_code(out, header, netlist, args.vin_vr)
         print(f"agree: model conversion at {args.vin_vr} VR", flush=True)
-        code_model = model_code(out, out / "model_params.txt", args.vin_vr)
+        code_model = model_code(out, fast, args.vin_vr)
     except (blocks.BlockError, extract.RecordError) as error:
         sys.exit(f"agree: {error}")
 

@@ -112,10 +112,13 @@ def measure(out, header, netlist, temperature):
     (out / ".spiceinit").write_text(SPICEINIT)
     models = ROOT / "benches" / "model"
 
-    # OTA open loop at the bias currents of both clock rates
+    # Run the OTA open loop at the 1 MHz bias
     deck = (models / "ota.sp").read_text()
     ota = run_deck(None, "ota", out, header, netlist, deck)
-    slow = run_deck(None, "ota_slow", out, header, netlist, deck.replace(".param ibias=250n", ".param ibias=31.25n").replace("ota_bode.txt", "ota_bode_slow.txt"))
+
+    # Run the 125 kHz bias, an eighth of the 1 MHz one
+    deck = deck.replace(".param ibias=250n", ".param ibias=31.25n").replace("ota_bode.txt", "ota_bode_slow.txt")
+    slow = run_deck(None, "ota_slow", out, header, netlist, deck)
     ota.update({f"{name}_slow": value for name, value in slow.items()})
     names = ["gain_db", "offset", "cin", "funity", "density"]
     need(ota, [f"ota_{n}{s}" for n in names for s in ("", "_slow")], "ota")
@@ -153,11 +156,21 @@ def measure(out, header, netlist, temperature):
     return params
 
 
-def write_params(params, path, corner, seed):
-    lines = [f"# model parameters from block runs at {corner}, mismatch seed {seed or 'none'}",
-             "# ota_noise and comparator_noise are .noise estimates"]
-    lines += [f"{name} = {value:.9g}" for name, value in params.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
+def write_params(params, out, corner, seed):
+    """Write the model's parameter files for 1 MHz and for 125 kHz, and return their paths"""
+    paths = []
+    for suffix, rate in (("", "1 MHz"), ("_slow", "125 kHz")):
+        lines = [f"# model parameters at {rate} from block runs at {corner}, mismatch seed {seed or 'none'}",
+                 "# ota_noise and comparator_noise are .noise estimates"]
+        for name, value in params.items():
+            if name.endswith("_slow"):
+                continue
+            value = params.get(f"{name}{suffix}", value)
+            lines.append(f"{name} = {value:.9g}")
+        path = Path(out) / f"block_params{suffix}.txt"
+        path.write_text("\n".join(lines) + "\n")
+        paths.append(path)
+    return paths
 
 
 def main(argv=None):
@@ -173,8 +186,7 @@ def main(argv=None):
         params = measure(out, header, netlist, float(os.environ.get("SIGNOFF_TEMP", "27")))
     except BlockError as error:
         sys.exit(f"model blocks: {error}")
-    write_params(params, out / "model_params.txt", os.environ.get("SIGNOFF_CORNER", "?"),
-                 os.environ.get("SIGNOFF_SEED"))
+    write_params(params, out, os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED"))
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
 

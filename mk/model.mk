@@ -7,3 +7,10 @@ model: setup
 
 model-linearity: setup
 	python3 benches/model_linearity.py $(MODEL_PARAMS) --simulator verilator --out build/model_linearity
+
+# Model against transistors at the residue bench's five inputs, outside CI
+RESIDUE_INPUTS := -0.3781,-0.1406,0.0312,0.2656,0.5031
+
+.PHONY: agree-residue
+agree-residue: setup all
+	signoff sim $(CONFIG) agree --corner tt --samples 0 --at vin_vr=$(RESIDUE_INPUTS) --out build/signoff/agree-residue

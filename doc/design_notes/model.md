@@ -78,6 +78,42 @@ stops the run with a non-zero exit.
 `tests/cases/model_params_ideal.txt` is the ideal set (gain 1e12, no offsets or noise, exact ratios).
 `tests/cases/model_params_tt.txt` is a hand-written set of plausible tt values and is no simulation result.
 
+## Parameters from block runs
+
+The model bench (`benches/model.py --blocks`, bench `model` of `signoff/halis.toml`) takes its parameters from
+block runs at the run's corner and mismatch seed, through signoff's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
+(`halis/blocks.py`), and writes one file for 1 MHz and one for 125 kHz (`block_params.txt`,
+`block_params_slow.txt`). The agreement bench (`python3 -m halis.agree`) makes the same block runs before its
+transistor conversion.
+
+| Parameter | Block run |
+|---|---|
+| ota_gain, ota_offset | extracted OTA in the loop of `benches/model/ota.sp`: outputs fed back crosswise through 1 GH, the CM held by a behavioural loop, 1 pF on each output, bias of 250 nA (1 MHz) or 31.25 nA (125 kHz). The operating point gives the offset, an AC sweep the gain at 10 Hz |
+| csum | the same sweep, the current into one input at 10 kHz with the inputs driven differentially |
+| ota_noise | white output density of `.noise` at a tenth of the unity-gain frequency, referred to the input through the gain there, times the square root of the closed loop's noise bandwidth, pi/2 beta f_u, with beta = C3/(C3 + C5 + csum). Flicker noise is left out, because the inversion cancels most of it. This is an estimate |
+| c3p to c5n | every MIM unit of intcap, read from the run's netlist, drawn again with the run's seed and measured by its AC current at 100 kHz |
+| dac_weight_*, dac_gain | the sardac with the comparator on its top plates in the SAR state, top plates bled to VCM through 1 TOhm: the change of each top plate at 10 kHz when one bit moves from VRN to VRP, and the top plates' share of a common move of all references (`benches/model/dac.sp`) |
+| comparator_offset | `benches/comparator_offset.sp` |
+| comparator_noise | `benches/comparator_noise.sp`, a `.noise` estimate |
+
+The capacitor units are drawn anew, so a mismatch sample of the model has the statistics of the transistor run's
+seed, not its very draws. The OTA, the DAC and the comparator decks simulate the cells themselves, with the
+draws of the run's seed.
+
+With the block runs, `signoff sim signoff/halis.toml model` gave these model SNDRs (the OTA and CMFB extracted,
+the other cells from their schematics), in one `signoff sim` run of the change that added the block runs. The
+same bench with the planted fault `tests/faults/c3_unit_missing.patch` (one C3 unit left out) gave 45.8 dB at tt.
+
+| Corner | 1 MHz | 125 kHz |
+|---|---|---|
+| tt | 72.99 dB | 73.62 dB |
+| ss_cold | 73.73 dB | 74.52 dB |
+| ff_hot | 71.34 dB | 71.50 dB |
+| three mismatch samples at tt | 72.60 to 73.08 dB | 72.94 to 73.82 dB |
+
+The blocks' OTA noise estimate at tt is 156 uV rms a sample at 1 MHz (100 uV at 125 kHz), and the comparator's
+0.22 mV rms. The stretch row of 74 dB is missed at every corner at 1 MHz.
+
 ## Benches
 
 `benches/model.py PARAMS` compiles the controller, the model and the testbench into its work folder (`--out`, or
