@@ -12,6 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from halis import spectrum  # noqa: E402
+
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 FIGURE_SIZE = (6.0, 3.6)
 
@@ -125,12 +128,52 @@ def tail_current(values, out, run_name):
     save(figure, out, "datasheet_tail_current.png")
 
 
+def model_spectrum(run, out, run_name):
+    """Output spectrum of the model's 1 MHz sine record"""
+    codes, header = spectrum.read_record(Path(run) / "codes_mode0.txt")
+    result = spectrum.measure(codes, header.get("cycles"))
+    power = spectrum.power_spectrum(codes)
+    full_scale = (spectrum.CODE_MAX - spectrum.CODE_MIN + 1) / 2
+    level = 10 * np.log10(np.maximum(power, 1e-30) / (full_scale ** 2 / 2))
+    bins = np.arange(len(power)) / len(codes)
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.plot(bins[1:], level[1:], linewidth=0.6)
+    axes.set_xlabel("frequency (conversion rate)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_ylim(-140, 5)
+    axes.set_title(f"Model output, {len(codes)} conversions at 1 MHz, tt, SNDR {result['sndr_db']:.1f} dB "
+                   f"({run_name})", fontsize=9)
+    save(figure, out, "datasheet_model_spectrum.png")
+
+
+def model_linearity(path, out, run_name):
+    """DNL and INL of the model from a code-density run"""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such table")
+    table = np.loadtxt(path, comments="#", ndmin=2)
+    if table.shape[1] != 4 or len(table) < 100:
+        raise InputError(f"{path}: unreadable table")
+
+    # Leave out the two end codes, which also collect the ramp's inputs beyond the range
+    table = table[1:-1]
+    figure, (dnl_axes, inl_axes) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    dnl_axes.plot(table[:, 0], table[:, 2], linewidth=0.4)
+    inl_axes.plot(table[:, 0], table[:, 3], linewidth=0.6)
+    dnl_axes.set_ylabel("DNL (LSB13)")
+    inl_axes.set_ylabel("INL (LSB13)")
+    inl_axes.set_xlabel("code")
+    dnl_axes.set_title(f"Model code density at 1 MHz, tt, end codes left out ({run_name})", fontsize=9)
+    save(figure, out, "datasheet_model_linearity.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves")
     parser.add_argument("--values", required=True, help="values.csv of the converter's sign-off run")
     parser.add_argument("--run-name", required=True, help="how the datasheet names that run")
     parser.add_argument("--model-run", required=True, help="run folder of the model bench at tt")
     parser.add_argument("--tail", required=True, help="values.csv of the tail-current sweep")
+    parser.add_argument("--linearity", required=True, help="code-density table of the model")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     try:
@@ -138,7 +181,9 @@ def main(argv=None):
         static_error(values, args.out, args.run_name)
         ota_bode(args.model_run, args.out, args.run_name)
         tail_current(read_values(args.tail), args.out, "make tail-sweep")
-    except (InputError, KeyError, ValueError) as error:
+        model_spectrum(args.model_run, args.out, args.run_name)
+        model_linearity(args.linearity, args.out, "make model-linearity")
+    except (InputError, KeyError, ValueError, spectrum.RecordError) as error:
         sys.exit(f"datasheet plots: {error}")
 
 

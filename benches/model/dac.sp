@@ -52,9 +52,10 @@ while i < 8
   let i = i + 1
 end
 
-* Take the share of a common bottom-plate move that reaches the top plates
+* Take the share of the sampled residue that reaches the top plates
+* With every bit low, each side's bits and dummy all sit on one reference, so moving both references moves every
+* bottom plate. VCM stays still, because it never carries the residue.
 alterparam acn = 1
-alterparam acm = 1
 reset
 ac lin 1 10k 10k
 let gainp = real(v(topp))

@@ -120,7 +120,8 @@ that item stays listed. The conversion testbench note gives the profile and the 
 | `rtl` | the conversion control in SystemVerilog, its co-simulation wrapper and the real-number model of the analog top |
 | `benches` | ngspice testbenches, one per bench of the configurations, the script that runs the two decks of ota_ac, the model's testbench and bench scripts, and the controller's Icarus testbenches (`benches/logic`) with their script |
 | `halis` | the Python error extractor, the code assembly and the SNDR measurement |
-| `tools` | the schematic generator of the cells not yet drawn, the controller build, the writer of the ota_ac deck and the layout picture script |
+| `tools` | the schematic generator of the cells not yet drawn, the controller build, the writer of the ota_ac deck, the layout picture script and the datasheet's plots |
+| `flow` | the controller's OpenROAD flow: its script, configuration, constraints and timing script, and the gate-level CLKA test |
 | `signoff` | the converter's configuration, one analog configuration for each drawn cell, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
 | `doc` | the design review, the design notes and their pictures (`make images`) |
 
@@ -128,5 +129,7 @@ that item stays listed. The conversion testbench note gives the profile and the 
 
 The controller runs inside ngspice through the XSPICE `d_cosim` model with a library built by Verilator (`vlnggen`).
 The Icarus shim of `d_cosim` (`ivlng`) deadlocks on this machine (see `doc/design_notes/cosim-icarus.md`), so
-Verilator serves in its place. The real-number model runs in Icarus Verilog (`iverilog`, `vvp`) on its own, and
-the SNDR measurement uses NumPy and SciPy.
+Verilator serves in its place. The real-number model and the controller's testbench and reset test run in Icarus
+Verilog (`iverilog`, `vvp`) on their own, and the SNDR measurement uses NumPy and SciPy. The controller goes
+through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform sky130hd). The datasheet's curves
+(`make datasheet-plots`) need Matplotlib, which `make setup` installs with the other Python packages.
