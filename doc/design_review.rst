@@ -10,7 +10,8 @@ item stands in ``signoff/pending``.
 Rows 12 to 16 come from working the change to one shared comparator through before it was designed. Their
 figures come from small scratch decks on the kit's models (schematic, ideal sources) where they say "run", and from
 hand calculation elsewhere. Rows 17 to 24 are faults found later in the landed design, and rows 25 to 27 come from a
-second reading of the plan, each worked as a case.
+second reading of the plan, each worked as a case. Row 28 is a change to the controller's clocking, worked through
+by a reviewer who had no part in it.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +263,17 @@ second reading of the plan, each worked as a case.
        both polarities.
      - Row supply_rejection at ss_cold and ff_hot (1 LSB13 at ss_cold, -0.2 VR and at ff_hot, +0.3 VR in
        ``signoff sim`` runs of this change).
+   * - 28
+     - A reset shorter than about three STEP cycles left the sequencer's mode acknowledge unknown in simulation
+       (CLKA stopped) or stale in silicon (CLKA back at the old rate for a few cycles after release), because
+       the divider took the acknowledged mode as soon as RST_N rose.
+     - minor
+     - The divider keeps following the synchronised MODE after release until the synchronised acknowledge agrees
+       with it, and the sequencer reloads its acknowledge in every wait and output cycle. A review of this change
+       found one case left: a stale acknowledge that equals a MODE changed within the handover ends it early, so
+       CLKA runs a few cycles at the rate that MODE left. No CLKA pulse is then shorter than half a period, at least
+       29 of the 32 wait cycles run at the new rate (24 are needed), and the controller before the change did the
+       same, so it is left as it is. The divider now follows MODE for up to about three STEP cycles past the
+       release, where the plan said only while RST_N is low.
+     - Rows logic_bench and logic_reset (bench ``logic``), and ``make runt-clka`` on the routed netlist. The
+       review's own random run of 2,100 waits found no CLKA pulse under 498 ns.

@@ -103,7 +103,7 @@ def ota_bode(run, out, run_name):
     phase_axes.set_ylabel("phase (deg)")
     phase_axes.set_xlabel("frequency (Hz)")
     gain_axes.legend(fontsize=8)
-    gain_axes.set_title(f"OTA open loop, extracted, tt ({run_name})", fontsize=9)
+    gain_axes.set_title(f"OTA open loop, extracted, 1 pF on each output, tt ({run_name})", fontsize=9)
     save(figure, out, "datasheet_ota_bode.png")
 
 
@@ -172,6 +172,7 @@ def main(argv=None):
     parser.add_argument("--values", required=True, help="values.csv of the converter's sign-off run")
     parser.add_argument("--run-name", required=True, help="how the datasheet names that run")
     parser.add_argument("--model-run", required=True, help="run folder of the model bench at tt")
+    parser.add_argument("--model-run-name", help="how the datasheet names the model bench's run (default: --run-name)")
     parser.add_argument("--tail", required=True, help="values.csv of the tail-current sweep")
     parser.add_argument("--linearity", required=True, help="code-density table of the model")
     parser.add_argument("--out", default="doc/img")
@@ -179,9 +180,10 @@ def main(argv=None):
     try:
         values = read_values(args.values)
         static_error(values, args.out, args.run_name)
-        ota_bode(args.model_run, args.out, args.run_name)
+        model_run_name = args.model_run_name or args.run_name
+        ota_bode(args.model_run, args.out, model_run_name)
         tail_current(read_values(args.tail), args.out, "make tail-sweep")
-        model_spectrum(args.model_run, args.out, args.run_name)
+        model_spectrum(args.model_run, args.out, model_run_name)
         model_linearity(args.linearity, args.out, "make model-linearity")
     except (InputError, KeyError, ValueError, spectrum.RecordError) as error:
         sys.exit(f"datasheet plots: {error}")

@@ -111,6 +111,12 @@ same bench with the planted fault `tests/faults/c3_unit_missing.patch` (one C3 u
 | ff_hot | 71.34 dB | 71.50 dB |
 | three mismatch samples at tt | 72.60 to 73.08 dB | 72.94 to 73.82 dB |
 
+`dac_gain` is taken by moving both references with every bit low, which also counts any coupling of the
+references to the top plates. At tt it reads 0.8750, while the eight bit weights add up to 0.8682, so the dummy
+seems to weigh two units instead of one (moving VRN alone with every bit high gives 1.5 units). The model's SAR
+range is then about 0.3% short of the residue's, and its code-density INL shows a sawtooth of about 0.8 LSB13
+every 256 codes. The cause was not traced further.
+
 The blocks' OTA noise estimate at tt is 156 uV rms a sample at 1 MHz (100 uV at 125 kHz), and the comparator's
 0.22 mV rms. The stretch row of 74 dB is missed at every corner at 1 MHz.
 
