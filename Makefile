@@ -18,9 +18,6 @@ all: netlists logic
 schematics: $(SCH)
 netlists: $(NETLISTS)
 
-cells/%.sch: cells/src/%.cir tools/mksch.py
-	python3 tools/mksch.py $< $@
-
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_SETUP)' -o build/netlist $<

@@ -2,7 +2,7 @@
 
 ## Design
 
-The bias cell (cells/src/scbm.cir) is a weak-inversion beta multiplier whose resistor is a switched capacitor, as in the paper on a solar-powered hydrogen sensor microsystem, Section 3, Eq. (3). The diode XM1 and the 16 times wider XM2 carry equal currents through the PMOS mirror XM3 and XM4, so the source of XM2 (node vs) sits near UT ln 16. Two complementary capacitors (XCSA, XCSB) are moved between vs and vss, one in ph1 and the other in ph2, so vs sees a resistance of 1/(2 f C) and every current is proportional to the clock rate. Dummy switches on ph1b and ph2b take back the charge of the switches on vs. The 3.2 pF filter XCF holds vs between transfers.
+The bias cell (cells/scbm.sch) is a weak-inversion beta multiplier whose resistor is a switched capacitor, as in the paper on a solar-powered hydrogen sensor microsystem, Section 3, Eq. (3). The diode XM1 and the 16 times wider XM2 carry equal currents through the PMOS mirror XM3 and XM4, so the source of XM2 (node vs) sits near UT ln 16. Two complementary capacitors (XCSA, XCSB) are moved between vs and vss, one in ph1 and the other in ph2, so vs sees a resistance of 1/(2 f C) and every current is proportional to the clock rate. Dummy switches on ph1b and ph2b take back the charge of the switches on vs. The 3.2 pF filter XCF holds vs between transfers.
 
 Every branch is built from 25 nA fingers of one PMOS size (W = 2 um, L = 4 um). The core carries 100 nA a side at 1 MHz, so each branch keeps more than 10 nA at 125 kHz. The outputs are PMOS mirrors whose gates are decoupled to vdd (XCVP), and the NMOS gates are decoupled to vss (XCVN).
 
@@ -15,6 +15,10 @@ Every branch is built from 25 nA fingers of one PMOS size (W = 2 um, L = 4 um). 
 The start-up circuit senses the core current and needs no supply edge. XMSU1, one finger of the PMOS mirror, lifts the detector node sd while the core runs. A 2 fF pump (XCSP) is emptied in ph1 and shared with sd in ph2, which drains about 3.6 nA from sd at 1 MHz. Because the pump charge is taken once a cycle, the pump current scales with the clock exactly as the core current does, so the detector threshold sits near 15% of the final current in both modes. While the core carries less than that, the pump pulls sd low, the inverter XMSIN/XMSIP drives sx high, and XMSU3 pulls current from the PMOS gate into the NMOS gate. Once the core runs, sd stays near vdd and sx near vss, so XMSU3 is off with a negative gate-source voltage. The 8 fF on sd (XCSD) keeps each pump step near 0.3 V, well above the inverter threshold. In operation the start-up circuit draws only the pump charge, about 6 nW at 1 MHz.
 
 Note that the detector needs the clock. Without it the switched-capacitor resistor carries no current, so no bias can be expected in any case.
+
+## Schematic
+
+The schematic is drawn by hand in four groups: the start-up circuit, the core with its gate decoupling, the switched-capacitor resistor below XM2, and the output mirrors, which share the gate line vp with the core. The clock phases reach the switches through labels. Because the cell has no layout, its wire loads (Cwirevs, Cwirevp and one on each output) are drawn as capacitors. `make schematic-check` matches the drawing with netgen against the device list that it replaced, read from the last commit that held it, and compares every size by device name.
 
 ## Results
 
@@ -43,3 +47,4 @@ Both start figures are taken on the OTA tail, so they include the OTA's own comm
 
 **The bias did not start with the supply already up.** The first start-up circuit relied on the supply ramp, which lifted sx through a capacitor to vdd while the leakage of an off PMOS held it there. A transient that begins from the DC operating point has no ramp, and the zero-current state of the core is a valid operating point. The outputs stayed near 10 pA after 30 us. A detector that reads only the core's own gate voltage can't tell the zero state from operation, because both sides of any ratio scale together in weak inversion. The threshold is now set by a clocked pump, and the core current is read on the PMOS side. An earlier version read it on the NMOS gate, but after a ramp the NMOS gate stayed up on its decoupling capacitor while the PMOS mirror carried less than 1 nA, so the detector released the kick too early and the start after the ramp took 34 us in a scratch run. Reading the PMOS side, the start takes 11 to 14 us from a DC operating point and 16 to 19 us after the ramp.
 
+**The first drawing netlisted its devices in another order.** xschem writes the instances in the order of the file, so the netlist carried the list's devices in the order in which they were drawn. ngspice then numbers the nodes differently, which can move a result in its last digits. The instances are now kept in the list's order, and the netlist is the one that the list gave, line for line, except for the pin direction comments.

@@ -2,11 +2,15 @@
 
 ## Design
 
-The clock generator (cells/src/clockgen.cir) buffers CLKA through its own inverter pair and builds every phase edge from a chain of gates, so the order of the edges holds at every corner and only the gaps change. On a rising CLKA, ph2 falls at once, ph2d follows through a delay, step rises a further delay after ph2d has fallen, and ph1 rises only when a delayed copy of step (sd) is high. On a falling CLKA, ph1 and step fall at once, ph1d follows through a delay, and ph2 rises only after a further delay from ph1d and only while sd is low.
+The clock generator (cells/clockgen.sch) buffers CLKA through its own inverter pair and builds every phase edge from a chain of gates, so the order of the edges holds at every corner and only the gaps change. On a rising CLKA, ph2 falls at once, ph2d follows through a delay, step rises a further delay after ph2d has fallen, and ph1 rises only when a delayed copy of step (sd) is high. On a falling CLKA, ph1 and step fall at once, ph1d follows through a delay, and ph2 rises only after a further delay from ph1d and only while sd is low.
 
 Each delay is an inverter or gate driving a res_high_po resistor into a small MIM capacitor, restored by an inverter. The delayed copies (ph1d, ph2d) are the OR of the phase and its delayed copy, so they rise with the phase and fall late.
 
 The gates read the real output nets (ph1d, ph2d) and the delayed step, so each phase can rise only when the other side has fallen at the output. A runt or glitch on CLKA can shorten or drop a phase, but it can't make two phases overlap. The runt test below applies high runts in the low phase and low runts in the high phase (3 to 40 ns, at several positions, including just after ph2 and ph1 rise).
+
+## Schematic
+
+The schematic is drawn by hand as three rows, one for each gate chain (ph1, ph2 and step), with the clka buffer at the start of the ph2 row and the phase drivers in a column on the right. Each row reads as a chain from its NOR gate through the predriver, the RC delay and its restoring inverter to the next gate. The gate inputs that come from another row (ckb, ck, the delayed copies and the phase outputs) are labels. Because the cell has no layout, the wire loads on the outputs are drawn as capacitors. The instances are kept in the device list's order, so the netlist is the one that the list gave, line for line, and `make schematic-check` matches the drawing against that list with netgen.
 
 ## Measured timing
 
