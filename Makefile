@@ -18,7 +18,9 @@ all: netlists logic
 schematics: $(SCH)
 netlists: $(NETLISTS)
 
-cells/%.sch: cells/src/%.cir tools/mksch.py
+# Cells still generated from their device lists
+GENERATED := scbm clockgen
+$(addprefix cells/,$(addsuffix .sch,$(GENERATED))): cells/%.sch: cells/src/%.cir tools/mksch.py
 	python3 tools/mksch.py $< $@
 
 build/netlist/%.spice: cells/%.sch

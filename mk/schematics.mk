@@ -1,5 +1,5 @@
 # Drawn schematics
-DRAWN := ota cmfb intcap comparator
+DRAWN := ota cmfb intcap comparator sardac
 
 # Drawings changed since their list was retired, which the check therefore leaves out
 CHANGED_SINCE_LIST := comparator ota
@@ -12,8 +12,11 @@ DEVICE_LISTS := 11f7df5
 # Lists retired later are read from the last commit that still holds them.
 DEVICE_LISTS_intcap = $(shell git log -1 --format=%h --diff-filter=D -- cells/src/intcap.cir)~1
 
+# Cells not laid out yet keep their estimated wire loads in the drawing
+WIRE_LOADS := sardac
+
 # Drawings in their own subcircuits, whose device names differ from the list
-HIERARCHICAL := intcap
+HIERARCHICAL := intcap sardac
 
 # Each 200 fF capacitor of intcap is drawn as four 50 fF units of its common-centroid array.
 SPLIT_intcap = sed -E 's/^(XC[0-9A-Z]+) (\S+) (\S+) cap_mim_m3_1 W=10 L=10(.*)$$/\11 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\12 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\13 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\14 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4/'
@@ -24,6 +27,8 @@ schematic-images: $(addprefix doc/img/,$(addsuffix _sch.png,$(DRAWN)))
 
 build/netlist/intcap.spice doc/img/intcap_sch.png build/schematic-check/intcap.out: \
     $(wildcard cells/intcap_*.sch cells/intcap_*.sym)
+build/netlist/sardac.spice doc/img/sardac_sch.png build/schematic-check/sardac.out: \
+    $(wildcard cells/sardac_*.sch cells/sardac_*.sym)
 
 # Match a drawing against its device list
 # A list still in the work tree is taken from there, otherwise from the commit that retired it.
@@ -33,8 +38,8 @@ build/schematic-check/%.out: cells/%.sch tools/mksch.py
 	@mkdir -p $(@D)/drawn $(@D)/list $(HOME)/.xschem
 	@if [ -f cells/src/$*.cir ]; then source="cells/src/$*.cir"; cat $$source; \
 	    else source="$(or $(DEVICE_LISTS_$*),$(DEVICE_LISTS)):cells/src/$*.cir"; git show $$source; fi \
-	    | grep -v '^Cwire' | $(or $(SPLIT_$*),cat) > $(@D)/list/$*.cir
-	@echo "schematic-check: $* against its device list, wire loads dropped"
+	    | $(if $(filter $*,$(WIRE_LOADS)),cat,grep -v '^Cwire') | $(or $(SPLIT_$*),cat) > $(@D)/list/$*.cir
+	@echo "schematic-check: $* against its device list$(if $(filter $*,$(WIRE_LOADS)),, less the wire loads)"
 	python3 tools/mksch.py $(@D)/list/$*.cir $(@D)/list/$*.sch
 	$(XSCHEM) -n -s --tcl '$(XSCHEM_SETUP); set lvs_netlist 1; set top_subckt 1' -o $(@D)/list $(@D)/list/$*.sch
 	$(XSCHEM) -n -s --tcl '$(XSCHEM_SETUP); set lvs_netlist 1; set top_subckt 1' -o $(@D)/drawn $<

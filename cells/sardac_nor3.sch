@@ -1,0 +1,60 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -240 -330 0 1 {name=p0 lab=vdd}
+C {devices/iopin.sym} -240 160 0 1 {name=p1 lab=vss}
+C {devices/opin.sym} 480 0 0 0 {name=p2 lab=y}
+C {devices/ipin.sym} -240 -60 0 0 {name=p3 lab=a}
+C {devices/ipin.sym} -240 -40 0 0 {name=p4 lab=b}
+C {devices/ipin.sym} -240 -20 0 0 {name=p5 lab=c}
+T {Three-input NOR} -240 -410 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -270 0 0 {name=MPA L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -270 0 0 {name=l1 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 60 -270 0 1 {name=l2 sig_type=std_logic lab=vdd}
+T {1.26 um, series triple} 60 -310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=MPB L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l3 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 60 -180 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {1.26 um, series triple} 60 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -90 0 0 {name=MPC L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -90 0 0 {name=l5 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 60 -90 0 1 {name=l6 sig_type=std_logic lab=vdd}
+T {1.26 um, series triple} 60 -130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MNA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l7 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 60 80 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {0.42 um, pull-down} -20 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 80 0 0 {name=MNB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 160 80 0 0 {name=l9 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 240 80 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {0.42 um, pull-down} 160 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 80 0 0 {name=MNC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 80 0 0 {name=l11 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {0.42 um, pull-down} 340 180 0 0 0.15 0.15 {}
+N -240 -330 20 -330 {}
+N -240 160 20 160 {}
+N 20 -330 20 -300 {}
+N 20 -270 60 -270 {}
+N 20 -240 20 -210 {}
+N 20 -180 60 -180 {}
+N 20 -150 20 -120 {}
+N 20 -90 60 -90 {}
+N 20 -60 20 0 {}
+N 20 0 20 50 {}
+N 20 0 200 0 {}
+N 20 80 60 80 {}
+N 20 110 20 160 {}
+N 20 160 200 160 {}
+N 200 0 200 50 {}
+N 200 0 380 0 {}
+N 200 80 240 80 {}
+N 200 110 200 160 {}
+N 200 160 380 160 {}
+N 380 0 380 50 {}
+N 380 0 480 0 {}
+N 380 80 420 80 {}
+N 380 110 380 160 {}

@@ -51,6 +51,35 @@ analysis of the netlist with smp, ph1 and ph1d high.
 | tt | 617 fF | 8 fF |
 | ss_cold (cap high) | 722 fF | |
 
+## Schematic
+
+The cell is drawn by hand in `cells/sardac.sch`. The control logic sits at the top left. Below it, each bit has a
+column with its decoder in the middle row, its p-side switches and units above, and its n-side switches and units
+below, so the n side mirrors the p side about the row of decoders. The columns run from the dummy and b0 on the left
+to b7 on the right. The bridges, the lsbp and lsbn resets and their wire loads sit between b3 and b4, and the
+top-plate resets and wire loads sit at the right edge, where topp and topn leave the cell. Every unit capacitor is
+its own instance on the plate wire, so each unit keeps its own mismatch draw. The wire loads stay in the drawing as
+plain capacitors until the cell is laid out.
+
+| Subcircuit | Contents | Uses |
+|---|---|---|
+| sardac_decode | bit inverter, NOR for x, NAND for y and an inverter on each | 8 |
+| sardac_switch8, sardac_switch4, sardac_switchmin | VCM and input transmission gates, VRP PMOS and VRN NMOS of an 8C, a 4C, and a 2C or 1C weight | 4, 4 and 8 |
+| sardac_inv, sardac_invx2 | inverters of 0.42/0.84 um and 1/2 um | 27 and 6 |
+| sardac_nor2, sardac_nor2x2, sardac_nor3, sardac_nand2 | gates of the control logic and the decoders | 9, 2, 1 and 8 |
+
+The series stacks keep the order of the device list. Input a of sardac_nor2, sardac_nor2x2 and sardac_nor3 drives
+the PMOS next to vdd, and input b of sardac_nand2 drives the NMOS next to vss. The dummy switches and the reset
+gates are drawn flat, because none of them repeats with the same gates.
+
+`make schematic-check` matches the flattened drawing against `cells/src/sardac.cir` with netgen, wire loads
+included, and netgen compares the sizes too. The device names below the top level carry their subcircuit's
+instance name (XMrp7p of the list is XMrp in xswp7, for example), and so do the nets inside the subcircuits.
+
+The drawn cell and the generated one it replaces give the same figures in `signoff sim signoff/halis.toml sar_dac
+--corner tt` (schematic): lsb_mv 3.398, gain 0.870, dnl_max_lsb 0.023, offset_lsb -0.007 and decisions_ok 1. These
+do not match the tt column of the results below, which has not been rerun.
+
 ## Results
 
 Schematic, from benches/sar_dac.sp. Two DACs sample Vo = +0.1 V and -0.37 V and see the same 22 codes, in pairs one
@@ -77,3 +106,10 @@ the 300 fF of each top plate.
 
 **Sampling load above 0.65 pF.** With a 3 um square unit (19.8 fF) the MIM alone was 615 fF a side, and the switch
 junctions and channels brought the sampling load to 655 fF at tt. The unit is now 2.9 um square.
+
+**Drawn sardac refused by xschem.** xschem wrote no netlist and exited with status 10, because the switch
+subcircuits declared `bot` as an output in the schematic but as inout in the symbol. Both now declare it inout.
+
+**Wire loads counted as extra devices.** The schematic check dropped the Cwire lines from the device list, while
+the drawing keeps them, so netgen found four capacitors more in the drawing. The check now keeps the wire loads of
+the cells listed in `WIRE_LOADS`.
