@@ -1,11 +1,11 @@
 # Drawn schematics
-DRAWN := ota cmfb intcap comparator scbm clockgen
+DRAWN := ota cmfb intcap comparator scbm clockgen sardac
 
 # Drawings changed since their list was retired, which the check therefore leaves out
 CHANGED_SINCE_LIST := comparator ota
 
 # Cells without a layout, whose drawings keep their wire loads
-WIRE_LOADS := scbm clockgen
+WIRE_LOADS := scbm clockgen sardac
 
 XSCHEM := xschem --rcfile $(XSCHEMRC) -q -x
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
@@ -19,9 +19,10 @@ last_list = $(or $(addsuffix ~1,$(shell git log -1 --format=%h --diff-filter=D -
 DEVICE_LISTS_intcap = $(call last_list,intcap)
 DEVICE_LISTS_scbm = $(call last_list,scbm)
 DEVICE_LISTS_clockgen = $(call last_list,clockgen)
+DEVICE_LISTS_sardac = $(call last_list,sardac)
 
 # Drawings in their own subcircuits, whose device names differ from the list
-HIERARCHICAL := intcap
+HIERARCHICAL := intcap sardac
 
 # Each 200 fF capacitor of intcap is drawn as four 50 fF units of its common-centroid array.
 SPLIT_intcap = sed -E 's/^(XC[0-9A-Z]+) (\S+) (\S+) cap_mim_m3_1 W=10 L=10(.*)$$/\11 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\12 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\13 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4\n\14 \2 \3 cap_mim_m3_1 W=4.925 L=4.925\4/'
@@ -40,6 +41,8 @@ schematic-images: $(addprefix doc/img/,$(addsuffix _sch.png,$(DRAWN)))
 
 build/netlist/intcap.spice doc/img/intcap_sch.png build/schematic-check/intcap.out: \
     $(wildcard cells/intcap_*.sch cells/intcap_*.sym)
+build/netlist/sardac.spice doc/img/sardac_sch.png build/schematic-check/sardac.out: \
+    $(wildcard cells/sardac_*.sch cells/sardac_*.sym)
 
 # Match a drawing against its device list
 # A list still in the work tree is taken from there, otherwise from the commit that retired it.
