@@ -77,7 +77,7 @@ controller and simulates the converter at an input of +0.3 VR):
 make convert
 ```
 
-`make schematic-check` matches each hand-drawn schematic against the device list it replaced, with netgen.
+`make schematic-check` matches each drawn schematic against the device list it replaced, with netgen.
 `make images` redraws the schematic and layout pictures in `doc/img`, which also needs `rsvg-convert` (Debian's
 librsvg2-bin). Four longer runs are make targets outside CI, whose results go in the design notes:
 `make sweep` converts the whole input range at tt, `make crossings` runs the block benches at the crossings of
@@ -113,14 +113,13 @@ that item stays listed. The conversion testbench note gives the profile and the 
 
 | Folder | Contents |
 |---|---|
-| `cells` | xschem schematics of the leaf cells: `ota`, `cmfb`, `intcap` (with its switch groups), `comparator`, `scbm` and `clockgen` are drawn by hand, and `sardac` is still a grid of its devices with no wires, drawn from its device list |
-| `cells/src` | the device list of `sardac`, the one leaf cell not yet drawn, with the reason for each size beside the device |
+| `cells` | xschem schematics of the leaf cells `ota`, `cmfb`, `intcap` (with its switch groups), `comparator`, `scbm`, `clockgen` and `sardac` (with its bit slices and gates), and the symbols of their sub-cells |
 | `layout` | Magic scripts that draw the layout of `ota`, `cmfb` and `intcap` (`make layout` writes `build/gds`) |
 | `spice` | the levels above the leaves: `integrator`, `sar` and the top `halis` |
 | `rtl` | the conversion control in SystemVerilog, its co-simulation wrapper and the real-number model of the analog top |
 | `benches` | ngspice testbenches, one per bench of the configurations, the script that runs the two decks of ota_ac, the model's testbench and bench scripts, and the controller's Icarus testbenches (`benches/logic`) with their script |
 | `halis` | the Python error extractor, the code assembly and the SNDR measurement |
-| `tools` | the schematic generator of the cells not yet drawn, the controller build, the writer of the ota_ac deck, the layout picture script and the datasheet's plots |
+| `tools` | the controller build, the writer of the ota_ac deck, the layout picture script and the datasheet's plots |
 | `flow` | the controller's OpenROAD flow: its script, configuration, constraints and timing script, and the gate-level CLKA test |
 | `signoff` | the converter's configuration, one analog configuration for each drawn cell, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
 | `doc` | the design review, the design notes and their pictures (`make images`) |

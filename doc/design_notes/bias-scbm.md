@@ -18,7 +18,7 @@ Note that the detector needs the clock. Without it the switched-capacitor resist
 
 ## Schematic
 
-The schematic is drawn by hand in four groups: the start-up circuit, the core with its gate decoupling, the switched-capacitor resistor below XM2, and the output mirrors, which share the gate line vp with the core. The clock phases reach the switches through labels. Because the cell has no layout, its wire loads (Cwirevs, Cwirevp and one on each output) are drawn as capacitors. `make schematic-check` matches the drawing with netgen against the device list that it replaced, read from the last commit that held it, and compares every size by device name.
+The schematic is drawn in four groups: the start-up circuit, the core with its gate decoupling, the switched-capacitor resistor below XM2, and the output mirrors, which share the gate line vp with the core. The clock phases reach the switches through labels. Because the cell has no layout, its wire loads (Cwirevs, Cwirevp and one on each output) are drawn as capacitors. `make schematic-check` matches the drawing with netgen against the device list that it replaced, read from the last commit that held it, and compares every size by device name.
 
 ## Results
 

@@ -10,7 +10,7 @@ The gates read the real output nets (ph1d, ph2d) and the delayed step, so each p
 
 ## Schematic
 
-The schematic is drawn by hand as three rows, one for each gate chain (ph1, ph2 and step), with the clka buffer at the start of the ph2 row and the phase drivers in a column on the right. Each row reads as a chain from its NOR gate through the predriver, the RC delay and its restoring inverter to the next gate. The gate inputs that come from another row (ckb, ck, the delayed copies and the phase outputs) are labels. Because the cell has no layout, the wire loads on the outputs are drawn as capacitors. The instances are kept in the device list's order, so the netlist is the one that the list gave, line for line, and `make schematic-check` matches the drawing against that list with netgen.
+The schematic is drawn as three rows, one for each gate chain (ph1, ph2 and step), with the clka buffer at the start of the ph2 row and the phase drivers in a column on the right. Each row reads as a chain from its NOR gate through the predriver, the RC delay and its restoring inverter to the next gate. The gate inputs that come from another row (ckb, ck, the delayed copies and the phase outputs) are labels. Because the cell has no layout, the wire loads on the outputs are drawn as capacitors. The instances are kept in the device list's order, so the netlist is the one that the list gave, line for line, and `make schematic-check` matches the drawing against that list with netgen.
 
 ## Measured timing
 

@@ -120,6 +120,29 @@ every 256 codes. The cause was not traced further.
 The blocks' OTA noise estimate at tt is 156 uV rms a sample at 1 MHz (100 uV at 125 kHz), and the comparator's
 0.22 mV rms. The stretch row of 74 dB is missed at every corner at 1 MHz.
 
+## Agreement with the transistors
+
+The agreement bench (`agree`, row model_agreement, at most 6 LSB13 at tt) runs the block runs, one transistor
+conversion of the convert deck and one model conversion at the same DC input, and prints the difference of the two
+codes. `make agree-residue` runs the same bench at the residue bench's five inputs, outside CI (project item
+agreement_residue, same limit). Runs of this change, `signoff sim` at tt (OTA and CMFB extracted, the other cells
+from their schematics):
+
+| Input (VR) | Transistors | Model | Difference (LSB13) |
+|---|---|---|---|
+| -0.7 | -2865 | -2867 | 2 |
+| -0.3781 | -1547 | -1549 | 2 |
+| -0.2 | -818 | -820 | 2 |
+| -0.1406 | -575 | -576 | 1 |
+| 0.0312 | 128 | 127 | 1 |
+| 0.2656 | 1088 | 1087 | 1 |
+| 0.3 | 1229 | 1228 | 1 |
+| 0.5031 | 2060 | 2059 | 1 |
+| 0.8 | 3276 | 3276 | 0 |
+
+The model's code is below the transistors' by 1 to 2 LSB13 at every input but +0.8 VR. The transistors' own
+errors at these inputs are 0 to 2 LSB13.
+
 ## Benches
 
 `benches/model.py PARAMS` compiles the controller, the model and the testbench into its work folder (`--out`, or

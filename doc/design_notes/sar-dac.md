@@ -53,7 +53,7 @@ analysis of the netlist with smp, ph1 and ph1d high.
 
 ## Schematic
 
-The cell is drawn by hand in `cells/sardac.sch`. The control logic sits at the top left. Below it, each bit has a
+The cell is drawn in `cells/sardac.sch`. The control logic sits at the top left. Below it, each bit has a
 column with its decoder in the middle row, its p-side switches and units above, and its n-side switches and units
 below, so the n side mirrors the p side about the row of decoders. The columns run from the dummy and b0 on the left
 to b7 on the right. The bridges, the lsbp and lsbn resets and their wire loads sit between b3 and b4, and the
@@ -72,7 +72,7 @@ The series stacks keep the order of the device list. Input a of sardac_nor2, sar
 the PMOS next to vdd, and input b of sardac_nand2 drives the NMOS next to vss. The dummy switches and the reset
 gates are drawn flat, because none of them repeats with the same gates.
 
-`make schematic-check` matches the flattened drawing against `cells/src/sardac.cir` with netgen, wire loads
+`make schematic-check` matches the flattened drawing against the retired device list `cells/src/sardac.cir`, read from the last commit that held it, with netgen, wire loads
 included, and netgen compares the sizes too. The device names below the top level carry their subcircuit's
 instance name (XMrp7p of the list is XMrp in xswp7, for example), and so do the nets inside the subcircuits.
 
