@@ -7,7 +7,8 @@ from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
 folder = Path(os.environ["SIGNOFF_DIR"])
-sources = [root / "rtl/halis_ctrl.sv", root / "benches/logic/halis_ideal.sv"]
+sources = [root / "rtl/halis_ctrl.sv", root / "rtl/halis_model.sv"]
+model_params = root / "tests/cases/model_params_ideal.txt"
 
 RUNS = [
     ("bench", "halis_ctrl_tb", root / "benches/logic/halis_ctrl_tb.sv", ["failures"]),
@@ -39,7 +40,7 @@ for name, top, testbench, names in RUNS:
     print(f"compiling {testbench.relative_to(root)}", flush=True)
     run(f"{name}_compile", ["iverilog", "-g2012", "-s", top, "-o", f"{name}.vvp", *map(str, sources), str(testbench)])
     print(f"running {top}", flush=True)
-    output = run(name, ["vvp", "-n", f"{name}.vvp"])
+    output = run(name, ["vvp", "-n", f"{name}.vvp", f"+model_params={model_params}"])
 
     # Report its progress lines and failures, then its figures
     for line in output.splitlines():

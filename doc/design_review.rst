@@ -44,7 +44,7 @@ by a reviewer who had no part in it.
      - The divider follows MODE while RST_N is low, so CLKA runs in reset. The sequencer waits 32 cycles after
        every reset release and MODE change. The bias settles to 1% within 24 cycles.
      - Project row bias_settle_cycles at every corner. Row logic_bench (bench ``logic``) checks the 32-cycle wait
-       after every reset and every mode change, on the controller's RTL with an ideal converter.
+       after every reset and every mode change, on the controller's RTL with the real-number model.
    * - 4
      - A weak-inversion input pair slews at about 2.3 V/us at 0 C. Each 0.9 V step then slews for 290 ns, and
        the inversion adds the two periods' slewing errors (+9.3 LSB13 at ss_cold in a step model).

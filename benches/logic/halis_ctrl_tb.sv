@@ -31,8 +31,8 @@ module halis_ctrl_tb;
         .sel (sel), .pre (pre), .smp (smp), .b (b), .code (code), .done (done)
     );
 
-    // Replace with halis_model once it exists; the checks below read only step and d.
-    halis_ideal converter (
+    // The checks below read only step and d of the model
+    halis_model converter (
         .clka (clka), .rst (rst), .inv (inv), .swap (swap), .half (half), .ref_en (ref_en),
         .sel (sel), .pre (pre), .smp (smp), .b (b), .vin (vin), .vr (vr), .step (step), .d (d)
     );

@@ -21,7 +21,7 @@ module reset_case #(parameter logic MODE = 1'b0, parameter int RESET_CLOCKS = 4,
         .sel (sel), .pre (pre), .smp (smp), .b (b), .code (code), .done (done)
     );
 
-    halis_ideal converter (
+    halis_model converter (
         .clka (clka), .rst (rst), .inv (inv), .swap (swap), .half (half), .ref_en (ref_en),
         .sel (sel), .pre (pre), .smp (smp), .b (b), .vin (vin), .vr (vr), .step (step), .d (d)
     );

@@ -153,8 +153,9 @@ to this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 
 
 - Wait for DONE of the first conversion after reset or after a MODE change. The converter's 32-cycle bias wait
   holds the conversion back by itself, but no code is valid before it ends.
-- Keep the input within plus and minus VR. Beyond it the count S saturates at plus or minus 33 and the code
-  clips at +4095 or -4096.
+- Keep the input within plus and minus VR. Beyond +VR the code is +4095. Beyond -VR it is -4096 or -4095,
+  depending on the sign of the integrator's offset at the first decision of the conversion, which is taken with
+  the integrator at zero (model; the transistors were not run beyond the range).
 - MODE is sampled only between conversions. A change during a conversion takes effect after it.
 - The figures hold for VR = 0.5 V and VCM = 0.9 V only. Other values were not simulated.
 

@@ -8,9 +8,8 @@ The logic bench (benches/logic.py) compiles and runs two Icarus simulations of t
 |---|---|
 | benches/logic/halis_ctrl_tb.sv | self-checking testbench with its reference sequencer and stimulus |
 | benches/logic/halis_reset_tb.sv | reset test, four controllers started from unknown registers |
-| benches/logic/halis_ideal.sv | ideal converter that makes STEP and the decision d |
 
-The converter in both testbenches is the ideal stand-in `halis_ideal`, which has the ports of the real-number model `halis_model` (clka, rst, inv, swap, half, ref_en, sel, pre, smp, b, vin, vr in, step and d out). STEP rises 30 ns after CLKA and falls with it. The integrator follows the charge equations of the conversion sequence at g = 1, the decision is strobed at PH1 rising in the incremental stage and at PH2 rising in the SAR stage, and the SAR truncates. To run the real-number model instead, you change the module name of the instance `converter` and add the model's file to `sources` in benches/logic.py. The checks read only step and d from the converter, so they hold for either. The converter must not change d at the rising edge of STEP, where the controller and the testbench both sample it.
+The converter in both testbenches is the real-number model `halis_model` (rtl/halis_model.sv, model note) with the ideal parameter set of tests/cases/model_params_ideal.txt: no offsets, no noise and exact capacitor ratios. The checks read only step and d from the model. With the ideal set the first decision of a conversion, taken on an integrator at exactly zero, is always low, so an input beyond -VR gives S = -33 and reaches the code's saturation at -4096. With the model note's tt case the OTA offset makes that first decision high, S stops at -31 and the code at -4095, so the bench's check that the inputs reach both saturation ends failed once with it (a run of this change). The model must not change d at the rising edge of STEP, where the controller and the testbench both sample it, and it does not (it decides at PH1 or PH2 rising).
 
 ## Checks
 
@@ -51,7 +50,7 @@ Every output is known from the first falling CLK edge after power-up (1.0 us), i
 
 ## Results
 
-Both figures come from the ideal stand-in, not from the real-number model or the transistors. `signoff sim signoff/halis.toml logic --out build/signoff/logic-helper` printed:
+Both figures come from the controller's RTL with the real-number model and its ideal parameter set, not from the transistors. `signoff sim signoff/halis.toml logic` printed, in a run of the change that put the model in place of the first cut's ideal stand-in:
 
 | Figure | Value |
 |---|---|
@@ -61,9 +60,9 @@ Both figures come from the ideal stand-in, not from the real-number model or the
 | CLKA periods checked at the steady rate | 1725 |
 | shortest CLKA high and low time | 500 ns at 1 MHz, 4000 ns at 125 kHz |
 
-The planted fault tests/faults/logic_halving_uncounted.patch ends the down count with period 3, so the halving decision is not counted and REF_EN stays low in the halving cycle. With it applied the bench prints 1494 failures. The controller as it was before the fix below gives 5 failures (three stalled controllers in the reset test, and two CLKA cycles back at 1 MHz after the one-cycle reset pulse) and no unknown output.
+The planted fault tests/faults/logic_halving_uncounted.patch ends the down count with period 3, so the halving decision is not counted and REF_EN stays low in the halving cycle. With it applied the bench prints 1494 failures, with the model as with the stand-in. The controller as it was before the fix below gives 5 failures (three stalled controllers in the reset test, and two CLKA cycles back at 1 MHz after the one-cycle reset pulse) and no unknown output.
 
-Mutations of the controller run by hand (each one edit, then both testbenches) were all found except one: a wait of 31 cycles, period 1 of 17 cycles, the sign of the down count, the inversion order, either saturation value, the SAR decision's sense, a mode taken in any cycle, no wait after a mode change, a wait not restarted, a one-flop MODE synchroniser, PRE missing, DONE one cycle early, SWAP one cycle short, an offset in the code, and either clock-switch enable on the wrong edge (a zero-width CLKA pulse). Letting the slow enable rise while the fast one is still on was not found, because it never overlapped in these switches.
+Mutations of the controller, run against the first cut's ideal stand-in (each one edit, then both testbenches), were all found except one: a wait of 31 cycles, period 1 of 17 cycles, the sign of the down count, the inversion order, either saturation value, the SAR decision's sense, a mode taken in any cycle, no wait after a mode change, a wait not restarted, a one-flop MODE synchroniser, PRE missing, DONE one cycle early, SWAP one cycle short, an offset in the code, and either clock-switch enable on the wrong edge (a zero-width CLKA pulse). Letting the slow enable rise while the fast one is still on was not found, because it never overlapped in these switches.
 
 ## Failures met and fixed
 
