@@ -87,8 +87,7 @@ module model_tb;
         clock_count = 0;
 
         // Hold RST_N until CLKA has made a few STEPs in the chosen mode
-        // The controller takes its mode acknowledge from STEPs in reset. Released earlier, that flop is still
-        // unknown in a four-state simulator and stops the clock switch.
+        // The sequencer's reset then ends with its mode acknowledge known, so the bias wait starts in that mode.
         release_time = 100000.0;
         #(release_time) rst_n = 1'b1;
     end

@@ -26,47 +26,58 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a2b2d3e on this project's 8-core
-machine, which ended with every configuration signed off or open (`SIGNOFF OPEN` for the converter, whose only
-failing rows are those of the model, the controller's checks and its flow, not built yet) and the tests passed.
-Later commits changed design notes, the open-items list, the configurations outside CI and intcap's layout,
-which the converter benches do not use and whose own sign-off passes again. The OTA and CMFB
-are simulated from their extracted layouts (capacitance only) in every converter bench; the other cells from
-their schematics.
+The figures below come from one run of `.ci/run` on a clean clone of commit 612f012, with an empty HOME, on this
+project's 8-core machine. Every configuration ended `SIGNOFF PASS` and the tests passed. The OTA and CMFB are
+simulated from their extracted layouts (capacitance only) in every converter bench, and the other cells from
+their schematics. Model figures come from the real-number model, whose parameters the model and agreement benches
+take from block runs of the transistors at the same corner and seed.
 
 | Row | Limit | Result (worst of the run) |
 |---|---|---|
 | Static error at 1 MHz, tt, ss_cold, ff_hot, and three mismatch seeds at tt | at most 16 LSB13 | 2 LSB13 (every run 0 to 2) |
-| Static error at 125 kHz (stretch) | at most 8 LSB13 | 2 LSB13 |
+| Static error at 125 kHz (stretch) | at most 8 LSB13 | 3 LSB13 (ff_hot, -0.7 VR) |
 | Static error at +0.95 VR, tt (project row) | at most 16 LSB13 | 1 LSB13 |
 | Code shift from 50 mV ripple at half the clock, ss_cold and ff_hot | at most 8 LSB13 | 1 LSB13 |
 | Residue bench, five inputs, second conversion (project row) | at most 16 LSB13 | 2 LSB13 |
 | First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 0 LSB13 |
-| Supply power at 1 MHz / 125 kHz, tt | at most 25 / 5 uW | 19.4 / 2.55 uW |
+| Supply power at 1 MHz / 125 kHz, tt | at most 25 / 5 uW | 19.4 / 2.54 uW |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.4 / 79.5 dB (ss_cold), extracted OTA |
-| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 117.4 / 76.5 deg (ff_hot), extracted OTA |
+| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 117.3 / 76.5 deg (ff_hot), extracted OTA |
 | CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 58.4 / 50.2 deg (ff_hot), extracted OTA and CMFB |
 | OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 8.08 to 8.17 |
 | Bias start after a 10 us ramp / from the operating point | at most 200 / 20 us | 20 / 14 us |
 | Bias settling after a clock change (project row) | at most 24 cycles | 18 cycles |
-| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.089% (ss_cold, 1 MHz) |
+| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.081% (ss_cold, 1 MHz) |
 | Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.38 LSB13 (ff_hot) |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at every corner |
+| SNDR of the model over a slow full-scale sine, 1 MHz, every corner | at least 68 dB | 71.3 dB (ff_hot), model |
+| The same with three mismatch samples at tt | at least 68 dB | 72.8 dB, model |
+| The same, stretch | at least 74 dB | 71.3 dB, missed (listed), model |
+| Model code against transistor code at the four inputs, tt | at most 6 LSB13 | 2 LSB13 |
+| Controller testbench failures / unknown outputs after reset in Icarus | 0 / 0 | 0 / 0 |
+| Controller setup / hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.44 / 0.18 ns |
+| Controller routing violations | 0 | 0 |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
 `signoff/cmfb.toml` and `signoff/intcap.toml`, the last with its planted layout fault caught), in the same run.
-The extracted intcap meets its own step row, but in the converter it still misses the integrator's residue row
-at tt and ff_hot (intcap note), so the converter keeps intcap's schematic for now (listed). Its last layout change
-(C4's top-plate tracks shielded) came after the CI run; `signoff run signoff/intcap.toml` of it passes. Runs outside CI, each
-recorded in a design note: the input sweep near both ends of the range (every error within 1 LSB13), the crossings
-(two rows missed, listed), and 30 mismatch seeds of the comparator (3-sigma band -3.95 to +3.82 mV against
-3.35 mV, listed) and of the OTA offset left after the inversion (0.87 LSB13 at 3 sigma, within 2). Every row that
-is not met or not built yet stands in `signoff/pending`.
+The converter's sign-off catches its three planted faults: a bias decoupling capacitor tied to VSS
+(bias_ripple_pct), one C3 unit left out of the integrator (the model's SNDR) and a controller that leaves the
+halving decision uncounted (the controller's testbench). The extracted intcap meets its own step row, but in the
+converter it still misses the integrator's residue row at tt and ff_hot (intcap note), so the converter keeps
+intcap's schematic for now (listed). Runs outside CI, each recorded in a design note: the input sweep near both
+ends of the range (every error within 1 LSB13), the crossings (two rows missed, listed), 30 mismatch seeds of the
+comparator (3-sigma band -3.95 to +3.82 mV against 3.35 mV, listed) and of the OTA offset left after the
+inversion (0.87 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
+(1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (0 LSB13 at ss_cold), and the routed
+controller's CLKA pulses with the flow's delays (none shorter than half a period). Every row that is not met or
+not built yet stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the converter's figures for
+both modes as a user guide.
 
 ## Getting started
 
 The project needs the tools of a chip-design machine on the PATH (ngspice 45 with its XSPICE code models and
-vlnggen, xschem, Magic, Netgen, KLayout, Verilator, g++ and make), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
+vlnggen, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, OpenROAD and Yosys, g++ and make),
+OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
 sign-off command that judges the design against its specification. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -77,7 +88,8 @@ controller and simulates the converter at an input of +0.3 VR):
 make convert
 ```
 
-`make schematic-check` matches each drawn schematic against the device list it replaced, with netgen.
+`make schematic-check` matches each drawn schematic against the device list it replaced, with netgen, reading each
+retired list from the last commit that held it.
 `make images` redraws the schematic and layout pictures in `doc/img`, which also needs `rsvg-convert` (Debian's
 librsvg2-bin). Four longer runs are make targets outside CI, whose results go in the design notes:
 `make sweep` converts the whole input range at tt, `make crossings` runs the block benches at the crossings of
@@ -89,7 +101,13 @@ over a coherent full-scale sine at 1 MHz and at 125 kHz and prints the SNDR of e
 `tests/cases/model_params_tt.txt` (a hand-written tt case) or of the file that you give as
 `MODEL_PARAMS=FILE`. It takes about half a minute. `make model-linearity` gives DNL and INL from a slow ramp,
 built with Verilator, in about half a minute. The model note gives the equations, the parameter names and the
-figures.
+figures. In the sign-off, the model bench takes its parameters from block runs of the transistors instead.
+
+More runs outside CI: `make agree-residue` compares the model with the transistors at the residue bench's five
+inputs, `make convert-after-mode-change` converts right after a change from 125 kHz to 1 MHz, `make flow` takes the
+controller through the OpenROAD flow and `make runt-clka` simulates its routed netlist with the flow's delays,
+looking for short CLKA pulses while MODE changes. `make tail-sweep` sweeps the OTA's tail current over the clock
+rate, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run (`make signoff`).
 
 Run the tests:
 
@@ -102,12 +120,12 @@ make test
 
 ## Run time
 
-The CI run above took 116 minutes on 8 cores, with up to four other simulations beside it for about its first 70 minutes,
-and 770 minutes of CPU in all; the previous landing's CI run took 81 minutes. The converter's sign-off took 112 of
-them. One conversion run (reset, the 32-cycle bias wait and one 47-cycle conversion) took 5 to 7 minutes of one
-core with five to eight other runs beside it, and 10 to 12.5 minutes with eight side by side. The whole sign-off
-makes about 70 conversion-lengths of transistor runs, far more than the 180 core-minutes that CI may take, so
-that item stays listed. The conversion testbench note gives the profile and the settings tried.
+The CI run above took 83 minutes on 8 cores with nothing else running, and 590 minutes of CPU in all; the
+converter's sign-off took 75 of them and its three planted faults another 6. One conversion run (reset, the
+32-cycle bias wait and one 47-cycle conversion) took about 7 minutes of one core with eight runs side by side,
+and one at 125 kHz about 11. The whole sign-off makes about 75 conversion-lengths of transistor runs, far more
+than the 45 minutes and 180 core-minutes that CI aims at, so that item stays listed. The conversion testbench note
+gives the profile and the settings tried.
 
 ## Layout of the repository
 

@@ -16,8 +16,8 @@ eighth of the power.
 |---|---|---|---|
 | Resolution | 13 bits | 13 bits | design |
 | Conversion time | 47 us | 376 us | design |
-| Static error at -0.7, -0.2, +0.3 and +0.8 VR, all corners | 2 LSB13 | 2 LSB13 | schematic, with the OTA and CMFB extracted |
-| Supply power at tt | 19.4 uW | 2.55 uW | schematic, with the OTA and CMFB extracted |
+| Static error at -0.7, -0.2, +0.3 and +0.8 VR, all corners | 2 LSB13 | 3 LSB13 | schematic, with the OTA and CMFB extracted |
+| Supply power at tt | 19.4 uW | 2.54 uW | schematic, with the OTA and CMFB extracted |
 | SNDR over a slow full-scale sine, tt | 73.0 dB | 73.6 dB | model |
 
 Figures marked schematic or extracted come from the sign-off run named under each table. In the runs named
@@ -90,13 +90,13 @@ code at ss_cold was within 0 LSB13 of its ideal value.
 
 Minimum, typical and maximum over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.95 V, 70 C, low), at VR = 0.5 V. Unless stated, the figures come from the
-converter's sign-off run of commit a2b2d3e, the last run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from a `signoff sim` run of its bench with block runs at each corner, on the same cells.
+converter's sign-off run of commit 612f012, a run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from the model bench of the same run, whose parameters come from block runs of those cells at each corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Static error | 1 MHz, -0.7, -0.2, +0.3, +0.8 VR | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
 | Static error | 1 MHz, three mismatch samples at tt | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
-| Static error | 125 kHz, same inputs | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
+| Static error | 125 kHz, same inputs | 0 | | 3 | LSB13 | schematic, OTA and CMFB extracted |
 | Static error | +0.95 VR, tt | | 1 | | LSB13 | schematic, OTA and CMFB extracted |
 | Code shift from supply ripple | 50 mV square at CLK/2, 2 ns edges, ss_cold and ff_hot | 0 | | 1 | LSB13 | schematic, OTA and CMFB extracted |
 | SNDR | slow full-scale sine, 1 MHz | 71.3 | 73.0 | 73.7 | dB | model |
@@ -110,23 +110,25 @@ converter's sign-off run of commit a2b2d3e, the last run of CI on a clean clone,
 | OTA tail current, 1 MHz over 125 kHz | | 8.08 | 8.14 | 8.17 | | schematic, OTA and CMFB extracted |
 | Bias start from a 10 us supply ramp | | 16 | 18 | 20 | us | schematic, OTA and CMFB extracted |
 | Bias settling to 1% after a clock change | | 17 | 18 | 18 | cycles | schematic, OTA and CMFB extracted |
-| Integrator settling after a 0.9 V step | both modes | 0.015 | | 0.089 | % | schematic, OTA and CMFB extracted |
+| Integrator settling after a 0.9 V step | both modes | 0.015 | | 0.081 | % | schematic, OTA and CMFB extracted |
 | Comparator offset, 3 sigma | 30 mismatch samples at tt | -3.95 | | +3.82 | mV | schematic, `make comparator-offset` |
 | OTA offset left after the inversion, 3 sigma | 30 mismatch samples at tt | -1.14 | | +0.60 | LSB13 | schematic, `make ota-offset` |
 
 ## Power
 
 Supply power while converting continuously at tt, and the average current drawn from each reference and input
-source over the same conversions (positive out of the source), from the power bench of the same run.
+source over the same conversions (positive out of the source), from one `signoff sim` run of the power bench at tt
+(schematic, OTA and CMFB extracted) made with this datasheet. Its VDD power is within 0.2% of the CI run's. VRP delivers 53.5 nA at 1.15 V and VRN takes back 50.1 nA at 0.65 V, so the reference supplies about
+29 nW at 1 MHz.
 
 | Quantity | 1 MHz | 125 kHz | Unit |
 |---|---|---|---|
-| VDD power | POWER_FAST | POWER_SLOW | uW |
-| VRP current | IVRP_F | IVRP_S | nA |
-| VRN current | IVRN_F | IVRN_S | nA |
-| VCM current | IVCM_F | IVCM_S | nA |
-| VINP current at +0.3 VR | IVINP_F | IVINP_S | nA |
-| VINN current at +0.3 VR | IVINN_F | IVINN_S | nA |
+| VDD power | 19.4 | 2.55 | uW |
+| VRP current | 53.5 | 6.55 | nA |
+| VRN current | -50.1 | -6.30 | nA |
+| VCM current | 2.10 | -0.09 | nA |
+| VINP current at +0.3 VR | -1.13 | -0.15 | nA |
+| VINN current at +0.3 VR | -1.35 | -0.14 | nA |
 
 The controller's own power at 1 MHz is given apart, from the power report of its OpenROAD flow (a `signoff sim`
 run of the flow bench), with OpenSTA's default activity of 0.1 transitions a clock period on every input but the
@@ -163,14 +165,13 @@ to this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 
 
 `make datasheet-plots` draws these curves with `tools/datasheet_plots.py` from a sign-off run of
 `signoff/halis.toml` (its `values.csv` and the model bench's records at tt), a code-density run of the model with
-that run's tt block parameters, and `make tail-sweep`. The static-error curve below comes from the CI run of
-a2b2d3e, and the model's curves and the OTA's response from a `signoff sim` run of the model bench at tt on the
-same cells.
+that run's tt block parameters, and `make tail-sweep`. The curves below come from the CI run of 612f012 (its values and
+its model bench at tt) and from `make tail-sweep`.
 
 ![Static error against input](img/datasheet_static_error.png)
 
-The static error stays within 2 LSB13 at the four specified inputs at every corner in both modes, and within
-2 LSB13 at the residue bench's five inputs and at +0.95 VR (tt).
+The static error stays within 2 LSB13 at the four specified inputs at every corner at 1 MHz and within 3 LSB13 at
+125 kHz, and within 2 LSB13 at the residue bench's five inputs and at +0.95 VR (tt).
 
 ![Model output spectrum](img/datasheet_model_spectrum.png)
 

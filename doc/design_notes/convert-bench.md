@@ -162,6 +162,15 @@ runs at a time. The coarse steps were not run.
 No input near either end repeats the 51 LSB13 miss that the previous comparator gave between +0.9 and +1 VR, and
 the project row static_error_fullscale keeps +0.95 VR in every sign-off run.
 
+## Conversion after a mode change
+
+`make convert-after-mode-change` (signoff/mode/mode_change.toml, outside CI) starts the converter at 125 kHz, drops
+MODE 25 slow cycles into the bias wait, when the bias has settled at its slow level, and converts the first
+conversion at 1 MHz after the new 32-cycle wait. Its row holds that code to 16 LSB13. At ss_cold, where the bias is
+slowest, the code at +0.8 VR was 3277, 0 LSB13 from its ideal value (`signoff sim` of this bench on the schematic,
+with the OTA and CMFB extracted). The first transient of 292 us ended before DONE, because the acknowledge takes
+two slow STEP cycles to reach the sequencer; it now runs to 340 us. The tt and ff_hot corners were not run.
+
 ## Failures met and fixed
 
 **Decisions that depended on the time step.** With `tran 10n` a latch of the first comparator could regenerate
