@@ -219,8 +219,9 @@ Single terms on the ideal set, at eight inputs from -0.95 to +0.95 VR, code minu
 The first 125 kHz run never ended. The testbench released RST_N at 5 us, before CLKA had made two STEPs, so the
 controller's mode acknowledge was still unknown in Icarus's four-state logic, and the clock switch held both
 enables low. No STEP came, so the run was not bounded either. The testbench now holds RST_N low for 100 us, and it
-stops a run that has not written its codes within a CLK count. In silicon the flop holds 0 or 1 and the
-controller recovers through its mode change, so only four-state simulations of the controller meet this.
+stops a run that has not written its codes within a CLK count. The controller has since been changed so that the
+divider follows MODE until the acknowledge agrees with it, which the controller's testbench note describes, and a
+short reset no longer stops CLKA.
 
 The first ideal sweep differed from the ideal conversion at inputs exactly on a code boundary (0.25 VR and
 -VR). There the residue sits exactly on a SAR level, so the comparator's decision depends on the last bit of
