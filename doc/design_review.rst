@@ -244,8 +244,8 @@ by a reviewer who had no part in it.
      - The bias bench switches its clock from 1 MHz to 125 kHz and back, and bias_settle_cycles takes the worse
        direction, which is the change to 1 MHz (17 cycles at every corner against the 32-cycle wait). The
        sequencer starts the wait when it acknowledges the new mode, and the divider follows within two cycles.
-     - Project row bias_settle_cycles. A transistor conversion right after a change to 1 MHz is not run, for its
-       cost (listed).
+     - Project row bias_settle_cycles. ``make convert-after-mode-change`` converts right after a change from
+       125 kHz to 1 MHz at every corner, outside CI for its cost (0 to 1 LSB13 at +0.8 VR).
    * - 26
      - After a supply ramp the summing nodes and outputs sit near 0 V, where the NMOS input pair is off and the
        CMFB can only lower the sink current, so the first code after power-up could be wrong.

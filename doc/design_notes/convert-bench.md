@@ -148,9 +148,8 @@ is not met either. The measured time of the last whole run is in the README.
 ## Input sweep
 
 `make sweep` converts the whole input range at tt (steps of 0.1 VR, and of 0.01 VR from 0.9 to 1 VR at both
-ends). Only the fine steps at both ends were run for this change, with `signoff sim` of convert at tt on the
-schematic (shared comparator, `xmu=0.3`, before the extracted OTA and CMFB were taken into the converter), two
-runs at a time. The coarse steps were not run.
+ends). The fine steps at both ends were run first, with `signoff sim` of convert at tt on the schematic (shared
+comparator, `xmu=0.3`, before the extracted OTA and CMFB were taken into the converter), two runs at a time.
 
 | Inputs | Error (LSB13) |
 |---|---|
@@ -162,14 +161,20 @@ runs at a time. The coarse steps were not run.
 No input near either end repeats the 51 LSB13 miss that the previous comparator gave between +0.9 and +1 VR, and
 the project row static_error_fullscale keeps +0.95 VR in every sign-off run.
 
+The coarse steps from -0.8 to +0.8 VR were run later, in one `signoff sim` of convert at tt with the inputs of
+`make sweep`, six runs at a time, on the drawn schematics with the OTA and CMFB extracted. Every error was 0 to
+2 LSB13: +1 or +2 at the negative inputs (a code above the ideal), 0 from 0 to +0.5 VR, and -1 from +0.6 to
++0.8 VR. The sweep was not run at ss_cold or ff_hot.
+
 ## Conversion after a mode change
 
 `make convert-after-mode-change` (signoff/mode/mode_change.toml, outside CI) starts the converter at 125 kHz, drops
 MODE 25 slow cycles into the bias wait, when the bias has settled at its slow level, and converts the first
-conversion at 1 MHz after the new 32-cycle wait. Its row holds that code to 16 LSB13. At ss_cold, where the bias is
-slowest, the code at +0.8 VR was 3277, 0 LSB13 from its ideal value (`signoff sim` of this bench on the schematic,
-with the OTA and CMFB extracted). The first transient of 292 us ended before DONE, because the acknowledge takes
-two slow STEP cycles to reach the sequencer; it now runs to 340 us. The tt and ff_hot corners were not run.
+conversion at 1 MHz after the new 32-cycle wait. Its row holds that code to 16 LSB13. At +0.8 VR, in `signoff sim`
+runs of this bench on the schematic with the OTA and CMFB extracted, the code was 3276 at tt and ff_hot (1 LSB13
+from its ideal value) and 3277 at ss_cold, where the bias is slowest (0 LSB13). The first transient of 292 us ended
+before DONE, because the acknowledge takes two slow STEP cycles to reach the sequencer; it now runs to 340 us. CI
+does not run this bench, for its cost.
 
 ## Failures met and fixed
 
