@@ -14,11 +14,10 @@ CASES = ROOT / "tests" / "cases"
 SOURCES = ["rtl/halis_ctrl.sv", "rtl/halis_model.sv", "benches/model_tb.sv"]
 VR = 0.5
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
-
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
+    # A missing simulator fails the tests instead of skipping them
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is not on the PATH"
     path = tmp_path_factory.mktemp("model") / "model.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(path), *SOURCES], cwd=ROOT, capture_output=True,
                             text=True)
