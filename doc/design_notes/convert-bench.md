@@ -147,8 +147,8 @@ is not met either. The measured time of the last whole run is in the README.
 
 ## Input sweep
 
-`make sweep` converts the whole input range at tt (steps of 0.1 VR, and of 0.01 VR from 0.9 to 1 VR at both
-ends). The fine steps at both ends were run first, with `signoff sim` of convert at tt on the schematic (shared
+`make sweep` converts the whole input range at tt, or at the corner named by `SWEEP_CORNER` (steps of 0.1 VR, and
+of 0.01 VR from 0.9 to 1 VR at both ends). The fine steps at both ends were run first, with `signoff sim` of convert at tt on the schematic (shared
 comparator, `xmu=0.3`, before the extracted OTA and CMFB were taken into the converter), two runs at a time.
 
 | Inputs | Error (LSB13) |
@@ -164,7 +164,12 @@ the project row static_error_fullscale keeps +0.95 VR in every sign-off run.
 The coarse steps from -0.8 to +0.8 VR were run later, in one `signoff sim` of convert at tt with the inputs of
 `make sweep`, six runs at a time, on the drawn schematics with the OTA and CMFB extracted. Every error was 0 to
 2 LSB13: +1 or +2 at the negative inputs (a code above the ideal), 0 from 0 to +0.5 VR, and -1 from +0.6 to
-+0.8 VR. The sweep was not run at ss_cold or ff_hot.
++0.8 VR.
+
+At ss_cold and ff_hot, the steps of 0.1 VR that CI does not already convert (from -0.9 to +0.9 VR, less -0.7,
+-0.2, +0.3 and +0.8) were run the same way, eight runs at a time (`make sweep SWEEP_CORNER=...` runs the whole set
+of inputs). Every error was within 2 LSB13: 0 or +1 at ss_cold, and -1 to +2 at ff_hot, where -0.6 and -0.9 VR
+gave +2. The fine steps near the ends were run at tt only.
 
 ## Conversion after a mode change
 
