@@ -64,8 +64,8 @@ The converter's sign-off catches its three planted faults: a bias decoupling cap
 (bias_ripple_pct), one C3 unit left out of the integrator (the model's SNDR) and a controller that leaves the
 halving decision uncounted (the controller's testbench). The extracted intcap meets its own step row, but in the
 converter it still misses the integrator's residue row at tt and ff_hot (intcap note), so the converter keeps
-intcap's schematic for now (listed). Runs outside CI, each recorded in a design note: the input sweep near both
-ends of the range (every error within 1 LSB13), the crossings (two rows missed, listed), 30 mismatch seeds of the
+intcap's schematic for now (listed). Runs outside CI, each recorded in a design note: the input sweep in steps of
+0.1 VR at every corner and of 0.01 VR near both ends at tt (every error within 2 LSB13), the crossings (two rows missed, listed), 30 mismatch seeds of the
 comparator (3-sigma band -3.95 to +3.82 mV against 3.35 mV, listed) and of the OTA offset left after the
 inversion (0.87 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
 (1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (0 LSB13 at ss_cold), and the routed
@@ -92,7 +92,7 @@ make convert
 retired list from the last commit that held it.
 `make images` redraws the schematic and layout pictures in `doc/img`, which also needs `rsvg-convert` (Debian's
 librsvg2-bin). Four longer runs are make targets outside CI, whose results go in the design notes:
-`make sweep` converts the whole input range at tt, `make crossings` runs the block benches at the crossings of
+`make sweep` converts the whole input range at tt (or at `SWEEP_CORNER`), `make crossings` runs the block benches at the crossings of
 the supply, temperature, process and passive ranges (results in the crossings design note), and
 `make comparator-offset` and `make ota-offset` draw 30 mismatch seeds of the comparator and of the integrator.
 
