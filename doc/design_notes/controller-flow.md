@@ -44,7 +44,7 @@ Timing is repaired once the tree is built. The flow is told to skip its own repa
 
 ## Results
 
-The figures come from the routed layout with the flow's extracted parasitics, in the bench run `signoff sim signoff/halis.toml flow --out build/signoff/flow-helper`. They match the run of `make flow` in build/flow to the last digit. Each corner is timed in its own session with only its Liberty loaded.
+The figures come from the routed layout with the flow's extracted parasitics, in a `signoff sim signoff/halis.toml flow` run of the controller as it was before the reset change of the controller's testbench note. They matched the run of `make flow` in build/flow to the last digit. Each corner is timed in its own session with only its Liberty loaded. With that change (one flop more), the CI run of commit 612f012 gave a setup slack of 4.44 ns and a hold slack of 0.18 ns (the worse of the two corners each), 0 routing violations and 431 cells, and a `signoff sim` run of the flow bench gave 6.6 and 10.1 uW at the slow and fast corners. The tables below are from the earlier run.
 
 | Figure | slow | fast |
 |---|---|---|
