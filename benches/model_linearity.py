@@ -57,8 +57,9 @@ def main(argv=None):
         if len(codes) != arguments.record:
             raise BenchError(f"{codes_path} holds {len(codes)} codes, not {arguments.record}")
 
-        # Drop the lowest and highest codes, which also collect the ramp beyond the range
-        low, high = int(codes.min()) + 1, int(codes.max()) - 1
+        # Leave out the codes that also collect the ramp beyond the range: the top code, the bottom code, and the one
+        # above it, which an input beyond -VR gives when the first decision of its conversion is high
+        low, high = spectrum.CODE_MIN + 2, spectrum.CODE_MAX - 1
         dnl, inl, hits = linearity(codes, low, high)
         table = out / "linearity.txt"
         with open(table, "w") as stream:

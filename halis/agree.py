@@ -30,12 +30,12 @@ def transistor_code(out, header, netlist, vin_vr):
     """One transistor conversion of the convert deck at vin_vr"""
     deck = inline(ROOT / "benches" / "convert.sp")
     deck = re.sub(r"^\.param vin_vr=.*$", f".param vin_vr={vin_vr}", deck, flags=re.M)
-    figures = blocks.run_deck(None, "conversion", out, header, netlist, deck)
+    blocks.run_deck(None, "conversion", out, header, netlist, deck)
     record = extract.read_record(out / "conversion.txt")
     found = extract.conversions(record)
     if len(found) != 1:
         raise blocks.BlockError(f"conversion: {len(found)} finished conversions, one expected")
-    return found[0][2], figures
+    return found[0][2]
 
 
 def model_code(out, params, vin_vr):
@@ -69,7 +69,7 @@ def main(argv=None):
 
         # Convert the same input on transistors and in the model
         print(f"agree: transistor conversion at {args.vin_vr} VR", flush=True)
-        code_transistors, _ = transistor_code(out, header, netlist, args.vin_vr)
+        code_transistors = transistor_code(out, header, netlist, args.vin_vr)
         print(f"agree: model conversion at {args.vin_vr} VR", flush=True)
         code_model = model_code(out, fast, args.vin_vr)
     except (blocks.BlockError, extract.RecordError) as error:

@@ -154,16 +154,13 @@ def model_linearity(path, out, run_name):
     table = np.loadtxt(path, comments="#", ndmin=2)
     if table.shape[1] != 4 or len(table) < 100:
         raise InputError(f"{path}: unreadable table")
-
-    # Leave out the two end codes, which also collect the ramp's inputs beyond the range
-    table = table[1:-1]
     figure, (dnl_axes, inl_axes) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
     dnl_axes.plot(table[:, 0], table[:, 2], linewidth=0.4)
     inl_axes.plot(table[:, 0], table[:, 3], linewidth=0.6)
     dnl_axes.set_ylabel("DNL (LSB13)")
     inl_axes.set_ylabel("INL (LSB13)")
     inl_axes.set_xlabel("code")
-    dnl_axes.set_title(f"Model code density at 1 MHz, tt, end codes left out ({run_name})", fontsize=9)
+    dnl_axes.set_title(f"Model code density at 1 MHz, tt ({run_name})", fontsize=9)
     save(figure, out, "datasheet_model_linearity.png")
 
 

@@ -140,7 +140,7 @@ cells and 4472 um2 of cell area.
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figures here are
 estimates from `.noise`, which the model then draws as seeded Gaussian sequences. The OTA's estimate takes the
 white density of its open loop with 1 pF on each output over the noise bandwidth of the integration network, from
-the model bench's block runs at tt. In model runs of the model note's tt case, whose OTA estimate of 150 uV is close
+the model bench's block runs at tt in the CI run of 612f012. In model runs of the model note's tt case, whose OTA estimate of 150 uV is close
 to this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 uV rms at the input, against
 35 uV rms of quantization noise.
 

@@ -161,8 +161,10 @@ Blackman-Harris window can be chosen for records that are not coherent.
 You run the model with the tt case by `make model`, and with another file by
 `make model MODEL_PARAMS=FILE`. `make model-linearity` runs a ramp from -1.01 to +1.01 VR over 131072 conversions
 at 1 MHz (about 16 a code) and gives DNL and end-point INL from the code density, with the table in
-`build/model_linearity/linearity.txt`. The lowest and highest codes of the ramp are left out, because they also
-collect the inputs beyond the range.
+`build/model_linearity/linearity.txt`. The table runs from code -4094 to +4094. The codes left out also collect the
+inputs beyond the range: +4095, -4096, and -4095, which an input beyond -VR gives when the first decision of its
+conversion is high. With the block parameters of the CI run of 612f012 at tt, the table first ended at the lowest
+and highest codes that the ramp gave, and code -4095 showed a DNL of +22.5 LSB13 from those inputs.
 
 Both scripts take `--simulator verilator`, which builds the same three sources with `verilator --binary --timing`
 in the work folder. The build takes about 13 s and a 1 MHz record then runs in 0.4 s instead of 9 s, so the
@@ -222,6 +224,14 @@ enables low. No STEP came, so the run was not bounded either. The testbench now 
 stops a run that has not written its codes within a CLK count. The controller has since been changed so that the
 divider follows MODE until the acknowledge agrees with it, which the controller's testbench note describes, and a
 short reset no longer stops CLKA.
+
+Without a load the OTA's open loop in `benches/model/ota.sp` flattened at about 8 dB above 10 MHz at the 1 MHz
+bias, through the Miller capacitors and their nulling resistors, so the unity-gain frequency that the noise
+estimate needs was never reached. The deck now loads each output with 1 pF, about what it drives in integration.
+
+`benches/comparator_noise.sp` still described the comparator's earlier 20 um by 2 um input pair beside its own
+copy of the pair. It now has the 10 um by 1 um pair of the cell, so the comparator noise that the model takes is
+that of the current pair.
 
 The first ideal sweep differed from the ideal conversion at inputs exactly on a code boundary (0.25 VR and
 -VR). There the residue sits exactly on a SAR level, so the comparator's decision depends on the last bit of
