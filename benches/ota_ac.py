@@ -47,12 +47,21 @@ for name, amps in currents.items():
 if currents["ota_fast"] < 100e-9 or currents["ota_slow"] < 12e-9:
     sys.exit("the bias cell did not start")
 
-# Loop gains with those currents
-print("running the loop gains", flush=True)
+# Loop gains with those currents, one mode at a time
 extra = ".param " + " ".join(f"{name}={amps:.6g}" for name, amps in currents.items())
-loops = simulate("loops", "ota_ac.sp", extra)
-for line in loops.splitlines():
-    if re.match(r"(int|hold|rst)_(fast|slow)_(dm|cm): ", line):
-        print(line)
+figures = {}
+for mode in ["fast", "slow"]:
+    print(f"running the {mode} loop gains", flush=True)
+    loops = simulate(f"loops_{mode}", f"ota_ac_{mode}.sp", extra)
+    for line in loops.splitlines():
+        if re.match(rf"(int|hold|rst|inv0|inv2)_{mode}_(dm|cm): ", line):
+            print(line)
+    for name in FIGURES:
+        if f"_{mode}_" in name:
+            figures[name] = value(loops, name)
+
+# A figure still at the deck's starting value of 1e9 had no network to judge it.
 for name in FIGURES:
-    print(f"{name} = {value(loops, name):.6g}")
+    if figures[name] >= 1e8:
+        sys.exit(f"{name}: no network gave a value")
+    print(f"{name} = {figures[name]:.6g}")

@@ -123,19 +123,60 @@ N -200 -470 -200 -640 {lab=vdd}
 N -200 -410 -200 -300 {lab=xp}
 N -200 -300 -200 -150 {lab=xp}
 N -560 -300 -440 -300 {lab=xp}
-N -440 -300 -320 -300 {lab=xp}
+N -440 -300 -400 -300 {lab=xp}
+N -400 -300 -320 -300 {lab=xp}
 N -320 -300 -200 -300 {lab=xp}
 C {devices/lab_pin.sym} -200 -300 0 0 {name=l37 sig_type=std_logic lab=xp}
 N -160 -440 0 -440 {lab=pb}
 N 0 -440 160 -440 {lab=pb}
 C {devices/lab_pin.sym} 0 -440 3 0 {name=l18 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/res_high_po.sym} -440 -240 2 0 {name=RZP W=0.35 L=124 mult=1 model=res_high_po spiceprefix=X}
-T {115 kOhm, just above 1/gm of
-M6P at 125 kHz, larger values
-leave a slow doublet at 1 MHz} -710 -280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -420 -240 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -460 -240 0 0 {name=MZAP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -240 0 1 {name=MZBP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -440 -300 -440 -270 {lab=xp}
+N -400 -300 -400 -270 {lab=xp}
 N -440 -210 -440 -180 {lab=zp}
+N -400 -210 -400 -180 {lab=zp}
+N -440 -180 -400 -180 {lab=zp}
+C {devices/lab_pin.sym} -480 -240 0 0 {name=l50 sig_type=std_logic lab=vap}
+C {devices/lab_pin.sym} -360 -240 0 1 {name=l51 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -440 -240 0 1 {name=l52 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} -400 -240 0 0 {name=l53 sig_type=std_logic lab=xp}
+C {sky130_fd_pr/pfet_01v8.sym} -780 -440 0 0 {name=MSAP L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -800 -440 0 0 {name=l54 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -760 -440 0 1 {name=l55 sig_type=std_logic lab=vdd}
+N -760 -470 -760 -640 {lab=vdd}
+N -760 -410 -760 -330 {lab=vap}
+C {sky130_fd_pr/nfet_01v8.sym} -780 -300 0 0 {name=MDAP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -800 -300 -800 -350 {lab=vap}
+N -800 -350 -760 -350 {lab=vap}
+C {devices/lab_pin.sym} -800 -350 0 1 {name=l90 sig_type=std_logic lab=vap}
+C {devices/lab_pin.sym} -760 -300 0 1 {name=l56 sig_type=std_logic lab=xp}
+N -760 -270 -760 -240 {lab=xp}
+C {devices/lab_pin.sym} -760 -240 0 1 {name=l57 sig_type=std_logic lab=xp}
+C {sky130_fd_pr/pfet_01v8.sym} -680 -440 0 0 {name=MSBP L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -700 -440 0 0 {name=l58 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -660 -440 0 1 {name=l59 sig_type=std_logic lab=vdd}
+N -660 -470 -660 -640 {lab=vdd}
+N -660 -410 -660 -330 {lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} -680 -300 0 0 {name=MDBP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -700 -300 -700 -350 {lab=vbp}
+N -700 -350 -660 -350 {lab=vbp}
+C {devices/lab_pin.sym} -700 -350 0 1 {name=l91 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -660 -300 0 1 {name=l60 sig_type=std_logic lab=xp}
+N -660 -270 -660 -240 {lab=zp}
+C {devices/lab_pin.sym} -660 -240 0 1 {name=l61 sig_type=std_logic lab=zp}
+T {nulling pair, each near 5/gm6:
+the gate of MZAP sits one diode
+above xp and that of MZBP one
+above zp, so a large step turns
+one of them harder on} -560 -250 0 0 0.15 0.15 {}
+T {level shifters at the density
+of MZAP and MZBP over 2.5, so
+their conductance follows the
+bias current as gm6 does. The
+four NMOS of each side sit in
+a p-well on xp, whose low Vt
+leaves MSAP room at ff_hot} -860 -220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -440 -180 0 1 {name=l39 sig_type=std_logic lab=zp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -150 0 0 {name=CCP W=12 L=12.5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {0.3 pF Miller cap,
@@ -198,14 +239,47 @@ N 600 -410 600 -60 {lab=outn}
 N 600 -60 600 330 {lab=outn}
 N 600 -60 700 -60 {lab=outn}
 N 560 -300 440 -300 {lab=xn}
-N 440 -300 320 -300 {lab=xn}
+N 440 -300 400 -300 {lab=xn}
+N 400 -300 320 -300 {lab=xn}
 N 320 -300 200 -300 {lab=xn}
 C {devices/lab_pin.sym} 200 -300 0 1 {name=l38 sig_type=std_logic lab=xn}
-C {sky130_fd_pr/res_high_po.sym} 440 -240 2 1 {name=RZN W=0.35 L=124 mult=1 model=res_high_po spiceprefix=X}
-T {matched to RZP} 470 -250 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 -240 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -240 0 1 {name=MZAN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -240 0 0 {name=MZBN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 440 -300 440 -270 {lab=xn}
+N 400 -300 400 -270 {lab=xn}
 N 440 -210 440 -180 {lab=zn}
+N 400 -210 400 -180 {lab=zn}
+N 440 -180 400 -180 {lab=zn}
+C {devices/lab_pin.sym} 480 -240 0 1 {name=l62 sig_type=std_logic lab=van}
+C {devices/lab_pin.sym} 360 -240 0 0 {name=l63 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 -240 0 0 {name=l64 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 400 -240 0 1 {name=l65 sig_type=std_logic lab=xn}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -440 0 1 {name=MSAN L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -440 0 1 {name=l66 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 760 -440 0 0 {name=l67 sig_type=std_logic lab=vdd}
+N 760 -470 760 -640 {lab=vdd}
+N 760 -410 760 -330 {lab=van}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -300 0 1 {name=MDAN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 800 -300 800 -350 {lab=van}
+N 800 -350 760 -350 {lab=van}
+C {devices/lab_pin.sym} 800 -350 0 0 {name=l92 sig_type=std_logic lab=van}
+C {devices/lab_pin.sym} 760 -300 0 0 {name=l68 sig_type=std_logic lab=xn}
+N 760 -270 760 -240 {lab=xn}
+C {devices/lab_pin.sym} 760 -240 0 0 {name=l69 sig_type=std_logic lab=xn}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -440 0 1 {name=MSBN L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -440 0 1 {name=l70 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 660 -440 0 0 {name=l71 sig_type=std_logic lab=vdd}
+N 660 -470 660 -640 {lab=vdd}
+N 660 -410 660 -330 {lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -300 0 1 {name=MDBN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 700 -300 700 -350 {lab=vbn}
+N 700 -350 660 -350 {lab=vbn}
+C {devices/lab_pin.sym} 700 -350 0 0 {name=l93 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 660 -300 0 0 {name=l72 sig_type=std_logic lab=xn}
+N 660 -270 660 -240 {lab=zn}
+C {devices/lab_pin.sym} 660 -240 0 0 {name=l73 sig_type=std_logic lab=zn}
+T {matched to MZAP, MZBP} 470 -250 0 0 0.15 0.15 {}
+T {matched to the p side} 640 -220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 -180 0 0 {name=l40 sig_type=std_logic lab=zn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -150 0 1 {name=CCN W=12 L=12.5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {matched to CCP} 470 -160 0 0 0.15 0.15 {}

@@ -1,7 +1,7 @@
 # Integrator OTA layout
 
 # Units are um. The cell is mirrored about x = 0: NMOS row at y = 0, input pair in its deep n-well at
-# y = 7, PMOS row at y = 18 and the capacitors and nulling resistors above the vdd rail.
+# y = 7, PMOS row at y = 18, and the nulling element and the capacitors above the vdd rail.
 
 drc off
 load ota -silent
@@ -49,11 +49,11 @@ proc device {name kind x y params} {
 }
 # Cells in a row abut. Only the rightmost keeps the contacts of its right guard side, because two
 # overlapping rows of guard contacts break the contact spacing rules.
-proc nmos {name x w l nf {right 0}} {
-    device $name nfet_01v8 $x 0 "w $w l $l nf $nf guard 1 botc 0 viagl 100 grc $right viagr [expr {100 * $right}]"
+proc nmos {name x w l nf {right 0} {y 0}} {
+    device $name nfet_01v8 $x $y "w $w l $l nf $nf guard 1 botc 0 viagl 100 grc $right viagr [expr {100 * $right}]"
 }
-proc pmos {name x w l nf {right 0}} {
-    device $name pfet_01v8 $x 18 "w $w l $l nf $nf guard 1 topc 0 viagl 100 grc $right viagr [expr {100 * $right}]"
+proc pmos {name x w l nf {right 0} {y 18}} {
+    device $name pfet_01v8 $x $y "w $w l $l nf $nf guard 1 topc 0 viagl 100 grc $right viagr [expr {100 * $right}]"
 }
 proc width {l nf} { expr {0.85 + $nf * $l + ($nf + 1) * 0.29} }
 proc strip {x l k} { expr {$x + 0.57 + $k * ($l + 0.29)} }
@@ -195,9 +195,9 @@ foreach x {-14.14 -10.1 10.1 14.14} { via1 $x 10.76 }
 hwire m2 7.51 -6.06 26
 foreach x {-6.06 -2.02 2.02 6.06} { via1 $x 7.51 }
 
-# xp and xn columns from the latch detector through the pair to the loads
-vwire m3 -11.59 0.975 25.3
-vwire m3 11.59 0.975 25.3
+# xp and xn columns from the latch detector through the pair and the loads to the nulling element
+vwire m3 -11.59 0.975 32.1
+vwire m3 11.59 0.975 32.1
 via2 -11.59 9.135
 via2 11.59 10.035
 
@@ -297,40 +297,110 @@ vwire m3 -49.35 2.75 24.6
 vwire m3 -45.92 1.475 24.6
 vwire m3 -42.49 1.725 16.8
 
-# Capacitors and nulling resistors above the vdd rail
+# Capacitors above the vdd rail
 device CB cap_mim_m3_1 -70 26 "w 10 l 10"
 device CPB cap_mim_m3_1 -57 26 "w 10 l 10"
 device CCP cap_mim_m3_1 -44 26 "w 12 l 12.5"
 device CCN cap_mim_m3_1 30.14 26 "w 12 l 12.5"
-device RZP res_high_po_0p35 -28 26 "l 15.5 nx 8"
-device RZN res_high_po_0p35 20.71 26 "l 15.5 nx 8"
 
-# resistor segments in series, both ends at the bottom
-foreach x0 {-27.26 21.45} {
-    for {set k 0} {$k < 7} {incr k} {
-        set a [expr {$x0 + 0.83 * $k - 0.125}]
-        set b [expr {$x0 + 0.83 * ($k + 1) + 0.125}]
-        if {$k % 2 == 0} {
-            rect m1 $a 45.6 $b 46.195
-        } else {
-            rect m1 $a 26.595 $b 27.2
-        }
+# Nulling element: PMOS sources in rows A and B on the vdd rail, NMOS row above them
+set wZ 2.5
+set yA 24.3
+set yB [expr {$yA + 3.81}]
+set yN 32.5
+pmos MSAP -21.43 2 20 1 0 $yA
+pmos MSAN 0 2 20 1 1 $yA
+pmos MSBP -21.43 2 20 1 0 $yB
+pmos MSBN 0 2 20 1 1 $yB
+nmos MDBP -7.58 1 1 1 0 $yN
+nmos MZP -5.15 $wZ 0.5 2 0 $yN
+nmos MDAP -2.43 1 1 1 0 $yN
+nmos MDAN 0 1 1 1 0 $yN
+nmos MZN 2.43 $wZ 0.5 2 0 $yN
+nmos MDBN 5.15 1 1 1 1 $yN
+
+# Row A's bottom guard lies under the vdd rail. Row B keeps its own guard, because the contacts of two
+# shared guard sides break the contact spacing at the corners, and row A's strap reaches up to its
+# guard contacts. The n-well gap to the loads is filled, because it is narrower than the n-well spacing.
+rect nwell -21.695 23.5 21.695 [expr {$yA - 0.2}]
+rect m1 -21.43 [expr {$yA + 3.195}] 21.43 [expr {$yB + 0.2}]
+rect m1 -21.43 [expr {$yB + 3.195}] 21.43 [expr {$yB + 3.59}]
+foreach y [list $yA $yB] {
+    foreach x {-20.86 20.86} {
+        rect m1 [expr {$x - 0.115}] [expr {$y + 2.7}] [expr {$x + 0.115}] [expr {$y + 3.31}]
     }
 }
-foreach {x net} {-27.26 zp -21.45 xp 21.45 xn 27.26 zn} {
-    vwire m1 $x 25.3 26.7 0.25
-    via1 $x 25.3
+
+# pb to both gate bars
+foreach y [list [expr {$yA + 0.515}] [expr {$yB + 0.515}]] {
+    hwire m2 $y -19.5 19.5
+    foreach x {-19.5 -13 -7 -1.5 1.5 7 13 19.5} { via1 $x $y }
+    via2 -16 $y
 }
-hwire m2 25.3 -21.45 -11.59
-hwire m2 25.3 11.59 21.45
-via2 -11.59 25.3
-via2 11.59 25.3
-foreach {x plate} {-27.26 -37 27.26 36} {
-    via2 $x 25.3
-    via3 $x 25.3
-    rect m3 [expr {$x - 0.3}] 25.0 [expr {$x + 0.3}] 25.6
+via2 -16 17.4
+vwire m3 -16 17.4 [expr {$yB + 0.515}]
+
+# NMOS row tracks: xp and zp on the strips, gates above them
+set yStrip [expr {$yN + 0.975}]
+set yUpper [expr {$yN + $wZ + 0.2}]
+set yGate [expr {$yN + $wZ + 0.775}]
+foreach {s plate} {-1 -37 1 36} {
+    # diode ties of MDB and MDA
+    set a [expr {$s * 7.125}]
+    set b [expr {$s * 6.76}]
+    rect m1 [expr {min($a, $b)}] [expr {$yN + 1.4}] [expr {max($a, $b)}] [expr {$yN + 1.865}]
+    set a [expr {$s * 0.82}]
+    set b [expr {$s * 0.455}]
+    rect m1 [expr {min($a, $b)}] [expr {$yN + 1.4}] [expr {max($a, $b)}] [expr {$yN + 1.865}]
+
+    foreach x {7.01 5.72 4.58 3.79 1.86 0.57} { via1 [expr {$s * $x}] $yStrip }
+    hwire m2 $yStrip [expr {$s * 5.72}] [expr {$s * 4.58}]
+    hwire m2 $yStrip [expr {$s * 3.79}] [expr {$s * 1.86}]
+    foreach x {4.58 3.0} { via1 [expr {$s * $x}] $yUpper }
+    hwire m2 $yUpper [expr {$s * 4.58}] [expr {$s * 3.0}]
+    foreach x {4.185 3.395} { via1 [expr {$s * $x}] $yGate }
+    hwire m2 $yGate [expr {$s * 7.01}] [expr {$s * 4.185}]
+    hwire m2 $yGate [expr {$s * 3.395}] [expr {$s * 0.57}]
+
+    # vap from row A and vbp from row B
+    set va [expr {$s * 0.57}]
+    set vb [expr {$s * 7.01}]
+    via1 $va [expr {$yA + 1.835}]
+    via1 $va [expr {$yB + 1.835}]
+    hwire m2 [expr {$yB + 1.835}] $va $vb
+    foreach {x y} [list $va [expr {$yA + 1.835}] $vb [expr {$yB + 1.835}]] {
+        via2 $x $y
+        via2 $x $yStrip
+        via2 $x $yGate
+        vwire m3 $x $y $yGate
+    }
+
+    # xp from its column
+    set x [expr {$s * 2.43}]
+    via2 [expr {$s * 11.59}] 32.1
+    hwire m2 32.1 [expr {$s * 11.59}] $x
+    via2 $x 32.1
+    via2 $x $yStrip
+    vwire m3 $x 32.1 $yStrip
+
+    # zp down to the top-plate lead under the capacitor
+    set x [expr {$s * 3.79}]
+    via2 $x $yUpper
+    via3 $x $yUpper
+    rect m3 [expr {$x - 0.3}] [expr {$yUpper - 0.3}] [expr {$x + 0.3}] [expr {$yUpper + 0.3}]
+    vwire m4 $x 25.3 $yUpper 0.4
     m4path $x 25.3 $plate 26.8
 }
+
+# NMOS row guard to vss over a metal4 column on the axis
+rect m1 -5.3 [expr {$yN + $wZ + 1.2}] 5.3 [expr {$yN + $wZ + 2.05}]
+foreach y [list -0.6 [expr {$yN + $wZ + 1.75}]] {
+    via1 0 $y
+    via2 0 $y
+    via3 0 $y
+    rect m3 -0.3 [expr {$y - 0.3}] 0.3 [expr {$y + 0.3}]
+}
+vwire m4 0 -0.6 [expr {$yN + $wZ + 1.75}] 0.4
 
 # CB and CPB top plates from the ib and pb columns, which stop 1.34 um short of the plates
 via3 -49.35 24.6
