@@ -12,6 +12,9 @@ cp "$@" "$work"/
 (cd "$work" && ngspice vlnggen $(for source in "$@"; do basename "$source"; done) > vlnggen.log 2>&1) || {
     cat "$work/vlnggen.log"; exit 1; }
 
+# Keep the log free of the machine's folders
+sed -i "s#$(pwd -P)/##g" "$work/vlnggen.log"
+
 # Check the port order that the deck's d_cosim line relies on
 expected=$'VL_DATA(16,code,12,0)\nVL_DATA(,out,19,0)'
 actual=$(grep VL_DATA "$work/_obj_dir/outputs.h")
