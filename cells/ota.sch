@@ -16,8 +16,8 @@ C {devices/opin.sym} -700 -60 0 1 {name=p4 lab=outp}
 C {devices/opin.sym} 700 -60 0 0 {name=p5 lab=outn}
 C {devices/ipin.sym} -1080 360 0 0 {name=p6 lab=cmc}
 C {devices/ipin.sym} -1580 280 0 0 {name=p7 lab=ib}
-N -1580 -640 760 -640 {lab=vdd}
-N -1580 560 760 560 {lab=vss}
+N -1580 -640 600 -640 {lab=vdd}
+N -1580 560 600 560 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1380 360 0 0 {name=MB L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {bias diode for 250 nA,
 IC near 0.5} -1460 410 0 0 0.15 0.15 {}
@@ -115,74 +115,76 @@ C {devices/lab_pin.sym} -320 -440 0 0 {name=l16 sig_type=std_logic lab=vdd}
 N -320 -470 -320 -640 {lab=vdd}
 N -320 -410 -320 -300 {lab=xp}
 N -320 -300 -320 330 {lab=xp}
-C {sky130_fd_pr/pfet_01v8.sym} -180 -440 0 1 {name=MLP L=10 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {0.75 uA fixed load,
-80 um2 for offset} -250 -600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -180 -440 0 1 {name=MLP L=10 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {0.45 uA fixed load: with the
+shifters' 0.25 uA it leaves the
+CM share near 0.4 uA; 50 um2} -250 -600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -200 -440 0 1 {name=l17 sig_type=std_logic lab=vdd}
 N -200 -470 -200 -640 {lab=vdd}
 N -200 -410 -200 -300 {lab=xp}
 N -200 -300 -200 -150 {lab=xp}
-N -560 -300 -440 -300 {lab=xp}
-N -440 -300 -400 -300 {lab=xp}
+N -560 -300 -520 -300 {lab=xp}
+N -520 -300 -400 -300 {lab=xp}
 N -400 -300 -320 -300 {lab=xp}
 N -320 -300 -200 -300 {lab=xp}
 C {devices/lab_pin.sym} -200 -300 0 0 {name=l37 sig_type=std_logic lab=xp}
 N -160 -440 0 -440 {lab=pb}
 N 0 -440 160 -440 {lab=pb}
 C {devices/lab_pin.sym} 0 -440 3 0 {name=l18 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/nfet_01v8.sym} -460 -240 0 0 {name=MZAP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -240 0 1 {name=MZBP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -440 -300 -440 -270 {lab=xp}
-N -400 -300 -400 -270 {lab=xp}
-N -440 -210 -440 -180 {lab=zp}
-N -400 -210 -400 -180 {lab=zp}
-N -440 -180 -400 -180 {lab=zp}
-C {devices/lab_pin.sym} -480 -240 0 0 {name=l50 sig_type=std_logic lab=vap}
-C {devices/lab_pin.sym} -360 -240 0 1 {name=l51 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -440 -240 0 1 {name=l52 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} -400 -240 0 0 {name=l53 sig_type=std_logic lab=xp}
-C {sky130_fd_pr/pfet_01v8.sym} -780 -440 0 0 {name=MSAP L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -800 -440 0 0 {name=l54 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -760 -440 0 1 {name=l55 sig_type=std_logic lab=vdd}
-N -760 -470 -760 -640 {lab=vdd}
-N -760 -410 -760 -330 {lab=vap}
-C {sky130_fd_pr/nfet_01v8.sym} -780 -300 0 0 {name=MDAP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -800 -300 -800 -350 {lab=vap}
-N -800 -350 -760 -350 {lab=vap}
-C {devices/lab_pin.sym} -800 -350 0 1 {name=l90 sig_type=std_logic lab=vap}
-C {devices/lab_pin.sym} -760 -300 0 1 {name=l56 sig_type=std_logic lab=xp}
-N -760 -270 -760 -240 {lab=xp}
-C {devices/lab_pin.sym} -760 -240 0 1 {name=l57 sig_type=std_logic lab=xp}
-C {sky130_fd_pr/pfet_01v8.sym} -680 -440 0 0 {name=MSBP L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -700 -440 0 0 {name=l58 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -660 -440 0 1 {name=l59 sig_type=std_logic lab=vdd}
-N -660 -470 -660 -640 {lab=vdd}
-N -660 -410 -660 -330 {lab=vbp}
-C {sky130_fd_pr/nfet_01v8.sym} -680 -300 0 0 {name=MDBP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -700 -300 -700 -350 {lab=vbp}
-N -700 -350 -660 -350 {lab=vbp}
-C {devices/lab_pin.sym} -700 -350 0 1 {name=l91 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -660 -300 0 1 {name=l60 sig_type=std_logic lab=xp}
-N -660 -270 -660 -240 {lab=zp}
-C {devices/lab_pin.sym} -660 -240 0 1 {name=l61 sig_type=std_logic lab=zp}
-T {nulling pair, each near 5/gm6:
+C {sky130_fd_pr/nfet_01v8.sym} -540 -240 0 0 {name=MZAP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -170 0 1 {name=MZBP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -520 -300 -520 -270 {lab=xp}
+N -400 -300 -400 -200 {lab=xp}
+N -520 -210 -520 -120 {lab=zp}
+N -520 -120 -440 -120 {lab=zp}
+N -440 -120 -400 -120 {lab=zp}
+N -400 -140 -400 -120 {lab=zp}
+C {devices/lab_pin.sym} -560 -240 0 0 {name=l50 sig_type=std_logic lab=vap}
+C {devices/lab_pin.sym} -360 -170 0 1 {name=l51 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -520 -240 0 1 {name=l52 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} -400 -170 0 0 {name=l53 sig_type=std_logic lab=xp}
+C {sky130_fd_pr/pfet_01v8.sym} -780 100 0 0 {name=MSAP L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -800 100 0 0 {name=l54 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -760 100 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -760 70 0 1 {name=l94 sig_type=std_logic lab=vdd}
+N -760 130 -760 210 {lab=vap}
+C {sky130_fd_pr/nfet_01v8.sym} -780 240 0 0 {name=MDAP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -800 240 -800 190 {lab=vap}
+N -800 190 -760 190 {lab=vap}
+C {devices/lab_pin.sym} -800 190 0 1 {name=l90 sig_type=std_logic lab=vap}
+C {devices/lab_pin.sym} -760 240 0 1 {name=l56 sig_type=std_logic lab=xp}
+N -760 270 -760 300 {lab=xp}
+C {devices/lab_pin.sym} -760 300 0 1 {name=l57 sig_type=std_logic lab=xp}
+C {sky130_fd_pr/pfet_01v8.sym} -680 60 0 0 {name=MSBP L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -700 60 0 0 {name=l58 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -660 60 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -660 30 0 1 {name=l95 sig_type=std_logic lab=vdd}
+N -660 90 -660 170 {lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} -680 200 0 0 {name=MDBP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -700 200 -700 150 {lab=vbp}
+N -700 150 -660 150 {lab=vbp}
+C {devices/lab_pin.sym} -700 150 0 1 {name=l91 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -660 200 0 1 {name=l60 sig_type=std_logic lab=xp}
+N -660 230 -660 260 {lab=zp}
+C {devices/lab_pin.sym} -660 260 0 1 {name=l61 sig_type=std_logic lab=zp}
+T {nulling pair, together near 3/gm6:
 the gate of MZAP sits one diode
 above xp and that of MZBP one
 above zp, so a large step turns
-one of them harder on} -560 -250 0 0 0.15 0.15 {}
+one of them harder on} -545 -410 0 0 0.15 0.15 {}
 T {level shifters at the density
 of MZAP and MZBP over 2.5, so
 their conductance follows the
 bias current as gm6 does. The
 four NMOS of each side sit in
 a p-well on xp, whose low Vt
-leaves MSAP room at ff_hot} -860 -220 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -440 -180 0 1 {name=l39 sig_type=std_logic lab=zp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -150 0 0 {name=CCP W=12 L=12.5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.3 pF Miller cap,
-6.7 V/us from the
-2 uA tail} -570 -180 0 0 0.15 0.15 {}
-N -440 -120 -440 -60 {lab=outp}
+leaves MSAP room at ff_hot} -815 -150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -440 -120 0 1 {name=l39 sig_type=std_logic lab=zp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -90 0 0 {name=CCP W=13.5 L=13.5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.37 pF Miller cap,
+5.4 V/us from the
+2 uA tail, sets the
+unity-feedback margin} -590 -40 0 0 0.15 0.15 {}
 N -440 -60 -600 -60 {lab=outp}
 C {sky130_fd_pr/nfet_01v8.sym} -220 -120 0 0 {name=M1P L=3.75 W=10.8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 T {40 um2 for offset, W/L
@@ -217,7 +219,7 @@ T {10x the diode gives 3 uA,
 C {devices/lab_pin.sym} -640 360 0 1 {name=l25 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -600 360 0 0 {name=l26 sig_type=std_logic lab=vss}
 N -600 390 -600 560 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -440 0 0 {name=MLN L=10 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -440 0 0 {name=MLN L=10 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {matched to MLP} 130 -600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 -440 0 0 {name=l27 sig_type=std_logic lab=vdd}
 N 200 -470 200 -640 {lab=vdd}
@@ -238,52 +240,52 @@ N 560 -440 560 -300 {lab=xn}
 N 600 -410 600 -60 {lab=outn}
 N 600 -60 600 330 {lab=outn}
 N 600 -60 700 -60 {lab=outn}
-N 560 -300 440 -300 {lab=xn}
-N 440 -300 400 -300 {lab=xn}
+N 560 -300 520 -300 {lab=xn}
+N 520 -300 400 -300 {lab=xn}
 N 400 -300 320 -300 {lab=xn}
 N 320 -300 200 -300 {lab=xn}
 C {devices/lab_pin.sym} 200 -300 0 1 {name=l38 sig_type=std_logic lab=xn}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -240 0 1 {name=MZAN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -240 0 0 {name=MZBN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 440 -300 440 -270 {lab=xn}
-N 400 -300 400 -270 {lab=xn}
-N 440 -210 440 -180 {lab=zn}
-N 400 -210 400 -180 {lab=zn}
-N 440 -180 400 -180 {lab=zn}
-C {devices/lab_pin.sym} 480 -240 0 1 {name=l62 sig_type=std_logic lab=van}
-C {devices/lab_pin.sym} 360 -240 0 0 {name=l63 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 440 -240 0 0 {name=l64 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 400 -240 0 1 {name=l65 sig_type=std_logic lab=xn}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -440 0 1 {name=MSAN L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -440 0 1 {name=l66 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 760 -440 0 0 {name=l67 sig_type=std_logic lab=vdd}
-N 760 -470 760 -640 {lab=vdd}
-N 760 -410 760 -330 {lab=van}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -300 0 1 {name=MDAN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 800 -300 800 -350 {lab=van}
-N 800 -350 760 -350 {lab=van}
-C {devices/lab_pin.sym} 800 -350 0 0 {name=l92 sig_type=std_logic lab=van}
-C {devices/lab_pin.sym} 760 -300 0 0 {name=l68 sig_type=std_logic lab=xn}
-N 760 -270 760 -240 {lab=xn}
-C {devices/lab_pin.sym} 760 -240 0 0 {name=l69 sig_type=std_logic lab=xn}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -440 0 1 {name=MSBN L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -440 0 1 {name=l70 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 660 -440 0 0 {name=l71 sig_type=std_logic lab=vdd}
-N 660 -470 660 -640 {lab=vdd}
-N 660 -410 660 -330 {lab=vbn}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -300 0 1 {name=MDBN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 700 -300 700 -350 {lab=vbn}
-N 700 -350 660 -350 {lab=vbn}
-C {devices/lab_pin.sym} 700 -350 0 0 {name=l93 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 660 -300 0 0 {name=l72 sig_type=std_logic lab=xn}
-N 660 -270 660 -240 {lab=zn}
-C {devices/lab_pin.sym} 660 -240 0 0 {name=l73 sig_type=std_logic lab=zn}
-T {matched to MZAP, MZBP} 470 -250 0 0 0.15 0.15 {}
-T {matched to the p side} 640 -220 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 -180 0 0 {name=l40 sig_type=std_logic lab=zn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -150 0 1 {name=CCN W=12 L=12.5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {matched to CCP} 470 -160 0 0 0.15 0.15 {}
-N 440 -120 440 -60 {lab=outn}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -240 0 1 {name=MZAN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -170 0 0 {name=MZBN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 520 -300 520 -270 {lab=xn}
+N 400 -300 400 -200 {lab=xn}
+N 520 -210 520 -120 {lab=zn}
+N 520 -120 440 -120 {lab=zn}
+N 440 -120 400 -120 {lab=zn}
+N 400 -140 400 -120 {lab=zn}
+C {devices/lab_pin.sym} 560 -240 0 1 {name=l62 sig_type=std_logic lab=van}
+C {devices/lab_pin.sym} 360 -170 0 0 {name=l63 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 520 -240 0 0 {name=l64 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 400 -170 0 1 {name=l65 sig_type=std_logic lab=xn}
+C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 1 {name=MSAN L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 100 0 1 {name=l66 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 820 100 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l96 sig_type=std_logic lab=vdd}
+N 820 130 820 210 {lab=van}
+C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 1 {name=MDAN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 860 240 860 190 {lab=van}
+N 860 190 820 190 {lab=van}
+C {devices/lab_pin.sym} 860 190 0 0 {name=l92 sig_type=std_logic lab=van}
+C {devices/lab_pin.sym} 820 240 0 0 {name=l68 sig_type=std_logic lab=xn}
+N 820 270 820 300 {lab=xn}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l69 sig_type=std_logic lab=xn}
+C {sky130_fd_pr/pfet_01v8.sym} 740 60 0 1 {name=MSBN L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 60 0 1 {name=l70 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 720 60 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l97 sig_type=std_logic lab=vdd}
+N 720 90 720 170 {lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 740 200 0 1 {name=MDBN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 760 200 760 150 {lab=vbn}
+N 760 150 720 150 {lab=vbn}
+C {devices/lab_pin.sym} 760 150 0 0 {name=l93 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 720 200 0 0 {name=l72 sig_type=std_logic lab=xn}
+N 720 230 720 260 {lab=zn}
+C {devices/lab_pin.sym} 720 260 0 0 {name=l73 sig_type=std_logic lab=zn}
+T {matched to MZAP, MZBP} 430 -400 0 0 0.15 0.15 {}
+T {matched to the p side} 760 320 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 -120 0 0 {name=l40 sig_type=std_logic lab=zn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -90 0 1 {name=CCN W=13.5 L=13.5 mult=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {matched to CCP} 470 -40 0 0 0.15 0.15 {}
 N 440 -60 600 -60 {lab=outn}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -120 0 1 {name=M1N L=3.75 W=10.8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 T {matched to M1P} 210 -20 0 0 0.15 0.15 {}

@@ -217,15 +217,16 @@ pmos MD $xMD 1 4 1
 pmos MKP $xMKP 0.42 10 1
 pmos MEP $xMEP 1 4 1
 pmos M6P $xM6P 3 0.5 4
-pmos DL $xDL 4 10 1
-pmos ML $xLoad 4 10 4
-pmos DR $xDR 4 10 1
+pmos DL $xDL 2.5 10 1
+pmos ML $xLoad 2.5 10 4
+pmos DR $xDR 2.5 10 1
 pmos M6N $xM6N 3 0.5 4
 pmos MEN $xMEN 1 4 1 1
 
 # vdd rail and source straps
 rect m1 -70.6 23.1 42.31 24.51
-foreach {x w l nf} [list $xMPD 2 10 1 $xMD 1 4 1 $xMKP 0.42 10 1 $xMEP 1 4 1 $xM6P 3 0.5 4 $xM6N 3 0.5 4 $xMEN 1 4 1] {
+foreach {x w l nf} [list $xMPD 2 10 1 $xMD 1 4 1 $xMKP 0.42 10 1 $xMEP 1 4 1 $xM6P 3 0.5 4 $xDL 2.5 10 1 $xLoad 2.5 10 4 \
+        $xDR 2.5 10 1 $xM6N 3 0.5 4 $xMEN 1 4 1] {
     pfill $x $w $l $nf
 }
 psource $xMPD 2 10 1
@@ -236,10 +237,10 @@ psource $xMEN 1 4 1
 foreach x [list $xM6P $xM6N] {
     foreach k {0 2 4} { psource $x 3 0.5 $k }
 }
-foreach k {1 3} { psource $xLoad 4 10 $k }
+foreach k {1 3} { psource $xLoad 2.5 10 $k }
 foreach x [list $xDL $xDR] {
-    psource $x 4 10 0
-    psource $x 4 10 1
+    psource $x 2.5 10 0
+    psource $x 2.5 10 1
 }
 
 # PMOS gate tracks: pb, cd, then xp and xn
@@ -272,7 +273,8 @@ via1 -20.58 19.835
 via1 20.58 19.835
 via2 -11.59 19.835
 hwire m2 21.335 0 37.45
-via1 0 21.335
+via1 0 20.6
+vwire m2 0 20.6 21.335 0.26
 via2 11.59 21.335
 via1 -37.45 19.335
 vwire m2 -37.45 19.335 19.835 0.26
@@ -300,24 +302,25 @@ vwire m3 -42.49 1.725 16.8
 # Capacitors above the vdd rail
 device CB cap_mim_m3_1 -70 26 "w 10 l 10"
 device CPB cap_mim_m3_1 -57 26 "w 10 l 10"
-device CCP cap_mim_m3_1 -44 26 "w 12 l 12.5"
-device CCN cap_mim_m3_1 30.14 26 "w 12 l 12.5"
+device CCP cap_mim_m3_1 -44 26 "w 13.5 l 13.5"
+device CCN cap_mim_m3_1 28.64 26 "w 13.5 l 13.5"
 
 # Nulling element: PMOS sources in rows A and B on the vdd rail, NMOS row above them
 set wZ 2.5
 set yA 24.3
 set yB [expr {$yA + 3.81}]
-set yN 32.5
+set yN 33.5
 pmos MSAP -21.43 2 20 1 0 $yA
 pmos MSAN 0 2 20 1 1 $yA
 pmos MSBP -21.43 2 20 1 0 $yB
 pmos MSBN 0 2 20 1 1 $yB
-nmos MDBP -7.58 1 1 1 0 $yN
-nmos MZP -5.15 $wZ 0.5 2 0 $yN
-nmos MDAP -2.43 1 1 1 0 $yN
-nmos MDAN 0 1 1 1 0 $yN
-nmos MZN 2.43 $wZ 0.5 2 0 $yN
-nmos MDBN 5.15 1 1 1 1 $yN
+set dx 1.0
+nmos MDBP [expr {-7.58 - $dx}] 1 1 1 0 $yN
+nmos MZP [expr {-5.15 - $dx}] $wZ 0.5 2 0 $yN
+nmos MDAP [expr {-2.43 - $dx}] 1 1 1 0 $yN
+nmos MDAN $dx 1 1 1 0 $yN
+nmos MZN [expr {2.43 + $dx}] $wZ 0.5 2 0 $yN
+nmos MDBN [expr {5.15 + $dx}] 1 1 1 1 $yN
 
 # Row A's bottom guard lies under the vdd rail. Row B keeps its own guard, because the contacts of two
 # shared guard sides break the contact spacing at the corners, and row A's strap reaches up to its
@@ -344,30 +347,33 @@ vwire m3 -16 17.4 [expr {$yB + 0.515}]
 set yStrip [expr {$yN + 0.975}]
 set yUpper [expr {$yN + $wZ + 0.2}]
 set yGate [expr {$yN + $wZ + 0.775}]
+set yWell [expr {$yN + $wZ + 1.625}]
 foreach {s plate} {-1 -37 1 36} {
     # diode ties of MDB and MDA
-    set a [expr {$s * 7.125}]
-    set b [expr {$s * 6.76}]
+    set a [expr {$s * (7.125 + $dx)}]
+    set b [expr {$s * (6.76 + $dx)}]
     rect m1 [expr {min($a, $b)}] [expr {$yN + 1.4}] [expr {max($a, $b)}] [expr {$yN + 1.865}]
-    set a [expr {$s * 0.82}]
-    set b [expr {$s * 0.455}]
+    set a [expr {$s * (0.82 + $dx)}]
+    set b [expr {$s * (0.455 + $dx)}]
     rect m1 [expr {min($a, $b)}] [expr {$yN + 1.4}] [expr {max($a, $b)}] [expr {$yN + 1.865}]
 
-    foreach x {7.01 5.72 4.58 3.79 1.86 0.57} { via1 [expr {$s * $x}] $yStrip }
-    hwire m2 $yStrip [expr {$s * 5.72}] [expr {$s * 4.58}]
-    hwire m2 $yStrip [expr {$s * 3.79}] [expr {$s * 1.86}]
-    foreach x {4.58 3.0} { via1 [expr {$s * $x}] $yUpper }
-    hwire m2 $yUpper [expr {$s * 4.58}] [expr {$s * 3.0}]
-    foreach x {4.185 3.395} { via1 [expr {$s * $x}] $yGate }
-    hwire m2 $yGate [expr {$s * 7.01}] [expr {$s * 4.185}]
-    hwire m2 $yGate [expr {$s * 3.395}] [expr {$s * 0.57}]
+    foreach x {7.01 5.72 4.58 3.79 1.86 0.57} { via1 [expr {$s * ($x + $dx)}] $yStrip }
+    hwire m2 $yStrip [expr {$s * (5.72 + $dx)}] [expr {$s * (4.58 + $dx)}]
+    hwire m2 $yStrip [expr {$s * (3.79 + $dx)}] [expr {$s * (1.86 + $dx)}]
+    foreach x {4.58 3.0} { via1 [expr {$s * ($x + $dx)}] $yUpper }
+    hwire m2 $yUpper [expr {$s * (4.58 + $dx)}] [expr {$s * (3.0 + $dx)}]
+    foreach x {4.185 3.395} { via1 [expr {$s * ($x + $dx)}] $yGate }
+    hwire m2 $yGate [expr {$s * (7.01 + $dx)}] [expr {$s * (4.185 + $dx)}]
+    hwire m2 $yGate [expr {$s * (3.395 + $dx)}] [expr {$s * (0.57 + $dx)}]
 
     # vap from row A and vbp from row B
-    set va [expr {$s * 0.57}]
-    set vb [expr {$s * 7.01}]
-    via1 $va [expr {$yA + 1.835}]
-    via1 $va [expr {$yB + 1.835}]
-    hwire m2 [expr {$yB + 1.835}] $va $vb
+    set drain [expr {$s * 0.57}]
+    set va [expr {$s * (0.57 + $dx)}]
+    set vb [expr {$s * (7.01 + $dx)}]
+    via1 $drain [expr {$yA + 1.835}]
+    via1 $drain [expr {$yB + 1.835}]
+    hwire m2 [expr {$yA + 1.835}] $drain $va
+    hwire m2 [expr {$yB + 1.835}] $drain $vb
     foreach {x y} [list $va [expr {$yA + 1.835}] $vb [expr {$yB + 1.835}]] {
         via2 $x $y
         via2 $x $yStrip
@@ -376,15 +382,21 @@ foreach {s plate} {-1 -37 1 36} {
     }
 
     # xp from its column
-    set x [expr {$s * 2.43}]
+    set x [expr {$s * (2.43 + $dx)}]
     via2 [expr {$s * 11.59}] 32.1
     hwire m2 32.1 [expr {$s * 11.59}] $x
     via2 $x 32.1
     via2 $x $yStrip
-    vwire m3 $x 32.1 $yStrip
+    vwire m3 $x 32.1 $yWell
+
+    # p-well of this side on xp, through the top guard
+    rect m1 [expr {min($s * (0.3 + $dx), $s * (5.3 + $dx))}] [expr {$yWell - 0.425}] \
+        [expr {max($s * (0.3 + $dx), $s * (5.3 + $dx))}] [expr {$yWell + 0.425}]
+    via1 $x $yWell
+    via2 $x $yWell
 
     # zp down to the top-plate lead under the capacitor
-    set x [expr {$s * 3.79}]
+    set x [expr {$s * (3.79 + $dx)}]
     via2 $x $yUpper
     via3 $x $yUpper
     rect m3 [expr {$x - 0.3}] [expr {$yUpper - 0.3}] [expr {$x + 0.3}] [expr {$yUpper + 0.3}]
@@ -392,15 +404,17 @@ foreach {s plate} {-1 -37 1 36} {
     m4path $x 25.3 $plate 26.8
 }
 
-# NMOS row guard to vss over a metal4 column on the axis
-rect m1 -5.3 [expr {$yN + $wZ + 1.2}] 5.3 [expr {$yN + $wZ + 2.05}]
-foreach y [list -0.6 [expr {$yN + $wZ + 1.75}]] {
-    via1 0 $y
-    via2 0 $y
-    via3 0 $y
-    rect m3 -0.3 [expr {$y - 0.3}] 0.3 [expr {$y + 0.3}]
-}
-vwire m4 0 -0.6 [expr {$yN + $wZ + 1.75}] 0.4
+# Deep n-well under both NMOS groups, with an n-well ring that merges with row B's n-well and an n-well
+# divider on the axis, so each side's devices sit in a p-well of their own
+set left [expr {-7.58 - $dx - 0.57}]
+set bottom [expr {$yN - 0.57}]
+set top [expr {$yN + $wZ + 2.6}]
+rect dnwell [expr {$left - 1.03}] [expr {$bottom - 1.03}] [expr {-$left + 1.03}] [expr {$top + 1.03}]
+rect nwell [expr {$left - 1.43}] [expr {$bottom - 1.43}] [expr {-$left + 1.43}] $bottom
+rect nwell [expr {$left - 1.43}] $top [expr {-$left + 1.43}] [expr {$top + 1.43}]
+rect nwell [expr {$left - 1.43}] $bottom $left $top
+rect nwell [expr {-$left}] $bottom [expr {-$left + 1.43}] $top
+rect nwell [expr {0.57 - $dx}] $bottom [expr {$dx - 0.57}] $top
 
 # CB and CPB top plates from the ib and pb columns, which stop 1.34 um short of the plates
 via3 -49.35 24.6

@@ -20,9 +20,8 @@ The configuration simulates the extracted OTA and CMFB and the other cells from 
 
 All figures are from the schematics of every cell (the OTA's before its CM kick detector sink was doubled), run
 `signoff run signoff/crossings/crossings.toml -j 1 --out build/signoff/crossings` (the command of `make crossings`
-with one job), made before the extracted OTA and CMFB were taken into the converter. The crossings have not been
-run with the extracted OTA and CMFB. Two rows are missed and are described
-below, and ota_ac gave no value at ff_rc_high, where its figures come from a run by hand.
+with one job), made before the extracted OTA and CMFB were taken into the converter. The integrator's step and loop
+rows come from later runs with the current OTA, in the next section.
 
 | Figure | ff_hot_low | ss_hot | ss_rc_low | ff_rc_high | Limit |
 |---|---|---|---|---|---|
@@ -33,12 +32,7 @@ below, and ota_ac gave no value at ff_rc_high, where its figures come from a run
 | bias.ripple_pct | 0.77 | 0.76 | 1.01 | 0.64 | 5% max |
 | OTA tail, 1 MHz / 125 kHz (nA) | 1848 / 229 | 2564 / 319 | 1602 / 197 | 2427 / 300 | |
 | clock generator and bias cell power (uW) | 3.63, 1.06 | 3.88, 1.37 | 3.16, 0.86 | 6.68, 1.67 | |
-| step.settle_error_pct, 1 MHz | 0.029 | 0.038 | 0.027 | 0.0004 | 0.1% max |
-| step.settle_error_pct, 125 kHz | 0.010 | 0.019 | **1.10** | 0.016 | 0.1% max |
 | integrator_dc.dc_error_lsb, +0.8 VR, 1 MHz | 2.83 | 0.89 | 0.13 | 2.82 | 4 LSB13 max |
-| ota_ac.gain_fast_db / gain_slow_db | 80.2 / 77.1 | 81.2 / 77.9 | 80.7 / 77.5 | 82.1 / 78.3 (by hand) | 70 dB min |
-| ota_ac.pm_fast_deg / pm_slow_deg | 115.5 / 76.1 | 147.5 / 88.2 | 115.5 / 69.1 | 148.6 / 89.4 (by hand) | 60 deg min |
-| ota_ac.cm_pm_fast_deg / cm_pm_slow_deg | 67.9 / 54.1 | 80.9 / 57.4 | 66.7 / 50.7 | 81.8 / 59.2 (by hand) | 45 deg min |
 | comparator.int_wrong_decisions | 0 | 0 | 0 | 0 | 0 |
 | comparator.glitches | 0 | 0 | 0 | **2** | 0 |
 | comparator.small_wrong_decisions, weak_levels | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
@@ -53,21 +47,29 @@ of 0.24 mV. The bias figures follow the switched-capacitor resistor: the tail cu
 low and highest with them high, and the ratio between the modes stays within 8.05 to 8.15. The clock generator draws
 6.7 uW at 1.95 V with high capacitance, against 3 uW in the power budget.
 
+## Integrator rows with the current OTA
+
+These figures are from `signoff sim signoff/crossings/crossings.toml` of the step and ota_ac benches at each corner,
+with the extracted OTA and CMFB and the other cells from their schematics. The OTA has its bias-tracking nulling
+element and the smaller fixed load (OTA note). The earlier OTA left 1.10% on C5 at ss_rc_low and 125 kHz, where its
+latch detector drove the output common mode into a limit cycle after the large step.
+
+| Figure | ff_hot_low | ss_hot | ss_rc_low | ff_rc_high | Limit |
+|---|---|---|---|---|---|
+| step.settle_error_pct, 1 MHz | 0.054 | 0.040 | 0.088 | 0.040 | 0.1% max |
+| step.settle_error_pct, 125 kHz | 0.024 | 0.002 | 0.042 | 0.018 | 0.1% max |
+| ota_ac.gain_fast_db / gain_slow_db | 81.1 / 78.9 | SSHOT_GAIN | 81.9 / 79.2 | 82.6 / 80.2 | 70 dB min |
+| ota_ac.pm_fast_deg / pm_slow_deg | 64.2 / 68.5 | SSHOT_PM | **59.1** / 65.4 | 71.1 / 69.0 | 60 deg min |
+| ota_ac.cm_pm_fast_deg / cm_pm_slow_deg | 57.7 / 63.0 | SSHOT_CM | 56.7 / 57.0 | 62.6 / 68.2 | 45 deg min |
+
 ## Misses
 
-**Step at ss_rc_low and 125 kHz (1.10%).** The OTA's output common mode runs in a limit cycle of about 1.3 us after
-the large step. The step pulls cmc down from its working level of 0.532 V to 0.49 V, and at that corner the latch
-detector fires (XMKN against the XMKP pull-up, node kick reaches 0.66 V). XMKA and XMKB then pull both first-stage
-nodes low, the outputs rise to 1.46 V in common mode, cmc rises to 0.81 V and XMC drives the first-stage nodes to
-1.62 V. The outputs then fall on their sinks alone until the detector fires again. The small-signal CM loop keeps
-50.7 deg of margin at that corner (ota_ac), so the cycle is a large-signal one. Vo ends ph2 at 0.929 V against 0.9
-V, with 9.9 mV left on the summing nodes. The detector is meant for the start-up state with both outputs at vss, and
-at this corner, with the lowest bias current (24 nA), its threshold lies only about 40 mV below the working level of
-cmc. A scratch copy of the deck with XMKP at L = 20 um (half the pull-up current) gave 0.062%, although kick still
-reached 0.65 V once, so the margin stays thin. A lower threshold or a slower detector has to be checked against the
-start-up states of the OTA note, and the drawn OTA's layout has to follow, so the change is not made here and the
-row stands in signoff/pending. The OTA's XMKN was later doubled to 5 um for the extracted OTA (OTA note), which
-moves the detector's threshold the same way as the scratch change; the crossing has not been rerun with it.
+**OTA margin at ss_rc_low and 1 MHz (59.1 deg).** The reset network, with C3 shorted, crosses over at 6.2 MHz with
+59.1 deg. The corner has the lowest bias current (200 nA) and the low MIM capacitance. There the nulling element's
+Rz is below the best value for the reset network. Narrower nulling devices (W = 2 um instead of 2.5 um, Rz 25% higher)
+gave 66.4 deg there, but the step then left 0.110% at ss_cold and 0.123% at ss_rc_low at 1 MHz, against the 0.1%
+limit (scratch copies of the ota_ac and step decks with the extracted OTA so edited). The row stands in
+signoff/pending.
 
 **Comparator glitches at ff_rc_high (2).** Comparator K (top plates at +1 mV, floating through eight decisions) gave
 d a low pulse of about 40 ns at 20.57 us. One solver step of 49 ns covered the whole fall of the drains, and over
@@ -81,13 +83,9 @@ they no longer hold it. The row stands in signoff/pending.
 A deck rerun by hand must use signoff's start-up file (`set ngbehavior=hsa` among others). Without it the same
 ss_rc_low step deck gave 0.094% and showed no limit cycle.
 
-**No OTA loop figures at ff_rc_high.** The ota_ac command had not finished after its 12 minutes there, so the six
-crossing_ota and crossing_cm rows have no value at that corner. Its bias transient ran normally (OTA bias 323 nA and
-39.7 nA). The other three corners took 6.5 to 8.5 minutes each, and the machine carried a load of about 10 on its 8
-cores at the time. The loop deck of that run, rerun by hand in a folder of its own with signoff's start-up file (folder
-build/signoff/wt_cross_ota_ac_ff_rc_high), took 800 s of one core and gives the figures in the table, all within
-their limits. The command needs more than its 12 minutes on a loaded machine, and the rows stand in signoff/pending
-until a run of the make target gives them.
+**OTA loop figures at ff_rc_high.** The ota_ac command once stopped at its earlier 12-minute limit there. With the
+loop deck split into one deck a mode and a 30-minute limit, `signoff sim` gave the figures above at every corner. At
+ff_rc_high it took 11 minutes, with four corners running side by side and a load of about 9 on the 8 cores.
 
 ## Run time
 

@@ -1,43 +1,61 @@
 # Integrator OTA and CMFB
 
-The OTA is a two-stage Miller amplifier. An NMOS pair (XM1P, XM1N, 40 um2 each at W/L near 3, body on the tail in an isolated p-well) drives PMOS loads of 80 um2, and each side's PMOS output device (XM6P, XM6N, L = 0.5 um) works against an NMOS sink mirrored from the bias diode. Each side has a 0.3 pF MIM Miller capacitor with a 115 kOhm res_high_po nulling resistor. Everything mirrors the 250 nA bias current sunk into XMB: the tail XMTAIL is 8 times the diode (2 uA), each sink 10 times (3 uA).
+The OTA is a two-stage Miller amplifier. An NMOS pair (XM1P, XM1N, 40 um2 each at W/L near 3, body on the tail in an isolated p-well) drives PMOS loads of 50 um2, and each side's PMOS output device (XM6P, XM6N, L = 0.5 um) works against an NMOS sink mirrored from the bias diode. Each side has a 0.37 pF MIM Miller capacitor in series with a nulling element whose conductance follows the bias current. Everything mirrors the 250 nA bias current sunk into XMB: the tail XMTAIL is 8 times the diode (2 uA), each sink 10 times (3 uA).
+
+The nulling element of each side is two NMOS devices in parallel between the first-stage node and the Miller capacitor (XMZAP and XMZBP between xp and zp, W/L = 5, in triode). The gate of XMZAP sits one diode (XMDAP, W/L = 1) above xp and the gate of XMZBP one diode (XMDBP) above zp. Each diode carries 125 nA at the 1 MHz bias from a PMOS source on pb (XMSAP, XMSBP), so the devices run at a fixed multiple of the diode's current density and their conductance scales with the bias current, as gm6 does. The optimum Rz is about 2.5 to 3.5 times 1/gm6, and gm6 changes 8 times between the modes, so a fixed resistor can't serve both. The second device, referred to zp, keeps the element conducting whichever way a large step drives zp, because a single device in weak inversion would clamp the Miller current near Ut/Rz and leave a slow tail. The four NMOS of each side sit in a p-well of their own on xp (deep n-well), which keeps their threshold low enough that the PMOS sources stay saturated at ff_hot. The shifters' 0.25 uA into each first-stage node is taken out of the fixed load, so the CM share stays near 0.4 uA.
 
 The switched-capacitor CMFB sets the control node cmc to the reference diode voltage (100 nA into XMR) plus the output common-mode error. cmc drives XMC, whose current is mirrored 1:1 into each first-stage node (XMEP, XMEN, about a third of each load). A rising output common mode raises cmc, which raises the first-stage nodes and turns the output devices down.
 
 ## Operating point, tt, 1 MHz bias
 
-These values are from an operating-point run of the schematic with ideal bias currents (a scratch deck, not kept), before the nulling resistors were matched.
+These values are from an operating-point run of the schematic in the reset network of the ota_ac testbench, with ideal 250 nA and 100 nA bias currents (a scratch deck, not kept).
 
 | Quantity | Value |
 |---|---|
 | tail current | 2.19 uA |
 | output stage current, each side | 2.95 uA |
-| fixed load, CM share, each side | 0.70 uA, 0.40 uA |
+| fixed load, CM share, each side | 0.47 uA, 0.37 uA |
+| level shifters, each side | 2 x 0.125 uA |
+| nulling element, Rz and Rz gm6 | 64 kOhm, 3.1 |
 | input pair gm/ID | 20.9 /V |
 | saturation voltage, output PMOS and NMOS | 76 mV, 63 mV |
 | tail voltage at VCM input | 0.33 V |
-| supply current, OTA, CMFB and intcap logic, without the bias inputs | 9.10 uA (16.4 uW) |
+| supply current of the OTA, without its bias input | 8.83 uA (15.9 uW) |
+
+Rz gm6 stays between 2.7 and 3.4 at tt, ss_cold and ff_hot in both modes (scratch operating-point runs of the schematic with ideal bias currents).
 
 ## Loop figures
 
-The ota_ac testbench first runs the scbm and clockgen cells for 40 us at 1 MHz and 224 us at 125 kHz, and measures each bias output into a diode like the one that it feeds. An AC analysis freezes the clocks, and the scbm's switched-capacitor resistor then carries no current, so the loops take the measured currents from ideal sources. Each OTA drives the comparator and the SAR DAC as in the converter. In the hold network the DAC samples the outputs (smp, ph1 and ph1d high) and the comparator selects the DAC, while in the other networks the DAC is idle. The loop is broken at the OTA outputs, and the loop gain is found from a series voltage injection and a shunt current injection there (Middlebrook's method). Each figure is the worst of the integration, hold and reset networks, and the margin is the angle between the loop gain at the crossover and -180 deg.
+The ota_ac testbench first runs the scbm and clockgen cells for 40 us at 1 MHz and 224 us at 125 kHz, and measures each bias output into a diode like the one that it feeds. An AC analysis freezes the clocks, and the scbm's switched-capacitor resistor then carries no current, so the loops take the measured currents from ideal sources. Each OTA drives the comparator and the SAR DAC as in the converter. In the hold network the DAC samples the outputs (smp, ph1 and ph1d high) and the comparator selects the DAC, while in the other networks the DAC is idle. The loop is broken at the OTA outputs, and the loop gain is found from a series voltage injection and a shunt current injection there (Middlebrook's method), with the current ratio taken as -iy/(1 + iy), where iy is the current from the OTA side into the network. `tests/test_loop_gain.py` runs the deck writer's own lines on a loop of known margin. The CM loop is broken at the OTA's cmc input. The decks `benches/ota_ac_fast.sp` and `benches/ota_ac_slow.sp` are written by `tools/ota_ac_deck.py`, one a mode, and run one after the other.
 
-The figures are from `signoff sim` of each corner on the schematic, after the VRP switches were widened.
+Each figure is the worst of five networks: integration (C5 on the summing node, C3 in feedback), hold (C3 alone, the DAC sampling), reset (C3 shorted, which also covers the first cycle of the inversion), and the two halves of the C4 inversion (inv0, C4 from the output to VCM, and inv2, C4 from VCM to the opposite summing node). The margin is the angle between the loop gain at the crossover and -180 deg.
+
+These figures are from `signoff sim signoff/halis.toml ota_ac --corner` at tt, ss_cold and ff_hot, with the OTA and CMFB extracted and the intcap, SAR DAC and comparator from their schematics.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | OTA bias, 1 MHz / 125 kHz | 251 / 30.6 nA | 258 / 31.3 nA | 251 / 30.9 nA | |
 | CMFB bias, 1 MHz / 125 kHz | 100 / 12.3 nA | 103 / 12.5 nA | 101 / 12.4 nA | |
-| gain_fast_db | 81.7 | 81.0 | 81.6 | 70 min |
-| gain_slow_db | 77.9 | 77.8 | 78.0 | 70 min |
-| pm_fast_deg | 126.8 | 126.7 | 115.5 | 60 min |
-| pm_slow_deg | 79.8 | 81.5 | 75.8 | 60 min |
-| cm_pm_fast_deg | 73.4 | 82.0 | 67.8 | 45 min |
-| cm_pm_slow_deg | 54.0 | 55.5 | 54.6 | 45 min |
+| gain_fast_db | 83.0 | 82.2 | 82.5 | 70 min |
+| gain_slow_db | 79.9 | 79.5 | 80.1 | 70 min |
+| pm_fast_deg | 69.7 | 67.7 | 65.0 | 60 min |
+| pm_slow_deg | 70.3 | 72.8 | 67.9 | 60 min |
+| cm_pm_fast_deg | 59.9 | 60.9 | 57.9 | 45 min |
+| cm_pm_slow_deg | 65.7 | 67.9 | 63.6 | 45 min |
 
-The smallest margins are the 125 kHz ones: the reset network's differential loop at ff_hot (75.8 deg, 15.8 deg above the limit), where the OTA runs at unity feedback and crosses over near 0.9 MHz, and the hold network's CM loop (54.0 deg at tt, 9.0 deg above the limit). Extraction adds capacitance to the first-stage nodes and the outputs, so these two are the ones to watch.
+The worst margin of each network over the three corners, from the same runs:
 
-The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance. The hold network at ss_cold then read a crossover at 27 MHz and a margin of -158 deg, because the ratio rose above 0 dB again above 40 MHz. The two injections together give a crossover at 10.6 MHz, where the phase leads by 53 deg, which is 127 deg from -180 deg. Elsewhere the voltage injection read the crossovers high and the margins low (the reset network at 125 kHz: 67.1 deg at tt and 62.8 deg at ff_hot with the voltage alone), so the figures of the earlier testbench were conservative.
+| Network | Differential, 1 MHz / 125 kHz | CM, 1 MHz / 125 kHz |
+|---|---|---|
+| integration | 88.0 / 87.0 deg | 65.9 / 71.7 deg |
+| hold | 71.7 / 69.9 deg | 57.9 / 63.6 deg |
+| reset | 65.0 / 67.9 deg | 60.7 / 67.1 deg |
+| inv0 | 80.3 / 78.7 deg | 60.6 / 66.6 deg |
+| inv2 | 88.0 / 87.0 deg | 65.9 / 71.7 deg |
+
+The reset network has the least differential margin, at ff_hot with the 1 MHz bias, where the OTA runs in unity feedback and crosses over at 9.1 MHz. The hold network's CM loop at ff_hot and 1 MHz has the least CM margin. The testbench takes about 8.5 minutes of one core a corner.
+
+The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance, and the voltage ratio alone reads the margin high.
 
 ## Offset left after the charge inversion
 
@@ -59,17 +77,21 @@ The OTA first settled with both outputs at vss. During reset C3 is shorted, so t
 
 The first charge inversion gave -1.08 Vo instead of -Vo. C4's output plate was moved onto the summing node, so the junctions of SI and S10 (about 20 fF) were inverted along with C4. The inversion now keeps the output plate on driven nodes (the output, then VCM) and moves the summing plate from VCM to the opposite summing node, which is parasitic-insensitive and inverts by the crossing. The inversion is now accurate to 0.05%.
 
-With a 22 kOhm nulling resistor the reset network at 125 kHz had 47 degrees of margin. The output devices are in weak inversion, so 1/gm of XM6P grows eight times at 125 kHz and the zero moved into the right half plane near the crossover. The resistor is 100 kOhm, near 1/gm at 125 kHz, which leaves a left-half-plane zero at 1 MHz.
-
 The hold network's CM loop had 39 degrees at 125 kHz, limited by the CM mirror diode XMD, whose pole moves down with the bias. A 100 fF capacitor from cmc to vss in the CMFB halves the CM loop gain, which gives 51 degrees.
 
 The integration network crossed over near 2.2 MHz at 1 MHz and ss_cold, so the step left 0.18% on C5. The pair (L = 7.5 um, W/L near 0.7) sat in moderate inversion at 1 MHz with gm/ID near 15. At the same 40 um2 the pair is now L = 3.75 um with W/L near 3, which raises gm/ID toward weak inversion at the same tail current and leaves the gate capacitance, and so the feedback factor, unchanged. A larger nulling resistor was tried first and rejected, because at 1 MHz its zero falls near the crossover and leaves a slow doublet (150 kOhm gave 0.096%, 200 kOhm 0.11% with overshoot).
 
-The reset network at 125 kHz and ff_hot had 57 degrees. The output device (W = 24 um, L = 1 um) loaded the first-stage node with about 0.2 pF, which set the second pole. At L = 0.5 um and half the width it keeps its weak-inversion gm with a quarter of the gate area, and the nulling resistor went from 100 to 115 kOhm. This gives 61.9 degrees at ff_hot and costs about 6 dB of gain.
+The output device was first W = 24 um, L = 1 um, and loaded the first-stage node with about 0.2 pF, which set the second pole. At L = 0.5 um and half the width it keeps its weak-inversion gm with a quarter of the gate area, at a cost of about 6 dB of gain.
 
 The output sinks were tried at 2.7 uA to save power. The large step then slews on the falling output and overshoots (0.07% at ss_cold and 0.09% at tt, against 0.02%), so they stay at 3 uA. The CM control branch went from a 1:2 mirror to a 1:1 mirror at half the device width, which keeps the CM loop gain and saves 0.14 uA.
 
-When the nulling resistor went to 115 kOhm, only XRZP was lengthened, so XRZN stayed at 100 kOhm and the two halves had different zeros. A read of the device list found it. Both are now L = 124 um. With the halves matched, the 125 kHz margin at ff_hot is 63.0 degrees (was 61.9), and settle_error_pct at ss_cold is 0.064% (was 0.077%), from `signoff sim` of ota_ac and step.
+A fixed nulling resistor couldn't serve both modes. The loop-gain deck first took Middlebrook's current ratio with the wrong sign, which read the reset network well above 100 deg. With the sign corrected, the extracted OTA with its 115 kOhm res_high_po resistors had 27 deg in the reset network at tt and 1 MHz and 39 deg at 125 kHz. The best resistor is 2.5 to 3.5 times 1/gm6, and 115 kOhm was 5.6/gm6 at 1 MHz and 1.3/gm6 at 125 kHz. The bias-tracking nulling element replaced the resistors, and the Miller capacitors went from 0.31 to 0.37 pF for margin at ff_hot.
+
+A single nulling device, its gate one diode above xp, clamped the Miller current near Ut/Rz during the large step, which left a slow tail (0.054% on C5 at ss_cold against 0.013% with the second device, scratch runs of the schematic). MZBP, whose gate is referred to zp, removes the clamp.
+
+With the bodies of the nulling element on vss, the body effect raised the diodes' gate voltage, so the PMOS sources left saturation at ff_hot and the DC gain fell to 64 to 67 dB (scratch runs of the schematic). Each side's four NMOS now sit in a p-well on xp.
+
+The level shifters' 0.25 uA first came on top of the fixed load, so the CM share of the extracted OTA fell to 57 nA at tt and 1 MHz. The latch detector then turned on (kick at 0.56 V) and the CM loop had 3 deg. The fixed load went from W = 8 to 5 um, which gives 137 nA and kick at 0.02 V (scratch operating-point runs of the reset network with the extracted OTA).
 
 ## Drawn devices against the schematic
 
@@ -77,38 +99,26 @@ The extracted OTA first lost the 125 kHz CM loop at ss_cold (cm_pm_slow 7.1 deg 
 
 The latch detector was half on. At 125 kHz and ss_cold the operating point gave kick at 0.46 V against 0.02 V on the schematic, because XMC carried 40.6 nA against the 39.4 nA of the pull-up XMKP. The kick node has no other load, so XMKA and XMKB added a high-gain path with a low pole to the CM loop. XMC carries less in the layout because the drawn devices conduct differently from the schematic's single instances. The loads, drawn as two 4 um fingers a side, give 85 nA where the single 8 um device of the schematic gives 65 nA, so the CM share falls. The 2 um fingers of the tail and the output sinks give 1.96 uA and 2.68 uA at 1 MHz and ss_cold, against 2.34 uA and 3.19 uA from the schematic's multi-finger instances. The narrow pull-up (W = 0.42 um) also carries 40 nA at 125 kHz, far more than an eighth of the CM control current. XMKN is now 5 um wide, twice XMC, so kick stays at 0.02 V while XMC carries half the pull-up's current or more. The scratch deck then gave 53 deg for the hold network.
 
-With the wider XMKN, `signoff sim` of ota_ac with the extracted OTA, CMFB and intcap (the converter's configuration, comparator with its 10 um2 pair) gives:
-
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| gain_fast_db | 83.3 | 82.4 | 83.5 | 70 min |
-| gain_slow_db | 80.0 | 79.5 | 80.3 | 70 min |
-| pm_fast_deg | 123.5 | 139.4 | 114.4 | 60 min |
-| pm_slow_deg | 82.0 | 80.8 | 78.8 | 60 min |
-| cm_pm_fast_deg | 64.4 | 69.8 | 59.3 | 45 min |
-| cm_pm_slow_deg | 51.3 | 53.2 | 50.3 | 45 min |
-
-The hold network's CM loop at 125 kHz still has the least margin, now at ff_hot (5.3 deg above the limit). The extracted intcap in all twelve networks makes the loop-gain deck take 11 to 13 minutes, so the bench now allows 30.
-
-The sign-off of the drawn OTA (`signoff run signoff/ota.toml`) passes with the wider XMKN, and its extracted DC gain is unchanged (83.3, 82.3 and 83.5 dB). `make schematic-check` now leaves the OTA out, because the drawing no longer equals its retired device list.
+The loop figures above are from the extracted OTA and CMFB.
 
 ## Start-up
 
-The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic. At the crossing corner ss_rc_low (ss, 1.65 V, 0 C, resistors and capacitors low) and 125 kHz, the detector also fires on the large step of the step testbench and drives the output common mode into a limit cycle, which leaves 1.10% on C5 (crossings note). Its threshold has to move further below the working level of cmc without losing the low start-up state.
+The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic. At the crossing corner ss_rc_low (ss, 1.65 V, 0 C, resistors and capacitors low) the step leaves 0.088% on C5 at 1 MHz and 0.042% at 125 kHz (`signoff sim` of step in the crossings configuration).
 
 
 ## Schematic and layout
 
-The OTA is drawn by hand in `cells/ota.sch`, with the input pair, loads and output stages mirrored about the tail and each device's sizing reason beside it. The wire loads of the device list it replaced are gone, because the extracted layout carries its own. `make schematic-check` netlists the drawing and the retired device list (less its wire loads) and matches them with netgen, device by device and size by size. The ota_ac testbench at tt gave 81.6 dB and 78.0 dB of gain and 121.9 and 68.0 degrees of margin with the drawn cells (schematic, `signoff sim` of ota_ac), as before.
+The OTA is drawn by hand in `cells/ota.sch`, with the input pair, loads and output stages mirrored about the tail and each device's sizing reason beside it. The wire loads of the device list it replaced are gone, because the extracted layout carries its own. `make schematic-check` leaves the OTA out, because the drawing has changed since its device list was retired.
 
-`layout/ota.tcl` draws the cell in Magic from the PDK's device generators, and `make layout` writes `build/gds/ota.gds`. The NMOS devices sit in one row on the vss rail and the PMOS devices in one row under the vdd rail, each row abutted so that the guard rings merge. The input pair is one ten-finger device in an isolated p-well (deep n-well with an n-well ring on vdd), laid out as dummy, A A B B B B A A, dummy, so each half has its centroid on the axis. The loads are one four-finger device, A B B A, with a tied-off dummy on each side. The Miller capacitors and the nulling resistors (eight 15.5 um segments in series each) sit above the vdd rail, mirrored like the rest of the cell.
+`layout/ota.tcl` draws the cell in Magic from the PDK's device generators, and `make layout` writes `build/gds/ota.gds`. The NMOS devices sit in one row on the vss rail and the PMOS devices in one row under the vdd rail, each row abutted so that the guard rings merge. The input pair is one ten-finger device in an isolated p-well (deep n-well with an n-well ring on vdd), laid out as dummy, A A B B B B A A, dummy, so each half has its centroid on the axis. The loads are one four-finger device, A B B A, with a tied-off dummy on each side. The Miller capacitors sit above the vdd rail, mirrored like the rest of the cell. Between them the nulling element's PMOS sources sit in two rows on the vdd rail, A and B sources of both sides in each row, and above them each side's four NMOS sit in their own p-well, the two p-wells split by an n-well divider on the axis over one deep n-well. Each p-well is tied to its xp or xn column through the top guard.
 
 | Figure | Value | Source |
 |---|---|---|
-| cell area | 5650 um2 | `signoff run signoff/ota.toml` |
-| open-loop DC gain, outputs held at VCM by a behavioural loop, 250 nA bias | 83.3 dB tt, 82.3 dB ss_cold, 83.5 dB ff_hot | extracted layout, same run |
+| cell area | 4850 um2 | `signoff run signoff/ota.toml` |
+| open-loop DC gain, outputs held at VCM by a behavioural loop, 250 nA bias | 83.0 dB tt, 82.2 dB ss_cold, 82.5 dB ff_hot | extracted layout, same run |
+| extracted wiring capacitance | 550 fF | extracted layout, same run |
 
-The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the 34 extracted devices to the schematic. XMKN is drawn 5 um tall, and its gate contact reaches the cmc track over a short metal2 riser.
+The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the 44 extracted devices to the schematic. XMKN is drawn 5 um tall, and its gate contact reaches the cmc track over a short metal2 riser.
 
 ## Layout failures and fixes
 

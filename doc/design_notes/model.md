@@ -226,7 +226,7 @@ divider follows MODE until the acknowledge agrees with it, which the controller'
 short reset no longer stops CLKA.
 
 Without a load the OTA's open loop in `benches/model/ota.sp` flattened at about 8 dB above 10 MHz at the 1 MHz
-bias, through the Miller capacitors and their nulling resistors, so the unity-gain frequency that the noise
+bias, through the Miller capacitors and their nulling elements, so the unity-gain frequency that the noise
 estimate needs was never reached. The deck now loads each output with 1 pF, about what it drives in integration.
 
 `benches/comparator_noise.sp` still described the comparator's earlier 20 um by 2 um input pair beside its own

@@ -40,14 +40,13 @@ The VRP switch is wider than its on-resistance rule asks. At 2 um it held its in
 
 ## Transmission gates at the crossing corners
 
-The step testbench at the four crossing corners (`make crossings`, see the crossings note) decides whether the gates on the C5 summing plate are enough. The figures are settle_error_pct, the charge left on C5 at the end of ph2, from the schematic.
+The step testbench at the four crossing corners decides whether the gates on the C5 summing plate are enough. The figures are settle_error_pct, the charge left on C5 at the end of ph2, from `signoff sim signoff/crossings/crossings.toml step --corner` at each corner, with the extracted OTA and CMFB and the other cells from their schematics.
 
 | Corner | 1 MHz | 125 kHz |
 |---|---|---|
-| ff_hot_low (ff, 1.65 V, 70 C, res and cap low) | 0.029% | 0.010% |
-| ss_hot (ss, 1.65 V, 70 C, res and cap high) | 0.038% | 0.019% |
-| ss_rc_low (ss, 1.65 V, 0 C, res and cap low) | 0.027% | 1.10% |
-| ff_rc_high (ff, 1.95 V, 70 C, res and cap high) | 0.0004% | 0.016% |
+| ff_hot_low (ff, 1.65 V, 70 C, res and cap low) | 0.054% | 0.024% |
+| ss_hot (ss, 1.65 V, 70 C, res and cap high) | 0.040% | 0.002% |
+| ss_rc_low (ss, 1.65 V, 0 C, res and cap low) | 0.088% | 0.042% |
+| ff_rc_high (ff, 1.95 V, 70 C, res and cap high) | 0.040% | 0.018% |
 
-At 1 MHz, where the gates' resistance counts most, every corner settles within the 0.1% limit, and so does 125 kHz at three corners. The miss at ss_rc_low and 125 kHz is not the gates. The OTA's output common mode runs in a limit cycle of about 1.3 us there, driven by its latch detector (see the crossings note), and Vo is still 29 mV past its final value when ph2 ends. A scratch copy with the detector's pull-up halved gave 0.062% at that corner. Because that cycle hides whatever the gates leave at that corner, the plan's bootstrapped switches stay an open item until the OTA is fixed and the step is run there again.
-
+Every corner settles within the 0.1% limit in both modes. The largest figure is at ss_rc_low and 1 MHz. The plan's bootstrapped switches are not built.
