@@ -116,9 +116,9 @@ N -320 -470 -320 -640 {lab=vdd}
 N -320 -410 -320 -300 {lab=xp}
 N -320 -300 -320 330 {lab=xp}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -440 0 1 {name=MLP L=10 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {0.45 uA fixed load: with the
-shifters' 0.25 uA it leaves the
-CM share near 0.4 uA; 50 um2} -250 -600 0 0 0.15 0.15 {}
+T {0.45 uA fixed load, less the
+shifters' 0.25 uA so the CM
+share keeps its part; 50 um2} -250 -600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -200 -440 0 1 {name=l17 sig_type=std_logic lab=vdd}
 N -200 -470 -200 -640 {lab=vdd}
 N -200 -410 -200 -300 {lab=xp}

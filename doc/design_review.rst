@@ -10,8 +10,8 @@ item stands in ``signoff/pending``.
 Rows 12 to 16 come from working the change to one shared comparator through before it was designed. Their
 figures come from small scratch decks on the kit's models (schematic, ideal sources) where they say "run", and from
 hand calculation elsewhere. Rows 17 to 24 are faults found later in the landed design, and rows 25 to 27 come from a
-second reading of the plan, each worked as a case. Row 28 is a change to the controller's clocking, worked through
-by a reviewer who had no part in it.
+second reading of the plan, each worked as a case. Row 28 is a change to the controller's clocking and row 29 a
+change to the OTA's compensation, each worked through by a reviewer who had no part in it.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ by a reviewer who had no part in it.
        release, where the plan said only while RST_N is low.
      - Rows logic_bench and logic_reset (bench ``logic``), and ``make runt-clka`` on the routed netlist. The
        review's own random run of 2,100 waits found no CLKA pulse under 498 ns.
+   * - 29
+     - A fixed nulling resistor can't follow gm6 over the 8x bias change. Reset margin was 27 deg.
+     - serious
+     - Bias-tracking MOS nulling element. Review: a large 125 kHz step cuts it off, briefly firing kick.
+     - Rows ota_pm_fast, ota_pm_slow, settle_error_pct.

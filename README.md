@@ -26,7 +26,7 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 612f012, with an empty HOME, on this
+The figures below come from one run of `.ci/run` on a clean clone of commit 495a421, with an empty HOME, on this
 project's 8-core machine. Every configuration ended `SIGNOFF PASS` and the tests passed. The OTA and CMFB are
 simulated from their extracted layouts (capacitance only) in every converter bench, and the other cells from
 their schematics. Model figures come from the real-number model, whose parameters the model and agreement benches
@@ -34,25 +34,25 @@ take from block runs of the transistors at the same corner and seed.
 
 | Row | Limit | Result (worst of the run) |
 |---|---|---|
-| Static error at 1 MHz, tt, ss_cold, ff_hot, and three mismatch seeds at tt | at most 16 LSB13 | 2 LSB13 (every run 0 to 2) |
+| Static error at 1 MHz, tt, ss_cold, ff_hot, and three mismatch seeds at tt | at most 16 LSB13 | 3 LSB13 (every run 0 to 3) |
 | Static error at 125 kHz (stretch) | at most 8 LSB13 | 3 LSB13 (ff_hot, -0.7 VR) |
-| Static error at +0.95 VR, tt (project row) | at most 16 LSB13 | 1 LSB13 |
-| Code shift from 50 mV ripple at half the clock, ss_cold and ff_hot | at most 8 LSB13 | 1 LSB13 |
+| Static error at +0.95 VR, tt (project row) | at most 16 LSB13 | 2 LSB13 |
+| Code shift from 50 mV ripple at half the clock, ss_cold and ff_hot | at most 8 LSB13 | 2 LSB13 |
 | Residue bench, five inputs, second conversion (project row) | at most 16 LSB13 | 2 LSB13 |
-| First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 0 LSB13 |
-| Supply power at 1 MHz / 125 kHz, tt | at most 25 / 5 uW | 19.4 / 2.54 uW |
-| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.4 / 79.5 dB (ss_cold), extracted OTA |
-| OTA phase margin, 1 MHz / 125 kHz bias | at least 60 deg | 117.3 / 76.5 deg (ff_hot), extracted OTA |
-| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 58.4 / 50.2 deg (ff_hot), extracted OTA and CMFB |
+| First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 1 LSB13 |
+| Supply power at 1 MHz / 125 kHz, tt | at most 25 / 5 uW | 19.3 / 2.51 uW |
+| OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.2 / 79.5 dB (ss_cold), extracted OTA |
+| OTA phase margin, worst of five networks, 1 MHz / 125 kHz bias | at least 60 deg | 65.0 / 67.9 deg (ff_hot, reset network), extracted OTA |
+| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 57.9 / 63.6 deg (ff_hot, hold network), extracted OTA and CMFB |
 | OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 8.08 to 8.17 |
 | Bias start after a 10 us ramp / from the operating point | at most 200 / 20 us | 20 / 14 us |
 | Bias settling after a clock change (project row) | at most 24 cycles | 18 cycles |
-| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.081% (ss_cold, 1 MHz) |
-| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.38 LSB13 (ff_hot) |
+| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.077% (ss_cold, 1 MHz) |
+| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.65 LSB13 (ff_hot) |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at every corner |
-| SNDR of the model over a slow full-scale sine, 1 MHz, every corner | at least 68 dB | 71.3 dB (ff_hot), model |
-| The same with three mismatch samples at tt | at least 68 dB | 72.8 dB, model |
-| The same, stretch | at least 74 dB | 71.3 dB, missed (listed), model |
+| SNDR of the model over a slow full-scale sine, 1 MHz, every corner | at least 68 dB | 71.5 dB (ff_hot), model |
+| The same with three mismatch samples at tt | at least 68 dB | 73.0 dB, model |
+| The same, stretch | at least 74 dB | 71.5 dB, missed (listed), model |
 | Model code against transistor code at the four inputs, tt | at most 6 LSB13 | 2 LSB13 |
 | Controller testbench failures / unknown outputs after reset in Icarus | 0 / 0 | 0 / 0 |
 | Controller setup / hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.44 / 0.18 ns |
@@ -65,10 +65,11 @@ The converter's sign-off catches its three planted faults: a bias decoupling cap
 halving decision uncounted (the controller's testbench). The extracted intcap meets its own step row, but in the
 converter it still misses the integrator's residue row at tt and ff_hot (intcap note), so the converter keeps
 intcap's schematic for now (listed). Runs outside CI, each recorded in a design note: the input sweep in steps of
-0.1 VR at every corner and of 0.01 VR near both ends at tt (every error within 2 LSB13), the crossings (two rows missed, listed), 30 mismatch seeds of the
+0.1 VR and of 0.01 VR near both ends at tt (every error within 3 LSB13), and at ss_cold and ff_hot with the OTA
+before its nulling element tracked the bias (within 2 LSB13), the crossings (two rows missed, listed), 30 mismatch seeds of the
 comparator (3-sigma band -3.95 to +3.82 mV against 3.35 mV, listed) and of the OTA offset left after the
-inversion (0.87 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
-(1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (0 LSB13 at ss_cold), and the routed
+inversion (0.95 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
+(1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (1 LSB13 at tt, ss_cold and ff_hot), and the routed
 controller's CLKA pulses with the flow's delays (none shorter than half a period). Every row that is not met or
 not built yet stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the converter's figures for
 both modes as a user guide.
@@ -120,10 +121,11 @@ make test
 
 ## Run time
 
-The CI run above took 83 minutes on 8 cores with nothing else running, and 590 minutes of CPU in all; the
-converter's sign-off took 75 of them and its three planted faults another 6. One conversion run (reset, the
-32-cycle bias wait and one 47-cycle conversion) took about 7 minutes of one core with eight runs side by side,
-and one at 125 kHz about 11. The whole sign-off makes about 75 conversion-lengths of transistor runs, far more
+The CI run above took 68 minutes on 8 cores, with nothing else running after its first few minutes, and 490
+minutes of CPU in all (user and system time from /usr/bin/time). The converter's sign-off took 62 of the 68
+minutes and its three planted faults another 5. The longest benches took 23 minutes (power, against its 90), 11 to
+12 (supply, against 50) and 9 (ota_ac, against 30). One conversion run (reset, the 32-cycle bias wait and one
+47-cycle conversion) took about 7 minutes of one core with eight runs side by side, and one at 125 kHz about 11. The whole sign-off makes about 75 conversion-lengths of transistor runs, far more
 than the 45 minutes and 180 core-minutes that CI aims at, so that item stays listed. The conversion testbench note
 gives the profile and the settings tried.
 

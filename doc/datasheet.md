@@ -17,8 +17,8 @@ eighth of the power.
 | Resolution | 13 bits | 13 bits | design |
 | Conversion time | 47 us | 376 us | design |
 | Static error at -0.7, -0.2, +0.3 and +0.8 VR, all corners | 2 LSB13 | 3 LSB13 | schematic, with the OTA and CMFB extracted |
-| Supply power at tt | 19.4 uW | 2.54 uW | schematic, with the OTA and CMFB extracted |
-| SNDR over a slow full-scale sine, tt | 73.0 dB | 73.6 dB | model |
+| Supply power at tt | 19.3 uW | 2.51 uW | schematic, with the OTA and CMFB extracted |
+| SNDR over a slow full-scale sine, tt | 73.4 dB | 73.6 dB | model |
 
 Figures marked schematic or extracted come from the sign-off run named under each table. In the runs named
 here, the OTA and the CMFB are simulated from their extracted layouts (capacitance only), and the other cells
@@ -80,55 +80,55 @@ conversion starts with the following cycle.
 After RST_N rises, and after every change of MODE, the converter waits 32 cycles for its bias before it starts
 converting. A MODE change is taken only between conversions, so the conversion under way finishes in the old
 mode. The wait after a change to 1 MHz lasts 32 us, and the bias settles to 1% within 17 to 18 cycles (bias
-bench, every corner). The first conversion after the wait that ends a MODE change from 125 kHz to 1 MHz has not
-been simulated on transistors.
+bench, every corner). The first conversion after the wait that ends a MODE change from 125 kHz to 1 MHz was within
+1 LSB13 of its ideal value at +0.8 VR, at tt, ss_cold and ff_hot (`make convert-after-mode-change`).
 
 Keep RST_N low until VDD is within its range. From a 10 us supply ramp the bias starts within 20 us, and the first
-code at ss_cold was within 0 LSB13 of its ideal value.
+code at ss_cold was within 1 LSB13 of its ideal value.
 
 ## Electrical characteristics
 
 Minimum, typical and maximum over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.95 V, 70 C, low), at VR = 0.5 V. Unless stated, the figures come from the
-converter's sign-off run of commit 612f012, a run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from the model bench of the same run, whose parameters come from block runs of those cells at each corner.
+converter's sign-off run of commit 495a421, a run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from the model bench of the same run, whose parameters come from block runs of those cells at each corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Static error | 1 MHz, -0.7, -0.2, +0.3, +0.8 VR | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
-| Static error | 1 MHz, three mismatch samples at tt | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
+| Static error | 1 MHz, three mismatch samples at tt | 0 | | 3 | LSB13 | schematic, OTA and CMFB extracted |
 | Static error | 125 kHz, same inputs | 0 | | 3 | LSB13 | schematic, OTA and CMFB extracted |
-| Static error | +0.95 VR, tt | | 1 | | LSB13 | schematic, OTA and CMFB extracted |
-| Code shift from supply ripple | 50 mV square at CLK/2, 2 ns edges, ss_cold and ff_hot | 0 | | 1 | LSB13 | schematic, OTA and CMFB extracted |
-| SNDR | slow full-scale sine, 1 MHz | 71.3 | 73.0 | 73.7 | dB | model |
+| Static error | +0.95 VR, tt | | 2 | | LSB13 | schematic, OTA and CMFB extracted |
+| Code shift from supply ripple | 50 mV square at CLK/2, 2 ns edges, ss_cold and ff_hot | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
+| SNDR | slow full-scale sine, 1 MHz | 71.5 | 73.4 | 74.4 | dB | model |
 | SNDR | slow full-scale sine, 125 kHz | 71.5 | 73.6 | 74.5 | dB | model |
-| OTA DC gain | 1 MHz bias | 82.4 | 83.3 | 83.5 | dB | extracted |
-| OTA DC gain | 125 kHz bias | 79.5 | 80.0 | 80.3 | dB | extracted |
-| OTA phase margin, worst network | 1 MHz bias | 117.3 | 128.0 | 132.5 | deg | extracted |
-| OTA phase margin, worst network | 125 kHz bias | 76.5 | 79.9 | 80.8 | deg | extracted |
-| Common-mode loop phase margin | 1 MHz bias | 58.4 | 63.8 | 69.5 | deg | extracted |
-| Common-mode loop phase margin | 125 kHz bias | 50.2 | 51.3 | 53.3 | deg | extracted |
+| OTA DC gain | 1 MHz bias | 82.2 | 83.0 | 83.0 | dB | extracted |
+| OTA DC gain | 125 kHz bias | 79.5 | 79.9 | 80.1 | dB | extracted |
+| OTA phase margin, worst network | 1 MHz bias | 65.0 | 69.7 | 69.7 | deg | extracted |
+| OTA phase margin, worst network | 125 kHz bias | 67.9 | 70.3 | 72.8 | deg | extracted |
+| Common-mode loop phase margin | 1 MHz bias | 57.9 | 59.9 | 60.9 | deg | extracted |
+| Common-mode loop phase margin | 125 kHz bias | 63.6 | 65.7 | 67.9 | deg | extracted |
 | OTA tail current, 1 MHz over 125 kHz | | 8.08 | 8.14 | 8.17 | | schematic, OTA and CMFB extracted |
-| Bias start from a 10 us supply ramp | | 16 | 18 | 20 | us | schematic, OTA and CMFB extracted |
+| Bias start from a 10 us supply ramp | | 17 | 18 | 20 | us | schematic, OTA and CMFB extracted |
 | Bias settling to 1% after a clock change | | 17 | 18 | 18 | cycles | schematic, OTA and CMFB extracted |
-| Integrator settling after a 0.9 V step | both modes | 0.015 | | 0.081 | % | schematic, OTA and CMFB extracted |
+| Integrator settling after a 0.9 V step | both modes | 0.004 | | 0.077 | % | schematic, OTA and CMFB extracted |
 | Comparator offset, 3 sigma | 30 mismatch samples at tt | -3.95 | | +3.82 | mV | schematic, `make comparator-offset` |
-| OTA offset left after the inversion, 3 sigma | 30 mismatch samples at tt | -1.14 | | +0.60 | LSB13 | schematic, `make ota-offset` |
+| OTA offset left after the inversion, 3 sigma | 30 mismatch samples at tt | -1.05 | | +0.84 | LSB13 | schematic, `make ota-offset` |
 
 ## Power
 
 Supply power while converting continuously at tt, and the average current drawn from each reference and input
-source over the same conversions (positive out of the source), from one `signoff sim` run of the power bench at tt
-(schematic, OTA and CMFB extracted) made with this datasheet. Its VDD power is within 0.2% of the CI run's. VRP delivers 53.5 nA at 1.15 V and VRN takes back 50.1 nA at 0.65 V, so the reference supplies about
-29 nW at 1 MHz.
+source over the same conversions (positive out of the source), from the power bench of the CI run of 495a421
+(schematic, OTA and CMFB extracted). VRP delivers 53.6 nA at 1.15 V and VRN takes back 50.2 nA at 0.65 V, so the
+reference supplies about 29 nW at 1 MHz.
 
 | Quantity | 1 MHz | 125 kHz | Unit |
 |---|---|---|---|
-| VDD power | 19.4 | 2.55 | uW |
-| VRP current | 53.5 | 6.55 | nA |
-| VRN current | -50.1 | -6.30 | nA |
-| VCM current | 2.10 | -0.09 | nA |
-| VINP current at +0.3 VR | -1.13 | -0.15 | nA |
-| VINN current at +0.3 VR | -1.35 | -0.14 | nA |
+| VDD power | 19.3 | 2.51 | uW |
+| VRP current | 53.6 | 6.56 | nA |
+| VRN current | -50.2 | -6.23 | nA |
+| VCM current | 3.08 | 0.23 | nA |
+| VINP current at +0.3 VR | -1.16 | -0.20 | nA |
+| VINN current at +0.3 VR | -1.47 | -0.14 | nA |
 
 The controller's own power at 1 MHz is given apart, from the power report of its OpenROAD flow (a `signoff sim`
 run of the flow bench), with OpenSTA's default activity of 0.1 transitions a clock period on every input but the
@@ -140,14 +140,14 @@ cells and 4472 um2 of cell area.
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figures here are
 estimates from `.noise`, which the model then draws as seeded Gaussian sequences. The OTA's estimate takes the
 white density of its open loop with 1 pF on each output over the noise bandwidth of the integration network, from
-the model bench's block runs at tt in the CI run of 612f012. In model runs of the model note's tt case, whose OTA estimate of 150 uV is close
-to this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 uV rms at the input, against
+the model bench's block runs at tt in the CI run of 495a421. In model runs of the model note's tt case, whose OTA estimate of 150 uV is above
+this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 uV rms at the input, against
 35 uV rms of quantization noise.
 
 | Source | Estimate at tt | Unit |
 |---|---|---|
-| OTA, input-referred, per integration sample, 1 MHz | 156 | uV rms |
-| OTA, input-referred, per integration sample, 125 kHz | 100 | uV rms |
+| OTA, input-referred, per integration sample, 1 MHz | 111 | uV rms |
+| OTA, input-referred, per integration sample, 125 kHz | 99 | uV rms |
 | Comparator, at its input | 217 | uV rms |
 | kT/C of C5 (200 fF), per sample, each side | 144 | uV rms |
 
@@ -165,13 +165,14 @@ to this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 
 
 `make datasheet-plots` draws these curves with `tools/datasheet_plots.py` from a sign-off run of
 `signoff/halis.toml` (its `values.csv` and the model bench's records at tt), a code-density run of the model with
-that run's tt block parameters, and `make tail-sweep`. The curves below come from the CI run of 612f012 (its values and
-its model bench at tt) and from `make tail-sweep`.
+that run's tt block parameters, and `make tail-sweep`. The curves below come from the CI run of 495a421 (its values and
+its model bench at tt), a code-density run of the model with its tt block parameters, and from `make tail-sweep`.
 
 ![Static error against input](img/datasheet_static_error.png)
 
 The static error stays within 2 LSB13 at the four specified inputs at every corner at 1 MHz and within 3 LSB13 at
-125 kHz, and within 2 LSB13 at the residue bench's five inputs and at +0.95 VR (tt).
+125 kHz, and within 2 LSB13 at the residue bench's five inputs and at +0.95 VR (tt). Over the whole range at tt,
+in steps of 0.1 VR and of 0.01 VR within 0.1 VR of either end (`make sweep`, 39 inputs), it stays within 3 LSB13.
 
 ![Model output spectrum](img/datasheet_model_spectrum.png)
 
@@ -183,7 +184,7 @@ range measured on the DAC is about 0.3% short of the residue's (model note).
 ![OTA open-loop response](img/datasheet_ota_bode.png)
 
 The open loop is shown with 1 pF on each output. The phase margins in the table above come from the OTA in its
-real integration, hold and reset networks.
+real integration, hold, reset and charge-inversion networks.
 
 ![Tail current against clock rate](img/datasheet_tail_current.png)
 

@@ -148,7 +148,12 @@ is not met either. The measured time of the last whole run is in the README.
 ## Input sweep
 
 `make sweep` converts the whole input range at tt, or at the corner named by `SWEEP_CORNER` (steps of 0.1 VR, and
-of 0.01 VR from 0.9 to 1 VR at both ends). The fine steps at both ends were run first, with `signoff sim` of convert at tt on the schematic (shared
+of 0.01 VR from 0.9 to 1 VR at both ends, 39 inputs).
+
+With the OTA's bias-tracking nulling element, `make sweep SWEEP_JOBS=6` at tt (OTA and CMFB extracted) gave an
+error of 0 to 3 LSB13 at every input: 3 from -0.96 to -0.94 VR, 2 elsewhere from -1 to -0.6 VR and at +0.94 and
++0.95 VR, 0 from +0.1 to +0.5 VR and 1 at the rest. The runs below were made with the earlier OTA, and the sweeps
+at ss_cold and ff_hot have not been rerun with the current one. The fine steps at both ends were run first, with `signoff sim` of convert at tt on the schematic (shared
 comparator, `xmu=0.3`, before the extracted OTA and CMFB were taken into the converter), two runs at a time.
 
 | Inputs | Error (LSB13) |
@@ -177,7 +182,8 @@ gave +2. The fine steps near the ends were run at tt only.
 MODE 25 slow cycles into the bias wait, when the bias has settled at its slow level, and converts the first
 conversion at 1 MHz after the new 32-cycle wait. Its row holds that code to 16 LSB13. At +0.8 VR, in `signoff sim`
 runs of this bench on the schematic with the OTA and CMFB extracted, the code was 3276 at tt and ff_hot (1 LSB13
-from its ideal value) and 3277 at ss_cold, where the bias is slowest (0 LSB13). The first transient of 292 us ended
+from its ideal value) and 3277 at ss_cold, where the bias is slowest (0 LSB13). With the OTA's bias-tracking nulling
+element, `signoff run signoff/mode/mode_change.toml -j 3` gave 1 LSB13 at all three corners. The first transient of 292 us ended
 before DONE, because the acknowledge takes two slow STEP cycles to reach the sequencer; it now runs to 340 us. CI
 does not run this bench, for its cost.
 

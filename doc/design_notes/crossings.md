@@ -58,9 +58,9 @@ latch detector drove the output common mode into a limit cycle after the large s
 |---|---|---|---|---|---|
 | step.settle_error_pct, 1 MHz | 0.054 | 0.040 | 0.088 | 0.040 | 0.1% max |
 | step.settle_error_pct, 125 kHz | 0.024 | 0.002 | 0.042 | 0.018 | 0.1% max |
-| ota_ac.gain_fast_db / gain_slow_db | 81.1 / 78.9 | SSHOT_GAIN | 81.9 / 79.2 | 82.6 / 80.2 | 70 dB min |
-| ota_ac.pm_fast_deg / pm_slow_deg | 64.2 / 68.5 | SSHOT_PM | **59.1** / 65.4 | 71.1 / 69.0 | 60 deg min |
-| ota_ac.cm_pm_fast_deg / cm_pm_slow_deg | 57.7 / 63.0 | SSHOT_CM | 56.7 / 57.0 | 62.6 / 68.2 | 45 deg min |
+| ota_ac.gain_fast_db / gain_slow_db | 81.1 / 78.9 | 81.5 / 79.5 | 81.9 / 79.2 | 82.6 / 80.2 | 70 dB min |
+| ota_ac.pm_fast_deg / pm_slow_deg | 64.2 / 68.5 | 68.4 / 67.5 | **59.1** / 65.4 | 71.1 / 69.0 | 60 deg min |
+| ota_ac.cm_pm_fast_deg / cm_pm_slow_deg | 57.7 / 63.0 | 60.6 / 66.4 | 56.7 / 57.0 | 62.6 / 68.2 | 45 deg min |
 
 ## Misses
 

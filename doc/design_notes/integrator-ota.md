@@ -2,27 +2,27 @@
 
 The OTA is a two-stage Miller amplifier. An NMOS pair (XM1P, XM1N, 40 um2 each at W/L near 3, body on the tail in an isolated p-well) drives PMOS loads of 50 um2, and each side's PMOS output device (XM6P, XM6N, L = 0.5 um) works against an NMOS sink mirrored from the bias diode. Each side has a 0.37 pF MIM Miller capacitor in series with a nulling element whose conductance follows the bias current. Everything mirrors the 250 nA bias current sunk into XMB: the tail XMTAIL is 8 times the diode (2 uA), each sink 10 times (3 uA).
 
-The nulling element of each side is two NMOS devices in parallel between the first-stage node and the Miller capacitor (XMZAP and XMZBP between xp and zp, W/L = 5, in triode). The gate of XMZAP sits one diode (XMDAP, W/L = 1) above xp and the gate of XMZBP one diode (XMDBP) above zp. Each diode carries 125 nA at the 1 MHz bias from a PMOS source on pb (XMSAP, XMSBP), so the devices run at a fixed multiple of the diode's current density and their conductance scales with the bias current, as gm6 does. The optimum Rz is about 2.5 to 3.5 times 1/gm6, and gm6 changes 8 times between the modes, so a fixed resistor can't serve both. The second device, referred to zp, keeps the element conducting whichever way a large step drives zp, because a single device in weak inversion would clamp the Miller current near Ut/Rz and leave a slow tail. The four NMOS of each side sit in a p-well of their own on xp (deep n-well), which keeps their threshold low enough that the PMOS sources stay saturated at ff_hot. The shifters' 0.25 uA into each first-stage node is taken out of the fixed load, so the CM share stays near 0.4 uA.
+The nulling element of each side is two NMOS devices in parallel between the first-stage node and the Miller capacitor (XMZAP and XMZBP between xp and zp, W/L = 5, in triode). The gate of XMZAP sits one diode (XMDAP, W/L = 1) above xp and the gate of XMZBP one diode (XMDBP) above zp. Each diode carries 125 nA at the 1 MHz bias from a PMOS source on pb (XMSAP, XMSBP), so the devices run at a fixed multiple of the diode's current density and their conductance scales with the bias current, as gm6 does. gm6 changes 8 times between the modes, so a fixed resistor can serve only one of them. The second device, referred to zp, keeps the element conducting whichever way a large step drives zp, because a single device in weak inversion would clamp the Miller current near Ut/Rz and leave a slow tail. The four NMOS of each side sit in a p-well of their own on xp (deep n-well), which keeps their threshold low enough that the PMOS sources stay saturated at ff_hot. The shifters' 0.25 uA into each first-stage node is taken out of the fixed load, so the CM share keeps the latch detector off.
 
 The switched-capacitor CMFB sets the control node cmc to the reference diode voltage (100 nA into XMR) plus the output common-mode error. cmc drives XMC, whose current is mirrored 1:1 into each first-stage node (XMEP, XMEN, about a third of each load). A rising output common mode raises cmc, which raises the first-stage nodes and turns the output devices down.
 
 ## Operating point, tt, 1 MHz bias
 
-These values are from an operating-point run of the schematic in the reset network of the ota_ac testbench, with ideal 250 nA and 100 nA bias currents (a scratch deck, not kept).
+These values are from an operating-point run of the schematic in the reset network of the ota_ac testbench, with ideal 250 nA and 100 nA bias currents and signoff's start-up file (a scratch deck, not kept).
 
 | Quantity | Value |
 |---|---|
-| tail current | 2.19 uA |
-| output stage current, each side | 2.95 uA |
-| fixed load, CM share, each side | 0.47 uA, 0.37 uA |
+| tail current | 1.93 uA |
+| output stage current, each side | 2.61 uA |
+| fixed load, CM share, each side | 0.47 uA, 0.25 uA |
 | level shifters, each side | 2 x 0.125 uA |
-| nulling element, Rz and Rz gm6 | 64 kOhm, 3.1 |
+| nulling element, Rz (1/gds of the pair) and Rz gm6 | 64 kOhm, 2.8 |
 | input pair gm/ID | 20.9 /V |
-| saturation voltage, output PMOS and NMOS | 76 mV, 63 mV |
+| saturation voltage, output PMOS and NMOS | 74 mV, 60 mV |
 | tail voltage at VCM input | 0.33 V |
-| supply current of the OTA, without its bias input | 8.83 uA (15.9 uW) |
+| supply current of the OTA, without its bias input | 7.77 uA (14.0 uW) |
 
-Rz gm6 stays between 2.7 and 3.4 at tt, ss_cold and ff_hot in both modes (scratch operating-point runs of the schematic with ideal bias currents).
+Rz gm6 stays between 2.4 and 2.9 at tt, ss_cold and ff_hot in both modes (the same scratch runs at each corner). Taken with an AC current between xp and zp, which includes the gates' tracking of xp and zp, Rz is about 10% lower.
 
 ## Loop figures
 
@@ -57,6 +57,10 @@ The reset network has the least differential margin, at ff_hot with the 1 MHz bi
 
 The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance, and the voltage ratio alone reads the margin high.
 
+## Large steps at 125 kHz
+
+At the 125 kHz bias the large step of the step testbench lifts xp and xn to within 21 to 35 mV of vdd. The level shifters' PMOS sources then run out of room, both nulling devices cut off, and the latch detector fires for 3 to 8% of a period (kick 0.44 to 0.73 V). A fixed 412 kOhm resistor in their place fires it too, so the large Rz at this bias drives it more than the cut-off does. The step still settles within its row at every corner (settle_error_pct 0.023 to 0.072% on the schematic, and the sign-off figures above and in the crossings note). With the outputs at 0.4 V and 1.4 V the shifters keep 138 mV of headroom at ff and 1 MHz, their least. These figures are from a review of this change with scratch decks of the schematic at tt, ss_cold and ff_hot, run with signoff's start-up file.
+
 ## Offset left after the charge inversion
 
 The charge inversion cancels the OTA offset that each integration step adds, but not the offset that the reset leaves on the outputs or the part that the inversion itself adds. The ota_offset testbench (`benches/ota_offset.sp`, run with `make ota-offset`) measures what is left. It runs the integrator (ota, cmfb and intcap from their schematics, phases from the clockgen cell, 250 nA and 100 nA bias from ideal sources) with a zero input through 9 kOhm. After 8 reset cycles for the CMFB to settle, it resets once, integrates two steps with d high and then low, inverts, and integrates two swapped steps with d high and then low. Every ideal Vo after the reset is then zero, so Vo at the end of ph2 of the last step is the error, and the steps' own offsets and the C4 to C3 ratio drop out. The figure is that Vo in LSB13 at the residue (128 Vo / VR), which is also the code error it causes. The testbench takes 16 us of simulated time and about 40 s of one core.
@@ -65,11 +69,11 @@ Row ota_offset_3sigma of `signoff/offset/ota_offset.toml` holds the 3-sigma spre
 
 | Figure, 30 seeds at tt | Mean | Sigma | 3-sigma band |
 |---|---|---|---|
-| offset_lsb, Vo after the sequence | -0.27 LSB13 | 0.29 LSB13 | -1.14 to +0.60 LSB13 |
-| reset_offset_mv, Vo at the end of the reset cycle | -0.19 mV | 0.93 mV | -2.97 to +2.60 mV |
-| inversion_sum_mv, Vo before plus Vo after the inversion | -1.28 mV | 2.19 mV | -7.83 to +5.28 mV |
+| offset_lsb, Vo after the sequence | -0.11 LSB13 | 0.32 LSB13 | -1.05 to +0.84 LSB13 |
+| reset_offset_mv, Vo at the end of the reset cycle | +0.16 mV | 1.14 mV | -3.24 to +3.57 mV |
+| inversion_sum_mv, Vo before plus Vo after the inversion | -0.23 mV | 2.43 mV | -7.52 to +7.06 mV |
 
-These figures are from the schematic, run `signoff run signoff/offset/ota_offset.toml -j 1 --out build/signoff/ota_offset` (the command of `make ota-offset` with one job, 1150 s of one core for the 30 seeds). The row is met with a 3-sigma spread of 0.87 LSB13 (3.4 mV at Vo). Over the 30 seeds the final Vo follows the reset offset with a slope of 1.19 and a residual sigma of 0.26 mV, so the inversion leaves about 1.2 times the offset that the OTA shows in unity feedback, not the 2 that the budget assumed. The mean of -0.27 LSB13 is the charge injection of the sequence, which every seed shares (-0.19 LSB13 without mismatch). The halving step's own g Vos is not in this testbench, and adds about one more offset to the residue.
+These figures are from the schematic with the OTA's bias-tracking nulling element, run `signoff run signoff/offset/ota_offset.toml -j 2 --out build/signoff/ota_offset` (the command of `make ota-offset`). The row is met with a 3-sigma spread of 0.95 LSB13 (3.7 mV at Vo). Over the 30 seeds the final Vo follows the reset offset with a slope of 1.06 and a residual sigma of 0.26 mV, so the inversion leaves about the offset that the OTA shows in unity feedback, not the 2 that the budget assumed. The mean of -0.11 LSB13 is the charge injection of the sequence, which every seed shares. The halving step's own g Vos is not in this testbench, and adds about one more offset to the residue.
 
 ## Design failures and fixes
 

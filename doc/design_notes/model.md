@@ -117,8 +117,8 @@ seems to weigh two units instead of one (moving VRN alone with every bit high gi
 range is then about 0.3% short of the residue's, and its code-density INL shows a sawtooth of about 0.8 LSB13
 every 256 codes. The cause was not traced further.
 
-The blocks' OTA noise estimate at tt is 156 uV rms a sample at 1 MHz (100 uV at 125 kHz), and the comparator's
-0.22 mV rms. The stretch row of 74 dB is missed at every corner at 1 MHz.
+In the CI run of 495a421 the blocks' OTA noise estimate at tt is 111 uV rms a sample at 1 MHz (99 uV at 125 kHz),
+and the comparator's 0.22 mV rms. The stretch row of 74 dB is missed at every corner at 1 MHz.
 
 ## Agreement with the transistors
 
@@ -126,7 +126,8 @@ The agreement bench (`agree`, row model_agreement, at most 6 LSB13 at tt) runs t
 conversion of the convert deck and one model conversion at the same DC input, and prints the difference of the two
 codes. `make agree-residue` runs the same bench at the residue bench's five inputs, outside CI (project item
 agreement_residue, same limit). Runs of this change, `signoff sim` at tt (OTA and CMFB extracted, the other cells
-from their schematics):
+from their schematics). With the OTA's bias-tracking nulling element, the CI run of 495a421 at the four inputs and
+`make agree-residue` at the other five gave the same codes:
 
 | Input (VR) | Transistors | Model | Difference (LSB13) |
 |---|---|---|---|
