@@ -23,6 +23,11 @@ class BenchError(RuntimeError):
     pass
 
 
+def local(path):
+    """A path as the tools see it from ROOT, where they run, so that logs hold no machine path"""
+    return os.path.relpath(path, ROOT)
+
+
 def run(command, log_path, limit):
     """Run one tool, keep its output in a log, and fail on a non-zero exit."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -30,9 +35,9 @@ def run(command, log_path, limit):
         try:
             result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, timeout=limit)
         except subprocess.TimeoutExpired:
-            raise BenchError(f"{command[0]} ran past {limit} s, see {log_path}")
+            raise BenchError(f"{command[0]} ran past {limit} s, see {local(log_path)}")
     if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log_path}:\n"
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {local(log_path)}:\n"
                          + "".join(open(log_path).readlines()[-5:]))
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     return finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
@@ -42,12 +47,13 @@ def build(simulator, out):
     """Compile the controller, the model and the testbench, and give the command that runs them."""
     if simulator == "icarus":
         binary = out / "model.vvp"
-        run(["iverilog", "-g2012", "-o", str(binary), *SOURCES], out / "compile.log", 120)
-        return ["vvp", "-n", str(binary)]
+        run(["iverilog", "-g2012", "-o", local(binary), *SOURCES], out / "compile.log", 120)
+        return ["vvp", "-n", local(binary)]
     folder = out / "verilator"
     run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_tb",
-         "-Mdir", str(folder), "-o", "model_tb", *SOURCES], out / "compile.log", 600)
-    return [str(folder / "model_tb")]
+         "-Mdir", local(folder), "-MAKEFLAGS", "--no-print-directory", "-o", "model_tb", *SOURCES],
+        out / "compile.log", 600)
+    return [local(folder / "model_tb")]
 
 
 def main(argv=None):
@@ -97,7 +103,8 @@ def main(argv=None):
         for source, copy in zip(sources, params):
             if pathlib.Path(source).resolve() != copy:
                 shutil.copyfile(source, copy)
-        print(f"model: parameters {sources[0]} and {sources[1]}, seed {seed}, VR {vr} V, work folder {out}",
+        print(f"model: parameters {local(sources[0])} and {local(sources[1])}, seed {seed}, VR {vr} V, "
+              f"work folder {local(out)}",
               flush=True)
 
         simulation = build(arguments.simulator, out)
@@ -108,11 +115,12 @@ def main(argv=None):
             inputs.write_text(f"{arguments.dc * vr:.9f}\n")
             codes = out / "codes_dc.txt"
             codes.unlink(missing_ok=True)
-            run([*simulation, f"+codes={codes}", f"+inputs={inputs}", f"+mode={arguments.mode}", f"+vr={vr}",
-                 f"+model_params={params[arguments.mode]}", f"+model_seed={seed}"], out / "run_dc.log", 600)
+            run([*simulation, f"+codes={local(codes)}", f"+inputs={local(inputs)}", f"+mode={arguments.mode}",
+                 f"+vr={vr}", f"+model_params={local(params[arguments.mode])}", f"+model_seed={seed}"],
+                out / "run_dc.log", 600)
             rows = [line.split() for line in codes.read_text().splitlines() if line and not line.startswith("#")]
             if len(rows) != 1 or len(rows[0]) != 2:
-                raise BenchError(f"{codes} does not hold one code")
+                raise BenchError(f"{local(codes)} does not hold one code")
             print(f"code = {int(rows[0][1])}")
             return 0
 
@@ -121,14 +129,14 @@ def main(argv=None):
             codes = out / f"codes_mode{mode}.txt"
             codes.unlink(missing_ok=True)
             print(f"model: {arguments.record} conversions at {label}", flush=True)
-            seconds = run([*simulation, f"+codes={codes}", f"+mode={mode}", f"+vr={vr}",
+            seconds = run([*simulation, f"+codes={local(codes)}", f"+mode={mode}", f"+vr={vr}",
                            f"+record={arguments.record}", f"+cycles={arguments.cycles}",
-                           f"+amplitude={arguments.amplitude}", f"+model_params={params[mode]}",
+                           f"+amplitude={arguments.amplitude}", f"+model_params={local(params[mode])}",
                            f"+model_seed={seed}"],
                           out / f"run_mode{mode}.log", 600)
             record, header = spectrum.read_record(codes)
             if len(record) != arguments.record:
-                raise BenchError(f"{codes} holds {len(record)} codes, not {arguments.record}")
+                raise BenchError(f"{local(codes)} holds {len(record)} codes, not {arguments.record}")
             result = spectrum.measure(record, header.get("cycles"))
             print(f"model: {label}, {seconds:.1f} s of CPU, signal {result['signal_dbfs']:.2f} dBFS, "
                   f"SFDR {result['sfdr_db']:.1f} dB, ENOB {result['enob']:.2f}", flush=True)

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
 
-from benches.model import BenchError, build, run  # noqa: E402
+from benches.model import BenchError, build, local, run  # noqa: E402
 from halis import spectrum  # noqa: E402
 
 
@@ -45,17 +45,17 @@ def main(argv=None):
     try:
         params = out / "model_params.txt"
         shutil.copyfile(arguments.params, params)
-        print(f"model-linearity: compiling for {arguments.simulator}, work folder {out}", flush=True)
+        print(f"model-linearity: compiling for {arguments.simulator}, work folder {local(out)}", flush=True)
         simulation = build(arguments.simulator, out)
 
         codes_path = out / "codes_ramp.txt"
         print(f"model-linearity: {arguments.record} conversions over a ramp from -1.01 to +1.01 VR", flush=True)
-        seconds = run([*simulation, f"+codes={codes_path}", "+waveform=ramp",
-                       f"+record={arguments.record}", f"+mode={arguments.mode}", f"+model_params={params}",
+        seconds = run([*simulation, f"+codes={local(codes_path)}", "+waveform=ramp",
+                       f"+record={arguments.record}", f"+mode={arguments.mode}", f"+model_params={local(params)}",
                        f"+model_seed={arguments.seed}"], out / "run_ramp.log", 3600)
         codes, _ = spectrum.read_record(codes_path)
         if len(codes) != arguments.record:
-            raise BenchError(f"{codes_path} holds {len(codes)} codes, not {arguments.record}")
+            raise BenchError(f"{local(codes_path)} holds {len(codes)} codes, not {arguments.record}")
 
         # Leave out the codes that also collect the ramp beyond the range: the top code, the bottom code, and the one
         # above it, which an input beyond -VR gives when the first decision of its conversion is high

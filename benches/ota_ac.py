@@ -19,13 +19,15 @@ def simulate(name, deck, extra=""):
     """Run one deck of this folder on the corner's models and cells, and return its output."""
     lines = (benches / deck).read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    text = "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, extra, ".end", ""])
+    # Name the includes from the run folder, where ngspice runs, so the deck holds no machine path
+    includes = [f'.include "{os.path.relpath(path, folder)}"' for path in (header, netlist)]
+    text = "\n".join([lines[0], *includes, *body, extra, ".end", ""])
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     if done.returncode or re.search(r"(?im)^\s*error\b|fatal", output):
-        sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+        sys.exit(f"{name}: ngspice failed, see {name}.log in the run folder")
     return output
 
 

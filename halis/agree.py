@@ -14,7 +14,7 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 
 
 def inline(path):
-    """A deck with the project's own includes expanded in place and $ROOT resolved"""
+    """A deck with the project's own includes expanded in place; run_deck resolves $ROOT"""
     path = Path(path)
     lines = []
     for line in path.read_text().splitlines():
@@ -22,7 +22,7 @@ def inline(path):
         if match and not match.group(1).startswith("/"):
             lines.extend(inline(path.parent / match.group(1)).splitlines())
         else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line)
     return "\n".join(lines) + "\n"
 
 
@@ -46,7 +46,7 @@ def model_code(out, params, vin_vr):
     (out / "model.log").write_text(result.stdout + result.stderr)
     match = re.search(r"^code\s*=\s*(-?\d+)\s*$", result.stdout, re.M)
     if result.returncode != 0 or not match:
-        raise blocks.BlockError(f"model: no code at {vin_vr} VR, see {out / 'model.log'}")
+        raise blocks.BlockError(f"model: no code at {vin_vr} VR, see model.log in the run folder")
     return int(match.group(1))
 
 

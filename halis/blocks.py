@@ -35,10 +35,11 @@ def run_deck(deck, name, out, header, netlist, body=None):
     text = body if body is not None else Path(deck).read_text()
     title, _, rest = text.partition("\n")
 
-    # Point the deck's own includes at the project's SPICE levels
-    rest = rest.replace(".include ../spice/", f".include {ROOT}/spice/")
+    # Name every file relative to the run folder, where ngspice runs, so the deck holds no machine path
+    root = os.path.relpath(ROOT, out)
+    rest = rest.replace(".include ../spice/", f".include {root}/spice/").replace("$ROOT", root)
     run = out / f"{name}.sp"
-    run.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    run.write_text(f"{title}\n.include {os.path.relpath(header, out)}\n.include {os.path.relpath(netlist, out)}\n{rest}")
 
     print(f"model blocks: running {name}", flush=True)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(out))
@@ -47,7 +48,7 @@ def run_deck(deck, name, out, header, netlist, body=None):
     log = out / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise BlockError(f"{name}: ngspice failed, see {log}")
+        raise BlockError(f"{name}: ngspice failed, see {log.name} in the run folder")
 
     figures = {}
     for line in result.stdout.splitlines():

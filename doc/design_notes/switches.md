@@ -40,13 +40,4 @@ The VRP switch is wider than its on-resistance rule asks. At 2 um it held its in
 
 ## Transmission gates at the crossing corners
 
-The step testbench at the four crossing corners decides whether the gates on the C5 summing plate are enough. The figures are settle_error_pct, the charge left on C5 at the end of ph2, from `signoff sim signoff/crossings/crossings.toml step --corner` at each corner, with the extracted OTA and CMFB and the other cells from their schematics.
-
-| Corner | 1 MHz | 125 kHz |
-|---|---|---|
-| ff_hot_low (ff, 1.65 V, 70 C, res and cap low) | 0.054% | 0.024% |
-| ss_hot (ss, 1.65 V, 70 C, res and cap high) | 0.040% | 0.002% |
-| ss_rc_low (ss, 1.65 V, 0 C, res and cap low) | 0.088% | 0.042% |
-| ff_rc_high (ff, 1.95 V, 70 C, res and cap high) | 0.040% | 0.018% |
-
-Every corner settles within the 0.1% limit in both modes. The largest figure is at ss_rc_low and 1 MHz. The plan's bootstrapped switches are not built.
+The step testbench at the four crossing corners decides whether the gates on the C5 summing plate are enough. With the extracted OTA and CMFB, the charge left on C5 at the end of ph2 is 0.040 to 0.088% at 1 MHz and 0.002 to 0.042% at 125 kHz, within the 0.1% limit at every corner in both modes (the crossings note gives the table and its runs). The plan's bootstrapped switches are not built.
