@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := scbm clockgen ota cmfb intcap comparator sardac
 SCH := $(addprefix cells/,$(addsuffix .sch,$(CELLS)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
-RTL := rtl/halis_ctrl.sv rtl/halis_cosim.sv
+RTL := rtl/halis_ctrl.sv rtl/halis_clock_gate.sv rtl/halis_cosim.sv
 CONFIG := signoff/halis.toml
 
 # xschem takes only the last --tcl option, so every call starts its own with this setup.
@@ -39,7 +39,7 @@ setup:
 convert: setup all
 	signoff sim $(CONFIG) convert --corner tt --samples 0 --at vin_vr=0.3
 
-signoff: setup all
+signoff: setup all flow
 	signoff run $(CONFIG)
 
 test: setup

@@ -7,7 +7,7 @@ from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
 folder = Path(os.environ["SIGNOFF_DIR"])
-sources = [root / "rtl/halis_ctrl.sv", root / "rtl/halis_model.sv"]
+sources = [root / "rtl/halis_ctrl.sv", root / "rtl/halis_clock_gate.sv", root / "rtl/halis_model.sv"]
 model_params = root / "tests/cases/model_params_ideal.txt"
 
 RUNS = [

@@ -15,7 +15,7 @@ sys.dont_write_bytecode = True
 
 from halis import blocks, spectrum  # noqa: E402
 
-SOURCES = ["rtl/halis_ctrl.sv", "rtl/halis_model.sv", "benches/model_tb.sv"]
+SOURCES = ["rtl/halis_ctrl.sv", "rtl/halis_clock_gate.sv", "rtl/halis_model.sv", "benches/model_tb.sv"]
 RUNS = [("sndr_db", 0, "1 MHz"), ("sndr_slow_db", 1, "125 kHz")]
 
 

@@ -1,4 +1,4 @@
-HALIS power, continuous conversion at 1 MHz and 125 kHz
+HALIS analog power, continuous conversion at 1 MHz and 125 kHz
 .param vin_vr=0.3
 .include converter.spice
 .param mode_change=150u
@@ -18,11 +18,14 @@ meas tran slow_to when v(done)=0.5 rise=5
 let supply_power = -v(vdd)*i(vsupply)
 meas tran fast_power avg supply_power from=fast_from to=fast_to
 meas tran slow_power avg supply_power from=slow_from to=slow_to
-let fast_uw = fast_power*1e6
-let slow_uw = slow_power*1e6
+let analog_fast_uw = fast_power*1e6
+let analog_slow_uw = slow_power*1e6
 let fast_conversion_us = (fast_to-fast_from)*1e6
 let slow_conversion_us = (slow_to-slow_from)*1e6
-print fast_uw slow_uw fast_conversion_us slow_conversion_us
+print analog_fast_uw analog_slow_uw fast_conversion_us slow_conversion_us
+
+* Keep the controller's inputs for its gate-level run
+eprvcd dclk drst_n dmode dstep dd > power_inputs.vcd
 
 * Average current out of each reference and input source, for the datasheet
 meas tran fast_vrp avg i(vrp_source) from=fast_from to=fast_to

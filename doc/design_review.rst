@@ -10,8 +10,9 @@ item stands in ``signoff/pending``.
 Rows 12 to 16 come from working the change to one shared comparator through before it was designed. Their
 figures come from small scratch decks on the kit's models (schematic, ideal sources) where they say "run", and from
 hand calculation elsewhere. Rows 17 to 24 are faults found later in the landed design, and rows 25 to 27 come from a
-second reading of the plan, each worked as a case. Row 28 is a change to the controller's clocking and row 29 a
-change to the OTA's compensation, each worked through by a reviewer who had no part in it.
+second reading of the plan, each worked as a case. Row 28 is a change to the controller's clocking, row 29 a
+change to the OTA's compensation and row 30 the controller's clock gates, each worked through by a reviewer who had
+no part in it.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +283,9 @@ change to the OTA's compensation, each worked through by a reviewer who had no p
      - serious
      - Bias-tracking MOS nulling element. Review: a large 125 kHz step cuts it off, briefly firing kick.
      - Rows ota_pm_fast, ota_pm_slow, settle_error_pct.
+   * - 30
+     - With the routed controller counted, the converter drew 27.3 and 5.30 uW. Review: gated synchronisers raced
+       the slow enable.
+     - serious
+     - Four clock gates, small trees. The slow enable samples a falling-edge copy.
+     - Rows power_fast, power_slow, logic_bench; ``make runt-clka``.

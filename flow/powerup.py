@@ -5,11 +5,13 @@ import re
 import sys
 
 # Registers on CLK load a known value within two CLK cycles, and those on the divided clock and STEP take longer.
-EARLY = {"count", "mode_clk", "ack_clk", "fast_on"}
+EARLY = {"count", "mode_clk", "ack_clk", "fast_on", "want_slow_held"}
 EARLY_NS = 2200
 LATE_NS = 12000
 SEED = 11
 
+# With --zero, every register starts at 0, as in the co-simulated controller, for a run that replays its inputs
+zero = "--zero" in sys.argv[3:]
 netlist, include = sys.argv[1:3]
 cell = re.compile(r"^\s*sky130_fd_sc_hd__(e?dfxtp)_\d+\s+(\\\S+|\w+)\s*\(")
 random.seed(SEED)
@@ -24,7 +26,7 @@ with open(netlist) as source:
         name = match.group(2)
         base = re.sub(r"\[\d+\].*|\$.*", "", name.lstrip("\\"))
         path = f"dut.{name} .Q" if name.startswith("\\") else f"dut.{name}.Q"
-        forces.append(f"        force {path} = 1'b{random.randint(0, 1)};")
+        forces.append(f"        force {path} = 1'b{0 if zero else random.randint(0, 1)};")
         releases[EARLY_NS if base in EARLY else LATE_NS].append(f"        release {path};")
 
 if not forces:
@@ -40,4 +42,4 @@ with open(include, "w") as out:
         out.write("\n".join(releases[time_ns]) + "\n")
         elapsed = time_ns
     out.write("    end\n")
-print(f"powerup: {len(forces)} registers without a reset set at random (seed {SEED})")
+print(f"powerup: {len(forces)} registers without a reset set " + ("to 0" if zero else f"at random (seed {SEED})"))

@@ -13,7 +13,7 @@ export TMPDIR=/tmp
 mkdir -p "$run"
 
 # Synthesis to filled layout
-echo "flow: $run, log in $run/flow.log"
+echo "flow: $(realpath --relative-to=. "$run"), log in flow.log there"
 start=$(date +%s)
 if ! "${orfs[@]}" > "$run/flow.log" 2>&1; then
     tail -20 "$run/flow.log" >&2
@@ -24,7 +24,7 @@ echo "flow: finished in $(( $(date +%s) - start )) s"
 
 # Timing with one corner loaded at a time
 results=$("${orfs[@]}" --no-print-directory print-RESULTS_DIR | sed -n 's/^RESULTS_DIR: //p')
-for corner in slow fast; do
+for corner in slow fast typical; do
     lib=$("${orfs[@]}" --no-print-directory print-${corner^^}_LIB_FILES | sed -n "s/^${corner^^}_LIB_FILES: //p")
     echo "flow: timing at the $corner corner ($(basename "$lib"))"
     RESULTS_DIR=$results CORNER_LIB=$lib SDF_FILE=$run/halis_ctrl_$corner.sdf \
@@ -34,4 +34,6 @@ for corner in slow fast; do
     }
 done
 cp "$results/6_final.v" "$run/halis_ctrl.v"
+cp "$results/6_final.spef" "$run/halis_ctrl.spef"
+cp "$results/6_final.sdc" "$run/halis_ctrl.sdc"
 echo "flow: done in $(( $(date +%s) - start )) s"

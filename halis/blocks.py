@@ -41,7 +41,7 @@ def run_deck(deck, name, out, header, netlist, body=None):
     run = out / f"{name}.sp"
     run.write_text(f"{title}\n.include {os.path.relpath(header, out)}\n.include {os.path.relpath(netlist, out)}\n{rest}")
 
-    print(f"model blocks: running {name}", flush=True)
+    print(f"ngspice: running {run.name}", flush=True)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(out))
     result = subprocess.run(["ngspice", "-b", run.name], cwd=out, env=env,
                             capture_output=True, text=True)

@@ -1,6 +1,6 @@
 # Controller through the stock flow, and its CLKA pulse test
 FLOW_RUN := build/flow
-FLOW_SOURCES := rtl/halis_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+FLOW_SOURCES := rtl/halis_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.v)
 SKY130HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # The kit's timing model of lpflow_bleeder_1 names a pin that it lacks, so its include guard is defined to leave it out.

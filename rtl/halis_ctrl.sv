@@ -35,34 +35,6 @@ module halis_ctrl (
     localparam logic [5:0] OUTPUT_CYCLE  = 46;
     localparam logic [4:0] WAIT_LAST    = 5'd31;
 
-    // Synchronise reset and MODE into the CLK domain
-    logic [1:0] reset_clk;
-    logic [1:0] mode_clk;
-    logic [1:0] ack_clk;
-    logic       mode_ack;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_clk <= 2'b00;
-        else        reset_clk <= {reset_clk[0], 1'b1};
-
-    always_ff @(posedge clk) begin
-        mode_clk <= {mode_clk[0], mode};
-        ack_clk  <= {ack_clk[0], mode_ack};
-    end
-
-    // Follow MODE in reset, else the sequencer's acknowledged mode
-    // The handover waits until the acknowledge agrees with MODE. A reset shorter than three STEP cycles leaves the
-    // acknowledge stale, which would send CLKA back to the old rate for a few cycles, or unknown at power-up, which
-    // stops CLKA in simulation.
-    logic follow_mode;
-    logic want_slow;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                                          follow_mode <= 1'b1;
-        else if (reset_clk[1] && ack_clk[1] == mode_clk[1]) follow_mode <= 1'b0;
-
-    assign want_slow = follow_mode ? mode_clk[1] : ack_clk[1];
-
     // Divide by eight; the default branch also clears an unknown start
     logic [2:0] count;
     logic       clk8;
@@ -75,19 +47,64 @@ module halis_ctrl (
 
     assign clk8 = count[2];
 
+    // Gate the CLK of the synchronisers and the fast enable
+    // While the slow source is selected they are clocked only as count leaves 4, one CLK cycle after CLKA rises, so the
+    // acknowledge has a whole cycle to arrive. The gate stays open while the divider follows MODE, so that reset and
+    // its release keep their 1 MHz timing.
+    logic follow_mode;
+    logic slow_on;
+    logic clk_sync;
+    wire  sync_enable = !slow_on || follow_mode || count == 3'd4;
+
+    halis_clock_gate gate_sync (.clk(clk), .enable(sync_enable), .gated(clk_sync));
+
+    // Synchronise reset and MODE into the CLK domain
+    logic [1:0] reset_clk;
+    logic [1:0] mode_clk;
+    logic [1:0] ack_clk;
+    logic       mode_ack;
+
+    always_ff @(posedge clk_sync or negedge rst_n)
+        if (!rst_n) reset_clk <= 2'b00;
+        else        reset_clk <= {reset_clk[0], 1'b1};
+
+    always_ff @(posedge clk_sync) begin
+        mode_clk <= {mode_clk[0], mode};
+        ack_clk  <= {ack_clk[0], mode_ack};
+    end
+
+    // Follow MODE in reset, else the sequencer's acknowledged mode
+    // The handover waits until the acknowledge agrees with MODE. A reset shorter than three STEP cycles leaves the
+    // acknowledge stale, which would send CLKA back to the old rate for a few cycles, or unknown at power-up, which
+    // stops CLKA in simulation.
+    logic want_slow;
+
+    always_ff @(posedge clk_sync or negedge rst_n)
+        if (!rst_n)                                          follow_mode <= 1'b1;
+        else if (reset_clk[1] && ack_clk[1] == mode_clk[1]) follow_mode <= 1'b0;
+
+    assign want_slow = follow_mode ? mode_clk[1] : ack_clk[1];
+
     // Glitch-free clock switch
     // Each enable changes on its own clock's falling edge, and only after the other one is off.
     logic fast_on;
-    logic slow_on;
 
-    always_ff @(negedge clk)
+    always_ff @(negedge clk_sync)
         case ({want_slow, slow_on})
             2'b00:   fast_on <= 1'b1;
             default: fast_on <= 1'b0;
         endcase
 
+    // Copy the request for the slow enable half a CLK cycle later
+    // The request can change on the CLK edge where the divided clock falls and the slow enable samples it. The copy
+    // gives the slow enable the old request on that edge in every simulator and in the netlist.
+    logic want_slow_held;
+
+    always_ff @(negedge clk_sync)
+        want_slow_held <= want_slow;
+
     always_ff @(negedge clk8)
-        case ({want_slow, fast_on})
+        case ({want_slow_held, fast_on})
             2'b10:   slow_on <= 1'b1;
             default: slow_on <= 1'b0;
         endcase
@@ -136,26 +153,30 @@ module halis_ctrl (
         assembled = 16'sd128 * $signed({{9{counter[6]}}, counter}) - $signed({8'd0, result}) + 16'sd128;
     end
 
+    // Gate the STEP clock of the registers that load rarely
+    // The SAR registers load in 9 of the 47 cycles, the code in one and the wait count only in the wait, so each group
+    // gets its own clock gate, whose latch holds the enable while STEP is high.
+    wire converting  = running && !waiting;
+    wire load_sar    = converting && (cycle == HALVE_CYCLE || sar_cycle);
+    wire load_code   = converting && cycle == SAR_LAST;
+    wire load_wait   = !running || waiting || cycle == OUTPUT_CYCLE;
+    logic step_sar, step_code, step_wait;
+
+    halis_clock_gate gate_sar  (.clk(step), .enable(load_sar),  .gated(step_sar));
+    halis_clock_gate gate_code (.clk(step), .enable(load_code), .gated(step_code));
+    halis_clock_gate gate_wait (.clk(step), .enable(load_wait), .gated(step_wait));
+
     // Step through the conversion
     always_ff @(posedge step or negedge rst_n)
         if (!rst_n) begin
-            waiting    <= 1'b1;
-            wait_count <= '0;
-            cycle      <= '0;
-            counter    <= '0;
-            trial      <= '0;
-            b          <= '0;
-            code       <= '0;
-            done       <= 1'b0;
+            waiting <= 1'b1;
+            cycle   <= '0;
+            counter <= '0;
+            done    <= 1'b0;
         end else if (!running) begin
-            waiting    <= 1'b1;
-            wait_count <= '0;
-            cycle      <= '0;
+            waiting <= 1'b1;
+            cycle   <= '0;
         end else if (waiting) begin
-            if (mode_change)
-                wait_count <= 5'd0;
-            else
-                wait_count <= wait_count + 5'd1;
             if (wait_count == WAIT_LAST && !mode_change) begin
                 waiting <= 1'b0;
                 cycle   <= RESET_CYCLE;
@@ -169,31 +190,46 @@ module halis_ctrl (
             else if (cycle == RESET_CYCLE)
                 counter <= '0;
 
-            // Load the MSB trial, then resolve one bit a cycle
-            if (cycle == HALVE_CYCLE) begin
-                trial <= 8'h80;
-                b     <= 8'h80;
-            end else if (sar_cycle) begin
-                trial <= trial >> 1;
-                b     <= result | (trial >> 1);
-            end
-
-            // Register the code
             done <= cycle == SAR_LAST;
-            if (cycle == SAR_LAST)
-                code <= assembled > 16'sd4095 ? 13'h0fff : assembled < -16'sd4096 ? 13'h1000 : assembled[12:0];
 
             // Wait for the bias after a mode change
             if (cycle == OUTPUT_CYCLE) begin
                 cycle <= RESET_CYCLE;
-                if (mode_change) begin
-                    waiting    <= 1'b1;
-                    wait_count <= '0;
-                end
+                if (mode_change)
+                    waiting <= 1'b1;
             end else begin
                 cycle <= cycle + 6'd1;
             end
         end
+
+    // Count the wait
+    always_ff @(posedge step_wait or negedge rst_n)
+        if (!rst_n)
+            wait_count <= '0;
+        else if (!running || mode_change)
+            wait_count <= '0;
+        else if (waiting)
+            wait_count <= wait_count + 5'd1;
+
+    // Load the MSB trial, then resolve one bit a cycle
+    always_ff @(posedge step_sar or negedge rst_n)
+        if (!rst_n) begin
+            trial <= '0;
+            b     <= '0;
+        end else if (cycle == HALVE_CYCLE) begin
+            trial <= 8'h80;
+            b     <= 8'h80;
+        end else begin
+            trial <= trial >> 1;
+            b     <= result | (trial >> 1);
+        end
+
+    // Register the code
+    always_ff @(posedge step_code or negedge rst_n)
+        if (!rst_n)
+            code <= '0;
+        else
+            code <= assembled > 16'sd4095 ? 13'h0fff : assembled < -16'sd4096 ? 13'h1000 : assembled[12:0];
 
     // Decode the cycle
     always_comb begin

@@ -11,7 +11,7 @@ from halis import codes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SOURCES = ["rtl/halis_ctrl.sv", "rtl/halis_model.sv", "benches/model_tb.sv"]
+SOURCES = ["rtl/halis_ctrl.sv", "rtl/halis_clock_gate.sv", "rtl/halis_model.sv", "benches/model_tb.sv"]
 VR = 0.5
 
 @pytest.fixture(scope="module")

@@ -30,7 +30,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 495a
 project's 8-core machine. Every configuration ended `SIGNOFF PASS` and the tests passed. The OTA and CMFB are
 simulated from their extracted layouts (capacitance only) in every converter bench, and the other cells from
 their schematics. Model figures come from the real-number model, whose parameters the model and agreement benches
-take from block runs of the transistors at the same corner and seed.
+take from block runs of the transistors at the same corner and seed. The supply power row is the exception: it
+comes from a `signoff sim` run of the power bench after the bench began to count the routed controller (the
+controller flow note gives the method).
 
 | Row | Limit | Result (worst of the run) |
 |---|---|---|
@@ -40,7 +42,7 @@ take from block runs of the transistors at the same corner and seed.
 | Code shift from 50 mV ripple at half the clock, ss_cold and ff_hot | at most 8 LSB13 | 2 LSB13 |
 | Residue bench, five inputs, second conversion (project row) | at most 16 LSB13 | 2 LSB13 |
 | First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 1 LSB13 |
-| Supply power at 1 MHz / 125 kHz, tt | at most 25 / 5 uW | 19.3 / 2.51 uW |
+| Supply power at 1 MHz / 125 kHz, tt, with the routed controller | at most 25 / 5 uW | 23.6 / 3.45 uW (analog cells 19.3 / 2.51, controller 4.30 / 0.94) |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.2 / 79.5 dB (ss_cold), extracted OTA |
 | OTA phase margin, worst of five networks, 1 MHz / 125 kHz bias | at least 60 deg | 65.0 / 67.9 deg (ff_hot, reset network), extracted OTA |
 | CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 57.9 / 63.6 deg (ff_hot, hold network), extracted OTA and CMFB |

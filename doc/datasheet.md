@@ -17,7 +17,7 @@ eighth of the power.
 | Resolution | 13 bits | 13 bits | design |
 | Conversion time | 47 us | 376 us | design |
 | Static error at -0.7, -0.2, +0.3 and +0.8 VR, all corners | 2 LSB13 | 3 LSB13 | schematic, with the OTA and CMFB extracted |
-| Supply power at tt | 19.3 uW | 2.51 uW | schematic, with the OTA and CMFB extracted |
+| Supply power at tt, with the controller | 23.6 uW | 3.45 uW | analog cells: schematic, with the OTA and CMFB extracted; controller: routed, estimated |
 | SNDR over a slow full-scale sine, tt | 73.4 dB | 73.6 dB | model |
 
 Figures marked schematic or extracted come from the sign-off run named under each table. In the runs named
@@ -79,8 +79,9 @@ conversion starts with the following cycle.
 
 After RST_N rises, and after every change of MODE, the converter waits 32 cycles for its bias before it starts
 converting. A MODE change is taken only between conversions, so the conversion under way finishes in the old
-mode. The wait after a change to 1 MHz lasts 32 us, and the bias settles to 1% within 17 to 18 cycles (bias
-bench, every corner). The first conversion after the wait that ends a MODE change from 125 kHz to 1 MHz was within
+mode. While the converter runs at 125 kHz, the controller samples MODE only once every eight CLK cycles, so hold a
+change for at least 16 us. The wait after a change to 1 MHz lasts 32 us, and the bias settles to 1% within 17 to 18
+cycles (bias bench, every corner). The first conversion after the wait that ends a MODE change from 125 kHz to 1 MHz was within
 1 LSB13 of its ideal value at +0.8 VR, at tt, ss_cold and ff_hot (`make convert-after-mode-change`).
 
 Keep RST_N low until VDD is within its range. From a 10 us supply ramp the bias starts within 20 us, and the first
@@ -117,23 +118,26 @@ converter's sign-off run of commit 495a421, a run of CI on a clean clone, which 
 ## Power
 
 Supply power while converting continuously at tt, and the average current drawn from each reference and input
-source over the same conversions (positive out of the source), from the power bench of the CI run of 495a421
-(schematic, OTA and CMFB extracted). VRP delivers 53.6 nA at 1.15 V and VRN takes back 50.2 nA at 0.65 V, so the
-reference supplies about 29 nW at 1 MHz.
+source over the same conversions (positive out of the source), from a `signoff sim` run of the power bench at tt.
+The VDD power is the converter's whole draw: the analog cells (schematic, OTA and CMFB extracted) and the routed
+controller. VRP delivers 53.6 nA at 1.15 V and VRN takes back 50.2 nA at 0.65 V, so the reference supplies about
+29 nW at 1 MHz.
 
 | Quantity | 1 MHz | 125 kHz | Unit |
 |---|---|---|---|
-| VDD power | 19.3 | 2.51 | uW |
+| VDD power | 23.6 | 3.45 | uW |
+| of it, analog cells | 19.3 | 2.51 | uW |
+| of it, controller | 4.30 | 0.94 | uW |
 | VRP current | 53.6 | 6.56 | nA |
 | VRN current | -50.2 | -6.23 | nA |
 | VCM current | 3.08 | 0.23 | nA |
 | VINP current at +0.3 VR | -1.16 | -0.20 | nA |
 | VINN current at +0.3 VR | -1.47 | -0.14 | nA |
 
-The controller's own power at 1 MHz is given apart, from the power report of its OpenROAD flow (a `signoff sim`
-run of the flow bench), with OpenSTA's default activity of 0.1 transitions a clock period on every input but the
-clocks: 6.6 uW with the slow cells at 1.60 V and 10.1 uW with the fast cells at 1.95 V. The controller has 431
-cells and 4472 um2 of cell area.
+The controller's figure is an estimate. The power bench replays the controller's inputs from its own converter run
+into the routed netlist, and OpenSTA takes every net's activity from that run, with the tt Liberty and the routed
+parasitics. The controller gates the clocks of registers that load rarely, and in slow mode its CLK-domain
+synchronisers run at the slow rate, so it draws 4 to 5 times less at 125 kHz than at 1 MHz.
 
 ## Noise
 

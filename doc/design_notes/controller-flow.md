@@ -6,7 +6,8 @@ The controller (rtl/halis_ctrl.sv) is taken from RTL to a routed and filled layo
 
 | File | Contents |
 |---|---|
-| flow/config.mk | design, corners, floorplan, repair settings, seed |
+| flow/config.mk | design, corners, floorplan, port buffers, clock trees, repair settings, seed |
+| flow/halis_clock_gate.v | the clock gate on the library's integrated clock gate (rtl/halis_clock_gate.sv is its model) |
 | flow/halis_ctrl.sdc | clocks, port budgets, derates, exceptions |
 | flow/post_cts.tcl | timing repair after the clock tree, with the constraints read again |
 | flow/run.sh | runs the flow into a folder, then times it at each corner |
@@ -42,25 +43,49 @@ Every clock and input has a 2 ns edge (10 to 90%), given to the tools as 1.5 ns 
 
 Timing is repaired once the tree is built. The flow is told to skip its own repair after clock tree synthesis, and flow/post_cts.tcl sets `::clock_tree_built`, reads the constraints again (so the divided clock exists and latencies are propagated), repairs setup and hold with a hold margin of 0.1 ns, and legalises the placement.
 
+## Clock gates and trees
+
+Most STEP-domain registers hold their value for most of a conversion, so three clock gates feed them a gated STEP. The SAR registers (`b`, `trial`) load in the halving and SAR cycles, 9 of 47, the code register in the last SAR cycle, and the wait count only during the bias wait. The cycle, counter, DONE and synchroniser registers stay on STEP itself.
+
+In slow mode the CLK domain would still run at 1 MHz. A fourth gate (`gate_sync`) clocks the CLK-domain synchronisers and the fast enable of the clock switch at 1 MHz while the slow source is off or the divider follows MODE, and otherwise only as the divider leaves count 4, one CLK cycle after CLKA rises. The divider and the slow enable stay ungated. A change from 125 kHz to 1 MHz then reaches the clock switch one to two slow periods (8 to 16 us) later than before, and 30 of the 32 wait cycles still run at the new rate. A MODE pulse shorter than that can be missed in slow mode.
+
+The slow enable samples a copy of the mode request taken on the falling edge of the gated CLK (`want_slow_held`), not the request itself. The request changes on rising CLK edges, one of which is the edge where the divided clock falls and the slow enable samples it. With the request on a gated clock, Verilator and Icarus resolved that edge differently, and the copy removes the same-edge path for every simulator and for the netlist. It also removed the six delay gates that hold repair had put in that path.
+
+Each gate is the library's sky130_fd_sc_hd__dlclkp_1, whose latch holds the enable while the clock is high. In simulation, rtl/halis_clock_gate.sv models it with a latch and an AND gate.
+
+The flow's default trees are built for far larger blocks. They used sky130_fd_sc_hd__clkbuf_16 cells, dummy loads and latency buffers, and every port got a clkdlybuf4s15_1 delay cell as its buffer. The configuration therefore limits the tree to clkbuf_1 and clkbuf_2 cells, turns off dummy loads and insertion delay, and buffers the ports with buf_2. Each of the six clocks (CLK, STEP and the four gated ones) has one root and two leaf buffers.
+
 ## Results
 
-The figures come from the routed layout with the flow's extracted parasitics, in a `signoff sim signoff/halis.toml flow` run of the controller as it was before the reset change of the controller's testbench note. They matched the run of `make flow` in build/flow to the last digit. Each corner is timed in its own session with only its Liberty loaded. With that change (one flop more), the CI run of commit 612f012 gave a setup slack of 4.44 ns and a hold slack of 0.18 ns (the worse of the two corners each), 0 routing violations and 431 cells, and a `signoff sim` run of the flow bench gave 6.6 and 10.1 uW at the slow and fast corners. The tables below are from the earlier run.
+The figures come from the routed layout with the flow's extracted parasitics, in a `signoff sim signoff/halis.toml flow` run of the controller with its four clock gates. They match the run of `make flow` in build/flow to the last digit. Each corner is timed in its own session with only its Liberty loaded.
 
 | Figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 3.839 | 8.310 |
-| worst hold slack (ns) | 0.657 | 0.190 |
-| power at 1 MHz (uW) | 4.91 | 7.59 |
+| worst setup slack (ns) | 3.612 | 8.248 |
+| worst hold slack (ns) | 0.597 | 0.180 |
+| power at 1 MHz, default activity (uW) | 2.48 | 3.78 |
 
 | Figure | Value |
 |---|---|
 | detailed routing violations | 0 |
-| cells (without taps and fill) | 445, of them 65 registers, 17 clock buffers and inverters, 54 repair buffers |
-| cell area (without taps) | 4512 um2 |
-| die | 105.5 um by 105.5 um (11139 um2), 45% used |
-| run time on one core | 279 s for the flow and both timing sessions in the bench run, 205 to 296 s in other runs on the shared machine (pin access takes about 80 s in each of the two routing steps) |
+| cells (without taps and fill) | 442, of them 67 registers, 4 clock gates, 18 clock buffers, 36 port buffers and 12 placement buffers |
+| cell area (without taps) | 4140 um2 |
+| die | 11452 um2 |
+| run time on one core | 188 s for the flow and the three timing sessions, with other runs on the machine |
 
-The worst setup path runs from STEP through the cycle register to REF_EN, which settles 6.16 ns after STEP rises at the slow corner. The worst hold path is a synchroniser pair at the fast corner. The power comes from the flow's own report at each corner's voltage, with OpenSTA's default activity: each clock toggles at its own rate, and every other input makes 0.1 transitions a clock period with a duty of 0.5, propagated through the logic. Registers and clock cells take 96% of it.
+The worst setup path runs from STEP through the cycle register to REF_EN at the slow corner. The worst hold path is a synchroniser pair at the fast corner. The bench's power comes from the flow's own report at each corner's voltage, with OpenSTA's default activity: each clock toggles at its own rate, and every other input makes 0.1 transitions a clock period with a duty of 0.5, propagated through the logic. Before the clock gates and the smaller trees, the same report gave 6.6 and 10.1 uW.
+
+## Power
+
+The converter's power rows count the controller as the flow builds it. The power bench (benches/power.py) first runs the converter with the controller co-simulated as logic, which draws nothing from VDD, and keeps the controller's five inputs as ngspice's event record. It then replays those inputs into the routed netlist in Icarus (benches/power_tb.sv, with the tt SDF), records every net over the same two conversions (the second at each rate), and hands the record to OpenSTA with the tt Liberty (sky130_fd_sc_hd__tt_025C_1v80) and the routed SPEF (benches/controller_power.tcl). Each output carries the SDC's 10 fF. The bench fails unless the routed netlist's DONE falls within 20 ns of the converter run's DONE at the start of each window, so both finish the same conversions.
+
+| Part | 1 MHz | 125 kHz |
+|---|---|---|
+| analog cells (uW) | 19.32 | 2.51 |
+| routed controller (uW) | 4.30 | 0.94 |
+| converter (uW) | 23.63 | 3.45 |
+
+The figures come from a `signoff sim signoff/halis.toml power --corner tt` run of this controller. The controller figure is an estimate from the library's characterisation at tt, not a transistor simulation of the routed netlist, which would take hours of CPU time for a conversion at 125 kHz.
 
 ## CLKA pulse test
 
@@ -68,24 +93,30 @@ The worst setup path runs from STEP through the cycle register to REF_EN, which 
 
 | Figure | slow SDF | fast SDF |
 |---|---|---|
-| shortest CLKA high (ns) | 500.658 | 500.410 |
-| shortest CLKA low (ns) | 499.342 | 499.590 |
-| CLK to CLKA delay (ns) | 1.684 | 0.406 |
+| shortest CLKA high (ns) | 500.503 | 500.307 |
+| shortest CLKA low (ns) | 499.497 | 499.693 |
+| CLK to CLKA delay (ns) | 1.432 | 0.324 |
 | CLKA edges watched | 818 | 820 |
+
+The figures are from `make runt-clka` on the routed netlist with the four clock gates.
 
 The shortest pulses are the ordinary half periods, shifted by the rise and fall difference of the CLKA path, so no switch of the divider made a runt.
 
-The registers without a reset (divider, clock switch enables, synchronisers) would stay unknown in a gate-level run. flow/powerup.py finds them in the netlist and forces each to a seeded random value at time zero, releasing it once its own clock has loaded a known value (2.2 us for the CLK registers, 12 us for the rest). CLKA is watched from 20 us.
+The registers without a reset (divider, clock switch enables, synchronisers) would stay unknown in a gate-level run. flow/powerup.py finds them in the netlist and forces each to a seeded random value at time zero, releasing it once its own clock has loaded a known value (2.2 us for the CLK registers, 12 us for the rest). CLKA is watched from 20 us. The power bench sets them to 0 instead, as the co-simulated controller starts, so that the routed netlist converts in step with the converter run whose inputs it replays.
 
 ## Limitations
 
-- The 2 ns edges sit exactly at the library's 1.5 ns transition limit on the six input buffers. OpenSTA lists them as violations of -0.00 ns. A faster source, or a buffer with a higher limit at each pin, removes them.
+- The 2 ns edges sit exactly at the library's 1.5 ns transition limit on five input pins (three input buffers and the roots of the CLK and STEP trees). OpenSTA lists them as violations of -0.00 ns. A faster source, or a buffer with a higher limit at each pin, removes them.
 - CLKA has no output constraint. Nothing in this block is clocked by it, and its pulses are checked in simulation only.
 - Icarus ignores the models' setup and hold checks, so the gate-level run does not catch a timing-check violation. Static timing covers them.
-- The power assumes OpenSTA's default activity and each corner's own voltage (1.60 V and 1.95 V), not a simulated conversion at 1.8 V.
-- The slow enable of the clock switch samples the mode request on the falling edge of the divided clock, which comes from the same CLK edge that changes the request. It is a same-edge path between registers of one clock. The flow put delay gates in it, and it holds by 1.80 ns at the fast corner.
+- The flow bench's power assumes OpenSTA's default activity and each corner's own voltage (1.60 V and 1.95 V). The converter's power row takes the controller from the power bench instead (see Power).
+- A routed netlist leaves out antenna diodes, but the SDF names them, so Icarus reports their zero-delay interconnects as unannotated. The power bench drops those lines from its copy of the SDF. The CLKA test prints them and passes.
 
 ## Failures met and fixed
+
+**The converter was over its power limit with the controller counted.** With the flow's default trees (clkbuf_16 cells, dummy loads and delay cells at the ports) and no clock gates, the routed controller drew 8.01 uW at 1 MHz and 2.78 uW at 125 kHz in the power bench's method, which put the converter at 27.3 and 5.30 uW against 25 and 5. The power rows had counted the analog cells only. The smaller trees, the port buffers and the four clock gates above bring the controller to the figures in Power.
+
+**The gated synchronisers raced the slow enable in Verilator.** With the mode request on the gated CLK, Verilator let the slow enable see the new request on the edge where the divided clock falls, and Icarus and the netlist the old one, so CLKA switched one slow period apart in the two simulations. The slow enable now samples a copy taken half a CLK cycle later.
 
 **Hold looked short with both corners in one session.** The flow's final report showed -0.24 ns of hold slack at the fast corner on the divider. In that session the capture clock took 0.81 ns through the first clock buffer against 0.08 ns on the launch side, a mix of the two corners' slews. Timed with only the fast Liberty loaded, no path of that run held by less than 0.18 ns, so the figures are taken one corner at a time.
 
