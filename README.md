@@ -31,8 +31,8 @@ project's 8-core machine. Every configuration ended `SIGNOFF PASS` and the tests
 simulated from their extracted layouts (capacitance only) in every converter bench, and the other cells from
 their schematics. Model figures come from the real-number model, whose parameters the model and agreement benches
 take from block runs of the transistors at the same corner and seed. The supply power row is the exception: it
-comes from a `signoff sim` run of the power bench after the bench began to count the routed controller (the
-controller flow note gives the method).
+comes from the CI run of commit 4e7b0f7, the first in which the power bench counts the routed controller (the
+controller flow note gives the method). That run was green as well.
 
 | Row | Limit | Result (worst of the run) |
 |---|---|---|

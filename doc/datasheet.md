@@ -118,7 +118,7 @@ converter's sign-off run of commit 495a421, a run of CI on a clean clone, which 
 ## Power
 
 Supply power while converting continuously at tt, and the average current drawn from each reference and input
-source over the same conversions (positive out of the source), from a `signoff sim` run of the power bench at tt.
+source over the same conversions (positive out of the source), from the power bench of the CI run of 4e7b0f7.
 The VDD power is the converter's whole draw: the analog cells (schematic, OTA and CMFB extracted) and the routed
 controller. VRP delivers 53.6 nA at 1.15 V and VRN takes back 50.2 nA at 0.65 V, so the reference supplies about
 29 nW at 1 MHz.

@@ -2,7 +2,7 @@
 
 ## Design
 
-The controller (rtl/halis_ctrl.sv) is taken from RTL to a routed and filled layout by the stock OpenROAD flow scripts on sky130hd. The project adds only the configuration, the constraints and a hook after clock tree synthesis. The flow runs on one core with a fixed router seed, and everything it writes goes into one run folder.
+The controller (rtl/halis_ctrl.sv) is taken from RTL to a routed and filled layout by the stock OpenROAD flow scripts on sky130hd. The project adds only the configuration, the constraints, the clock gate's synthesis view and a hook after clock tree synthesis. The flow runs on one core with a fixed router seed, and everything it writes goes into one run folder.
 
 | File | Contents |
 |---|---|
@@ -13,9 +13,10 @@ The controller (rtl/halis_ctrl.sv) is taken from RTL to a routed and filled layo
 | flow/run.sh | runs the flow into a folder, then times it at each corner |
 | flow/timing.tcl | routed timing and SDF with one corner loaded |
 | flow/clka_tb.sv, flow/powerup.py | gate-level CLKA pulse test |
+| benches/power.py, benches/power_tb.sv, benches/controller_power.tcl | the routed controller's power in the power bench |
 | benches/flow.sh | the sign-off bench `flow` |
 
-To build the layout in build/flow, run `make flow`. To run the flow into a folder of your own, run `flow/run.sh FOLDER`. The layout is in FOLDER/results/sky130hd/halis_ctrl/base/6_final.gds, the routed netlist is copied to FOLDER/halis_ctrl.v, and each corner leaves timing_CORNER.log and halis_ctrl_CORNER.sdf in FOLDER. To run the CLKA test on the routed netlist, run `make runt-clka`, which builds the layout first when a source has changed.
+To build the layout in build/flow, run `make flow`. To run the flow into a folder of your own, run `flow/run.sh FOLDER`. The layout is in FOLDER/results/sky130hd/halis_ctrl/base/6_final.gds, the routed netlist, its SPEF and its SDC are copied to FOLDER/halis_ctrl.v, .spef and .sdc, and each corner (slow, fast, and typical for the power bench) leaves timing_CORNER.log and halis_ctrl_CORNER.sdf in FOLDER. `make signoff` and CI build the flow in build/flow before the sign-off, because the power bench reads it there. To run the CLKA test on the routed netlist, run `make runt-clka`, which builds the layout first when a source has changed.
 
 ## Corners
 
@@ -73,7 +74,7 @@ The figures come from the routed layout with the flow's extracted parasitics, in
 | die | 11452 um2 |
 | run time on one core | 188 s for the flow and the three timing sessions, with other runs on the machine |
 
-The worst setup path runs from STEP through the cycle register to REF_EN at the slow corner. The worst hold path is a synchroniser pair at the fast corner. The bench's power comes from the flow's own report at each corner's voltage, with OpenSTA's default activity: each clock toggles at its own rate, and every other input makes 0.1 transitions a clock period with a duty of 0.5, propagated through the logic. Before the clock gates and the smaller trees, the same report gave 6.6 and 10.1 uW.
+The worst setup path runs from STEP through the cycle register to REF_EN at the slow corner. The worst hold path is a synchroniser pair at the fast corner. The bench's power comes from the flow's own report at each corner's voltage, with OpenSTA's default activity: each clock toggles at its own rate, and every other input makes 0.1 transitions a clock period with a duty of 0.5, propagated through the logic.
 
 ## Power
 
@@ -85,7 +86,7 @@ The converter's power rows count the controller as the flow builds it. The power
 | routed controller (uW) | 4.30 | 0.94 |
 | converter (uW) | 23.63 | 3.45 |
 
-The figures come from a `signoff sim signoff/halis.toml power --corner tt` run of this controller. The controller figure is an estimate from the library's characterisation at tt, not a transistor simulation of the routed netlist, which would take hours of CPU time for a conversion at 125 kHz.
+The figures come from the power bench of the CI run of commit 4e7b0f7, and a `signoff sim signoff/halis.toml power --corner tt` run gave the same. The controller figure is an estimate from the library's characterisation at tt, not a transistor simulation of the routed netlist, which would take hours of CPU time for a conversion at 125 kHz.
 
 ## CLKA pulse test
 
