@@ -25,8 +25,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def run(command, log, cwd):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+def run(command, log, cwd, env=None):
+    result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
     (cwd / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{command[0]} failed, see {log} in the run folder")
@@ -68,20 +68,6 @@ def replay(vcd, include):
     return edges, now / 1e6
 
 
-def sdf_for_netlist(sdf, netlist, copy):
-    """The typical SDF without the interconnects to cells that the routed netlist leaves out (antenna diodes)"""
-    instances = set(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s+\\?(\S+)\s*\(", netlist.read_text(), re.M))
-    kept, dropped = [], 0
-    for line in sdf.read_text().splitlines():
-        match = re.match(r"\s*\(INTERCONNECT \S+ (\S+)\.\w+ ", line)
-        if match and match.group(1).replace("\\", "") not in instances:
-            dropped += 1
-            continue
-        kept.append(line)
-    copy.write_text("\n".join(kept) + "\n")
-    return dropped
-
-
 def controller_power(out, name, start, stop):
     """Gate-level run of the routed netlist over one window, then OpenSTA's power at tt"""
     vcd = f"controller_{name}.vcd"
@@ -104,14 +90,12 @@ def controller_power(out, name, start, stop):
                POWER_NETLIST=os.path.relpath(FLOW / "halis_ctrl.v", out),
                POWER_SDC=os.path.relpath(FLOW / "halis_ctrl.sdc", out),
                POWER_SPEF=os.path.relpath(FLOW / "halis_ctrl.spef", out))
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
-                             os.path.relpath(ROOT / "benches" / "controller_power.tcl", out)],
-                            cwd=out, env=env, capture_output=True, text=True)
     report = f"controller_{name}_power.log"
-    (out / report).write_text(result.stdout + result.stderr)
-    total = re.search(r"^Total(?: +\S+){3} +(\S+)", result.stdout, re.M)
-    annotated = re.search(r"Annotated (\d+) pin activities", result.stdout + result.stderr)
-    if result.returncode != 0 or not total or re.search(r"^Error", result.stdout + result.stderr, re.M):
+    script = os.path.relpath(ROOT / "benches" / "controller_power.tcl", out)
+    log = run(["sta", "-no_init", "-no_splash", "-exit", script], report, out, env)
+    total = re.search(r"^Total(?: +\S+){3} +(\S+)", log, re.M)
+    annotated = re.search(r"Annotated (\d+) pin activities", log)
+    if not total or re.search(r"^Error", log, re.M):
         raise BenchError(f"{report}: no total power")
     if not annotated or int(annotated.group(1)) == 0:
         raise BenchError(f"{report}: no activity taken from {vcd}")
@@ -135,9 +119,7 @@ def main():
         missing = [name for name in needed if not (FLOW / name).is_file()]
         if missing:
             raise BenchError(f"no {', '.join(missing)} in build/flow, run make flow first")
-        sources = [ROOT / "rtl" / "halis_ctrl.sv"]
-        sources += [path for kind in ("mk", "sdc", "tcl", "sh", "v") for path in (ROOT / "flow").glob(f"*.{kind}")]
-        if max(path.stat().st_mtime for path in sources) > (FLOW / "halis_ctrl.v").stat().st_mtime:
+        if subprocess.run(["make", "-q", "build/flow/halis_ctrl.v"], cwd=ROOT, capture_output=True).returncode:
             raise BenchError("build/flow is older than the controller's sources, run make flow first")
         if not LIBERTY.is_file():
             raise BenchError(f"no {LIBERTY.name} under PDK_ROOT")
@@ -153,13 +135,10 @@ def main():
         print(f"power: {edges} controller input edges up to {last_us:.1f} us", flush=True)
         run(["python3", os.path.relpath(ROOT / "flow" / "powerup.py", out),
              os.path.relpath(FLOW / "halis_ctrl.v", out), "powerup.vh", "--zero"], "powerup.log", out)
-        sdf = out / "halis_ctrl_typical.sdf"
-        dropped = sdf_for_netlist(FLOW / "halis_ctrl_typical.sdf", FLOW / "halis_ctrl.v", sdf)
-        print(f"power: {dropped} SDF interconnects to cells outside the routed netlist left out", flush=True)
         verilog = KIT / "verilog"
         run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Tmax",
              "-DSKY130_FD_SC_HD__LPFLOW_BLEEDER_1_TIMING_V",
-             "-DSDF_FILE=\"halis_ctrl_typical.sdf\"", "-I.",
+             f"-DSDF_FILE=\"{os.path.relpath(FLOW / 'halis_ctrl_typical.sdf', out)}\"", "-I.",
              "-o", "power_tb.vvp", os.path.relpath(ROOT / "benches" / "power_tb.sv", out),
              os.path.relpath(FLOW / "halis_ctrl.v", out),
              str(verilog / "primitives.v"), str(verilog / "sky130_fd_sc_hd.v")], "power_tb.build.log", out)

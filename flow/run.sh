@@ -33,7 +33,22 @@ for corner in slow fast typical; do
         exit 1
     }
 done
+
 cp "$results/6_final.v" "$run/halis_ctrl.v"
 cp "$results/6_final.spef" "$run/halis_ctrl.spef"
 cp "$results/6_final.sdc" "$run/halis_ctrl.sdc"
+
+# Drop the SDF's interconnects to cells that the netlist leaves out
+# The routed netlist has no antenna diodes, but the SDFs are written from the database, which has them.
+for sdf in "$run"/halis_ctrl_*.sdf; do
+    awk 'NR == FNR { if ($1 ~ /^sky130_fd_sc_hd__/) { name = $2; sub(/^\\/, "", name); cells[name] = 1 }; next }
+         $1 == "(INTERCONNECT" && index($3, ".") { cell = substr($3, 1, index($3, ".") - 1); gsub(/\\/, "", cell)
+                                                   if (!(cell in cells)) next }
+         { print }' "$run/halis_ctrl.v" "$sdf" > "$sdf.kept"
+    mv "$sdf.kept" "$sdf"
+done
+
+# Keep the machine's folders out of the logs
+find "$run" -type f \( -name '*.log' -o -name '*.rpt' -o -name '*.json' \) \
+    -exec sed -i -e "s#$run/##g" -e "s#$run#.#g" -e "s#$root/##g" -e "s#$root#.#g" {} +
 echo "flow: done in $(( $(date +%s) - start )) s"

@@ -16,7 +16,7 @@ The controller (rtl/halis_ctrl.sv) is taken from RTL to a routed and filled layo
 | benches/power.py, benches/power_tb.sv, benches/controller_power.tcl | the routed controller's power in the power bench |
 | benches/flow.sh | the sign-off bench `flow` |
 
-To build the layout in build/flow, run `make flow`. To run the flow into a folder of your own, run `flow/run.sh FOLDER`. The layout is in FOLDER/results/sky130hd/halis_ctrl/base/6_final.gds, the routed netlist, its SPEF and its SDC are copied to FOLDER/halis_ctrl.v, .spef and .sdc, and each corner (slow, fast, and typical for the power bench) leaves timing_CORNER.log and halis_ctrl_CORNER.sdf in FOLDER. `make signoff` and CI build the flow in build/flow before the sign-off, because the power bench reads it there. To run the CLKA test on the routed netlist, run `make runt-clka`, which builds the layout first when a source has changed.
+To build the layout in build/flow, run `make flow`. To run the flow into a folder of your own, run `flow/run.sh FOLDER`. The layout is in FOLDER/results/sky130hd/halis_ctrl/base/6_final.gds, the routed netlist, its SPEF and its SDC are copied to FOLDER/halis_ctrl.v, .spef and .sdc, and each corner (slow, fast, and typical for the power bench) leaves timing_CORNER.log and halis_ctrl_CORNER.sdf in FOLDER. The SDFs keep only the interconnects to cells of the routed netlist, and the logs are kept free of the machine's folders. `make signoff` and CI build the flow in build/flow before the sign-off, because the power bench reads it there. To run the CLKA test on the routed netlist, run `make runt-clka`, which builds the layout first when a source has changed.
 
 ## Corners
 
@@ -94,9 +94,9 @@ The figures come from the power bench of the CI run of commit 4e7b0f7, and a `si
 
 | Figure | slow SDF | fast SDF |
 |---|---|---|
-| shortest CLKA high (ns) | 500.503 | 500.307 |
-| shortest CLKA low (ns) | 499.497 | 499.693 |
-| CLK to CLKA delay (ns) | 1.432 | 0.324 |
+| shortest CLKA high (ns) | 500.490 | 500.304 |
+| shortest CLKA low (ns) | 499.510 | 499.696 |
+| CLK to CLKA delay (ns) | 1.471 | 0.339 |
 | CLKA edges watched | 818 | 820 |
 
 The figures are from `make runt-clka` on the routed netlist with the four clock gates.
@@ -111,11 +111,16 @@ The registers without a reset (divider, clock switch enables, synchronisers) wou
 - CLKA has no output constraint. Nothing in this block is clocked by it, and its pulses are checked in simulation only.
 - Icarus ignores the models' setup and hold checks, so the gate-level run does not catch a timing-check violation. Static timing covers them.
 - The flow bench's power assumes OpenSTA's default activity and each corner's own voltage (1.60 V and 1.95 V). The converter's power row takes the controller from the power bench instead (see Power).
-- A routed netlist leaves out antenna diodes, but the SDF names them, so Icarus reports their zero-delay interconnects as unannotated. The power bench drops those lines from its copy of the SDF. The CLKA test prints them and passes.
 
 ## Failures met and fixed
 
 **The converter was over its power limit with the controller counted.** With the flow's default trees (clkbuf_16 cells, dummy loads and delay cells at the ports) and no clock gates, the routed controller drew 8.01 uW at 1 MHz and 2.78 uW at 125 kHz in the power bench's method, which put the converter at 27.3 and 5.30 uW against 25 and 5. The power rows had counted the analog cells only. The smaller trees, the port buffers and the four clock gates above bring the controller to the figures in Power.
+
+**The replayed netlist converted out of step.** With the CLKA test's power-up (random values, released at 12 us), the routed netlist finished its conversions 11 STEP cycles after the co-simulated controller whose inputs it replayed, so it saw each decision in the wrong cycle and gave code 604 for an input whose code is 1229. The power bench now starts those registers at 0, as the co-simulation does, and fails unless the two DONEs agree within 20 ns.
+
+**OpenSTA clocked the 125 kHz window at 1 MHz.** OpenSTA takes a clock pin's activity from its clock's period in the SDC, not from the recorded run, so the controller before its clock gates read 6.5 uW at 125 kHz instead of 2.8 uW. The power script redefines STEP at each window's period.
+
+**An SDF named an antenna diode.** In one placement the router added an antenna diode on STEP. The database and the SDFs written from it have the diode, but the routed netlist does not, so Icarus reported an interconnect it could not annotate. flow/run.sh now drops the SDFs' interconnects to cells that the netlist leaves out.
 
 **The gated synchronisers raced the slow enable in Verilator.** With the mode request on the gated CLK, Verilator let the slow enable see the new request on the edge where the divided clock falls, and Icarus and the netlist the old one, so CLKA switched one slow period apart in the two simulations. The slow enable now samples a copy taken half a CLK cycle later.
 
