@@ -13,6 +13,10 @@ benches = Path(__file__).resolve().parent
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = os.environ["SIGNOFF_HEADER"]
 netlist = os.environ["SIGNOFF_NETLIST"]
+# Every network, or with --reset the two halves of the reset cycle alone
+decks = "ota_ac_reset" if sys.argv[1:] == ["--reset"] else "ota_ac"
+if sys.argv[1:] not in ([], ["--reset"]):
+    sys.exit("usage: ota_ac.py [--reset]")
 
 
 def simulate(name, deck, extra=""):
@@ -54,9 +58,9 @@ extra = ".param " + " ".join(f"{name}={amps:.6g}" for name, amps in currents.ite
 figures = {}
 for mode in ["fast", "slow"]:
     print(f"running the {mode} loop gains", flush=True)
-    loops = simulate(f"loops_{mode}", f"ota_ac_{mode}.sp", extra)
+    loops = simulate(f"loops_{mode}", f"{decks}_{mode}.sp", extra)
     for line in loops.splitlines():
-        if re.match(rf"(int|hold|rst|inv0|inv2)_{mode}_(dm|cm): ", line):
+        if re.match(rf"(int|hold|rst|rstb|inv0|inv2)_{mode}_(dm|cm): ", line):
             print(line)
     for name in FIGURES:
         if f"_{mode}_" in name:

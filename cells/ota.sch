@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} -200 -300 0 0 {name=l37 sig_type=std_logic lab=xp}
 N -160 -440 0 -440 {lab=pb}
 N 0 -440 160 -440 {lab=pb}
 C {devices/lab_pin.sym} 0 -440 3 0 {name=l18 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/nfet_01v8.sym} -540 -240 0 0 {name=MZAP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -170 0 1 {name=MZBP L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -540 -240 0 0 {name=MZAP L=0.5 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -170 0 1 {name=MZBP L=0.5 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -520 -300 -520 -270 {lab=xp}
 N -400 -300 -400 -200 {lab=xp}
 N -520 -210 -520 -120 {lab=zp}
@@ -167,13 +167,14 @@ C {devices/lab_pin.sym} -700 150 0 1 {name=l91 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -660 200 0 1 {name=l60 sig_type=std_logic lab=xp}
 N -660 230 -660 260 {lab=zp}
 C {devices/lab_pin.sym} -660 260 0 1 {name=l61 sig_type=std_logic lab=zp}
-T {nulling pair, together near 3/gm6:
+T {nulling pair, near 2.9/gm6 for the
+reset load of the drawn intcap:
 the gate of MZAP sits one diode
 above xp and that of MZBP one
 above zp, so a large step turns
 one of them harder on} -545 -410 0 0 0.15 0.15 {}
-T {level shifters at the density
-of MZAP and MZBP over 2.5, so
+T {level shifters at a fixed share of
+the density of MZAP and MZBP, so
 their conductance follows the
 bias current as gm6 does. The
 four NMOS of each side sit in
@@ -245,8 +246,8 @@ N 520 -300 400 -300 {lab=xn}
 N 400 -300 320 -300 {lab=xn}
 N 320 -300 200 -300 {lab=xn}
 C {devices/lab_pin.sym} 200 -300 0 1 {name=l38 sig_type=std_logic lab=xn}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -240 0 1 {name=MZAN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -170 0 0 {name=MZBN L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -240 0 1 {name=MZAN L=0.5 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -170 0 0 {name=MZBN L=0.5 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 -300 520 -270 {lab=xn}
 N 400 -300 400 -200 {lab=xn}
 N 520 -210 520 -120 {lab=zn}

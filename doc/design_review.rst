@@ -12,7 +12,7 @@ figures come from small scratch decks on the kit's models (schematic, ideal sour
 hand calculation elsewhere. Rows 17 to 24 are faults found later in the landed design, and rows 25 to 27 come from a
 second reading of the plan, each worked as a case. Row 28 is a change to the controller's clocking, row 29 a
 change to the OTA's compensation and row 30 the controller's clock gates, each worked through by a reviewer who had
-no part in it.
+no part in it. Row 31 is a fault found in the reset networks once the drawn intcap was extracted.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +289,8 @@ no part in it.
      - serious
      - Four clock gates, small trees. The slow enable samples a falling-edge copy.
      - Rows power_fast, power_slow, logic_bench; ``make runt-clka``.
+   * - 31
+     - With intcap extracted, reset margin was 59.0 deg at ff_hot, 1 MHz.
+     - minor
+     - Empty channel tracks beside intcap's outputs and summing nodes, C5's bottom-plate bus moved out, 2.4 um nulling devices.
+     - Rows reset_pm_fast, reset_pm_slow, settle_error_pct.

@@ -194,10 +194,11 @@ foreach row {n p} list [list $nlist $plist] x0 [list $xN0 $xP0] rail {vss vdd} {
     }
 }
 
-# Capacitor array: 8 by 6 units of 4.925 um, the outer ring dummies
+# Capacitor array: 8 by 6 units of 4.925 um, the outer ring dummies. The row pitch leaves room for
+# the channel's empty tracks.
 set unit 4.925
 set pitchX 6.595
-set pitchY 17.4
+set pitchY 21.6
 set ax0 [expr {-(7 * $pitchX + $unit) / 2.0}]
 set ax1 [expr {-$ax0}]
 set layout {
@@ -213,15 +214,19 @@ array set plates {
 # Track order in each channel. The summing nodes and C5's top plates lie farthest from the row above,
 # so that no other plate's stub crosses them, between two grounded shield tracks. C4's summing plates
 # lie between shield tracks of their own, because their coupling to C4's output plates adds to C4 and
-# their coupling to the outputs enters the inversion.
-set order {o4p outp a5p a5n outn o4n shield s4p s4n shield t5p sump sumn t5n shield}
+# their coupling to the outputs enters the inversion. In reset the OTA runs in unity feedback, and
+# every plate that couples into an output or summing node loads it, so an empty track (gap) parts
+# those nodes from their neighbours.
+set order {o4p gap outp gap a5p a5n gap outn gap o4n shield s4p s4n shield t5p gap sump gap sumn gap t5n shield}
 
 # Array buses on a 0.84 um grid: C5's top plate and the summing node nearest the array, between
-# grounded shield columns, C4's summing plate between two more, and the other plates beyond a gap
+# grounded shield columns, C4's summing plate between two more, and the other plates beyond a gap.
+# The buses run the array's full height, so C5's bottom plate stands four pitches clear of the output.
+# Moving the summing-node and output buses out as well cost 0.2% of C5/C3 in the step.
 set columns {}
 set shields {}
 foreach side {p n} sign {-1 1} {
-    foreach {net k} [list shield -1 t5$side 0 sum$side 1 shield 3 s4$side 4 shield 5 o4$side 7 out$side 10 a5$side 11] {
+    foreach {net k} [list shield -1 t5$side 0 sum$side 1 shield 3 s4$side 4 shield 5 o4$side 7 out$side 10 a5$side 14] {
         set x [expr {$sign * ($ax1 + 2.4 + 0.84 * $k)}]
         lappend columns $x
         if {$net eq "shield"} { lappend shields $x } else { set column($net) $x }
@@ -297,7 +302,8 @@ proc tracks {band} {
             foreach net $group {
                 if {![info exists lo($net)]} continue
                 set ::track($band,$net) $first
-                set ::span($band,$net) [list [expr {$lo($net) - 0.25}] [expr {$hi($net) + 0.25}]]
+                set mid [expr {($lo($net) + $hi($net)) / 2.0}]
+                set ::span($band,$net) [list [expr {min($lo($net), $mid - 0.35) - 0.25}] [expr {max($hi($net), $mid + 0.35) + 0.25}]]
                 unset lo($net)
             }
             incr first
@@ -331,6 +337,8 @@ proc tracks {band} {
 
 # The plate nets take the tracks nearest the rows, p and n sharing one where their spans allow,
 # and each summing node lies between two fixed levels. A free track then parts them from the logic.
+# Empty tracks beside the summing nodes here would unload them in reset, but they moved the residue
+# of the drawn integrator by up to 3 LSB13 at ff_hot.
 set fixed(n) {{t5p t5n} vcm sump vrn sumn vinp {s4p s4n} vinn {o4p o4n} {outp outn} {a5p a5n}}
 set fixed(p) {{t5p t5n} vcm sump vrp sumn vinp {s4p s4n} vinn {o4p o4n} {outp outn} {a5p a5n}}
 set count(n) [tracks n]

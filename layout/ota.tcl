@@ -306,7 +306,7 @@ device CCP cap_mim_m3_1 -44 26 "w 13.5 l 13.5"
 device CCN cap_mim_m3_1 28.64 26 "w 13.5 l 13.5"
 
 # Nulling element: PMOS sources in rows A and B on the vdd rail, NMOS row above them
-set wZ 2.5
+set wZ 2.4
 set yA 24.3
 set yB [expr {$yA + 3.81}]
 set yN 33.5

@@ -32,7 +32,9 @@ simulated from their extracted layouts (capacitance only) in every converter ben
 their schematics. Model figures come from the real-number model, whose parameters the model and agreement benches
 take from block runs of the transistors at the same corner and seed. The supply power row is the exception: it
 comes from the CI run of commit 4e7b0f7, the first in which the power bench counts the routed controller (the
-controller flow note gives the method). That run was green as well.
+controller flow note gives the method). That run was green as well. The three phase margin rows come from
+`signoff sim` runs of the ota_ac bench and `signoff run signoff/integrator_drawn.toml` after the OTA's nulling
+devices went from 2.5 to 2.4 um (OTA note), and the other rows from before that change.
 
 | Row | Limit | Result (worst of the run) |
 |---|---|---|
@@ -44,8 +46,9 @@ controller flow note gives the method). That run was green as well.
 | First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 1 LSB13 |
 | Supply power at 1 MHz / 125 kHz, tt, with the routed controller | at most 25 / 5 uW | 23.6 / 3.45 uW (analog cells 19.3 / 2.51, controller 4.30 / 0.94) |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.2 / 79.5 dB (ss_cold), extracted OTA |
-| OTA phase margin, worst of five networks, 1 MHz / 125 kHz bias | at least 60 deg | 65.0 / 67.9 deg (ff_hot, reset network), extracted OTA |
-| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 57.9 / 63.6 deg (ff_hot, hold network), extracted OTA and CMFB |
+| OTA phase margin, worst of six networks, 1 MHz / 125 kHz bias | at least 60 deg | 65.4 / 68.8 deg (ff_hot, reset networks), extracted OTA and CMFB, intcap's schematic |
+| OTA phase margin in both halves of the reset cycle, 1 MHz / 125 kHz bias (project rows) | at least 60 deg | 60.2 / 62.5 deg (ff_hot, reset in ph1), extracted OTA, CMFB and intcap |
+| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 58.2 / 63.9 deg (ff_hot, hold network), extracted OTA and CMFB |
 | OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 8.08 to 8.17 |
 | Bias start after a 10 us ramp / from the operating point | at most 200 / 20 us | 20 / 14 us |
 | Bias settling after a clock change (project row) | at most 24 cycles | 18 cycles |
@@ -61,14 +64,16 @@ controller flow note gives the method). That run was green as well.
 | Controller routing violations | 0 | 0 |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
-`signoff/cmfb.toml` and `signoff/intcap.toml`, the last with its planted layout fault caught), in the same run.
+`signoff/cmfb.toml` and `signoff/intcap.toml`, the last with its planted layout fault caught), in the same run,
+and `signoff/integrator_drawn.toml` holds the OTA's reset networks to the specification's gain and margins with all
+three extracted.
 The converter's sign-off catches its three planted faults: a bias decoupling capacitor tied to VSS
 (bias_ripple_pct), one C3 unit left out of the integrator (the model's SNDR) and a controller that leaves the
 halving decision uncounted (the controller's testbench). The extracted intcap meets its own step row, but in the
 converter it still misses the integrator's residue row at tt and ff_hot (intcap note), so the converter keeps
 intcap's schematic for now (listed). Runs outside CI, each recorded in a design note: the input sweep in steps of
 0.1 VR and of 0.01 VR near both ends at tt (every error within 3 LSB13), and at ss_cold and ff_hot with the OTA
-before its nulling element tracked the bias (within 2 LSB13), the crossings (two rows missed, listed), 30 mismatch seeds of the
+before its nulling element tracked the bias (within 2 LSB13), the crossings (one row missed, listed), 30 mismatch seeds of the
 comparator (3-sigma band -3.95 to +3.82 mV against 3.35 mV, listed) and of the OTA offset left after the
 inversion (0.95 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
 (1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (1 LSB13 at tt, ss_cold and ff_hot), and the routed
@@ -139,11 +144,11 @@ gives the profile and the settings tried.
 | `layout` | Magic scripts that draw the layout of `ota`, `cmfb` and `intcap` (`make layout` writes `build/gds`) |
 | `spice` | the levels above the leaves: `integrator`, `sar` and the top `halis` |
 | `rtl` | the conversion control in SystemVerilog, its co-simulation wrapper and the real-number model of the analog top |
-| `benches` | ngspice testbenches, one per bench of the configurations, the script that runs the two decks of ota_ac, the model's testbench and bench scripts, and the controller's Icarus testbenches (`benches/logic`) with their script |
+| `benches` | ngspice testbenches, one per bench of the configurations, the script that runs the decks of ota_ac (every network, or the two reset networks alone), the model's testbench and bench scripts, and the controller's Icarus testbenches (`benches/logic`) with their script |
 | `halis` | the Python error extractor, the code assembly and the SNDR measurement |
-| `tools` | the controller build, the writer of the ota_ac deck, the layout picture script and the datasheet's plots |
+| `tools` | the controller build, the writer of the ota_ac decks, the layout picture script and the datasheet's plots |
 | `flow` | the controller's OpenROAD flow: its script, configuration, constraints and timing script, and the gate-level CLKA test |
-| `signoff` | the converter's configuration, one analog configuration for each drawn cell, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
+| `signoff` | the converter's configuration, one analog configuration for each drawn cell, the integrator's reset networks with the drawn cells extracted, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
 | `doc` | the design review, the design notes and their pictures (`make images`) |
 
 ## Tools and packages

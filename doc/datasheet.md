@@ -91,7 +91,7 @@ code at ss_cold was within 1 LSB13 of its ideal value.
 
 Minimum, typical and maximum over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.95 V, 70 C, low), at VR = 0.5 V. Unless stated, the figures come from the
-converter's sign-off run of commit 495a421, a run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from the model bench of the same run, whose parameters come from block runs of those cells at each corner.
+converter's sign-off run of commit 495a421, a run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from the model bench of the same run, whose parameters come from block runs of those cells at each corner. The phase margin rows come from `signoff sim` runs of the ota_ac bench and from `signoff/integrator_drawn.toml`, with the OTA's 2.4 um nulling devices, which came after that run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -104,16 +104,18 @@ converter's sign-off run of commit 495a421, a run of CI on a clean clone, which 
 | SNDR | slow full-scale sine, 125 kHz | 71.5 | 73.6 | 74.5 | dB | model |
 | OTA DC gain | 1 MHz bias | 82.2 | 83.0 | 83.0 | dB | extracted |
 | OTA DC gain | 125 kHz bias | 79.5 | 79.9 | 80.1 | dB | extracted |
-| OTA phase margin, worst network | 1 MHz bias | 65.0 | 69.7 | 69.7 | deg | extracted |
-| OTA phase margin, worst network | 125 kHz bias | 67.9 | 70.3 | 72.8 | deg | extracted |
-| Common-mode loop phase margin | 1 MHz bias | 57.9 | 59.9 | 60.9 | deg | extracted |
-| Common-mode loop phase margin | 125 kHz bias | 63.6 | 65.7 | 67.9 | deg | extracted |
+| OTA phase margin, worst network | 1 MHz bias | 65.4 | 70.1 | 70.1 | deg | OTA and CMFB extracted |
+| OTA phase margin, worst network | 125 kHz bias | 68.8 | 71.3 | 73.9 | deg | OTA and CMFB extracted |
+| OTA phase margin in reset | 1 MHz bias | 60.2 | 64.7 | 64.7 | deg | OTA, CMFB and intcap extracted |
+| OTA phase margin in reset | 125 kHz bias | 62.5 | 67.1 | 68.4 | deg | OTA, CMFB and intcap extracted |
+| Common-mode loop phase margin | 1 MHz bias | 58.2 | 60.2 | 61.3 | deg | OTA and CMFB extracted |
+| Common-mode loop phase margin | 125 kHz bias | 63.9 | 66.1 | 68.3 | deg | OTA and CMFB extracted |
 | OTA tail current, 1 MHz over 125 kHz | | 8.08 | 8.14 | 8.17 | | schematic, OTA and CMFB extracted |
 | Bias start from a 10 us supply ramp | | 17 | 18 | 20 | us | schematic, OTA and CMFB extracted |
 | Bias settling to 1% after a clock change | | 17 | 18 | 18 | cycles | schematic, OTA and CMFB extracted |
 | Integrator settling after a 0.9 V step | both modes | 0.004 | | 0.077 | % | schematic, OTA and CMFB extracted |
 | Comparator offset, 3 sigma | 30 mismatch samples at tt | -3.95 | | +3.82 | mV | schematic, `make comparator-offset` |
-| OTA offset left after the inversion, 3 sigma | 30 mismatch samples at tt | -1.05 | | +0.84 | LSB13 | schematic, `make ota-offset` |
+| OTA offset left after the inversion, 3 sigma | 30 mismatch samples at tt | -1.07 | | +0.84 | LSB13 | schematic, `make ota-offset` |
 
 ## Power
 
@@ -188,7 +190,8 @@ range measured on the DAC is about 0.3% short of the residue's (model note).
 ![OTA open-loop response](img/datasheet_ota_bode.png)
 
 The open loop is shown with 1 pF on each output. The phase margins in the table above come from the OTA in its
-real integration, hold, reset and charge-inversion networks.
+real integration, hold, reset and charge-inversion networks. The rows for reset come from
+`signoff/integrator_drawn.toml`, with intcap's layout extracted, whose wiring loads the OTA most in reset.
 
 ![Tail current against clock rate](img/datasheet_tail_current.png)
 

@@ -51,25 +51,25 @@ low and highest with them high, and the ratio between the modes stays within 8.0
 
 These figures are from `signoff sim signoff/crossings/crossings.toml` of the step and ota_ac benches at each corner,
 with the extracted OTA and CMFB and the other cells from their schematics. The OTA has its bias-tracking nulling
-element and the smaller fixed load (OTA note). The earlier OTA left 1.10% on C5 at ss_rc_low and 125 kHz, where its
-latch detector drove the output common mode into a limit cycle after the large step.
+element with 2.4 um devices and the smaller fixed load (OTA note), and the ota_ac bench has both halves of the reset
+cycle. The earlier OTA left 1.10% on C5 at ss_rc_low and 125 kHz, where its latch detector drove the output common
+mode into a limit cycle after the large step.
 
 | Figure | ff_hot_low | ss_hot | ss_rc_low | ff_rc_high | Limit |
 |---|---|---|---|---|---|
-| step.settle_error_pct, 1 MHz | 0.054 | 0.040 | 0.088 | 0.040 | 0.1% max |
-| step.settle_error_pct, 125 kHz | 0.024 | 0.002 | 0.042 | 0.018 | 0.1% max |
+| step.settle_error_pct, 1 MHz | 0.062 | 0.045 | 0.093 | 0.043 | 0.1% max |
+| step.settle_error_pct, 125 kHz | 0.025 | 0.020 | 0.043 | 0.019 | 0.1% max |
 | ota_ac.gain_fast_db / gain_slow_db | 81.1 / 78.9 | 81.5 / 79.5 | 81.9 / 79.2 | 82.6 / 80.2 | 70 dB min |
-| ota_ac.pm_fast_deg / pm_slow_deg | 64.2 / 68.5 | 68.4 / 67.5 | **59.1** / 65.4 | 71.1 / 69.0 | 60 deg min |
-| ota_ac.cm_pm_fast_deg / cm_pm_slow_deg | 57.7 / 63.0 | 60.6 / 66.4 | 56.7 / 57.0 | 62.6 / 68.2 | 45 deg min |
+| ota_ac.pm_fast_deg / pm_slow_deg | 64.6 / 69.2 | 69.6 / 68.5 | 60.4 / 66.0 | 72.0 / 70.0 | 60 deg min |
+| ota_ac.cm_pm_fast_deg / cm_pm_slow_deg | 58.0 / 63.3 | 61.0 / 66.7 | 57.0 / 57.4 | 62.9 / 68.5 | 45 deg min |
+
+The reset network at ss_rc_low and 1 MHz, which crosses over at 6 MHz with the lowest bias current (200 nA) and the
+low MIM capacitance, had 59.1 deg with the 2.5 um nulling devices, whose Rz was below the best value for it. The
+2.4 um devices give it 60.4 deg, and the step's 0.093% at the same corner is the least margin of the table.
+Narrower devices still (W = 2 um, Rz 25% higher) gave 66.4 deg there, but left 0.110% of the step at ss_cold and
+0.123% at ss_rc_low (scratch copies of the ota_ac and step decks with the extracted OTA so edited).
 
 ## Misses
-
-**OTA margin at ss_rc_low and 1 MHz (59.1 deg).** The reset network, with C3 shorted, crosses over at 6.2 MHz with
-59.1 deg. The corner has the lowest bias current (200 nA) and the low MIM capacitance. There the nulling element's
-Rz is below the best value for the reset network. Narrower nulling devices (W = 2 um instead of 2.5 um, Rz 25% higher)
-gave 66.4 deg there, but the step then left 0.110% at ss_cold and 0.123% at ss_rc_low at 1 MHz, against the 0.1%
-limit (scratch copies of the ota_ac and step decks with the extracted OTA so edited). The row stands in
-signoff/pending.
 
 **Comparator glitches at ff_rc_high (2).** Comparator K (top plates at +1 mV, floating through eight decisions) gave
 d a low pulse of about 40 ns at 20.57 us. One solver step of 49 ns covered the whole fall of the drains, and over

@@ -55,11 +55,11 @@ xschem takes the subcircuit symbols from `cells`, which every xschem call of the
 
 `layout/intcap.tcl` draws the cell in Magic, and `make layout` writes `build/gds/intcap.gds`. All 97 NMOS and 100 PMOS devices sit in one NMOS row on the vss rail and one PMOS row under the vdd rail, abutted as in the OTA. From the left, each row holds six control buffers and two gates, the p switches, the rest of the logic, the n switches in mirror order, and six more buffers and two gates. The switch blocks sit under the two sides of the capacitor array. The second top-plate driver's PMOS is drawn as two 1 um devices, so the PMOS row has an even count and its gate contacts fall halfway between those of the NMOS row.
 
-Source and drain tracks run on metal3 below the vss rail and above the PMOS row, and gate tracks on metal2 between the rows. Every strip reaches its own track on a metal2 stub, and a net that lands in more than one band gets a metal4 column. The plate nets take the tracks next to the rows in a fixed order, in which each summing node lies between VCM and a reference, and a free track parts them from the logic tracks, which are packed by the left-edge rule. The two summing-node tracks of a band span the same width mirrored about the centre line, so that a logic column crossing one also crosses the other. The logic columns keep 3 um from the array buses and stay off the x range of C5's top-plate tracks, which float between the phases.
+Source and drain tracks run on metal3 below the vss rail and above the PMOS row, and gate tracks on metal2 between the rows. Every strip reaches its own track on a metal2 stub, and a net that lands in more than one band gets a metal4 column. The plate nets take the tracks next to the rows in a fixed order, in which each summing node lies between VCM and a reference, and a free track parts them from the logic tracks, which are packed by the left-edge rule. Every track is at least 1.2 um long. The two summing-node tracks of a band span the same width mirrored about the centre line, so that a logic column crossing one also crosses the other. The logic columns keep 3 um from the array buses and stay off the x range of C5's top-plate tracks, which float between the phases.
 
 SR is the only switch whose output strips take no track. Each of its two devices joins its output strip to the neighbouring SI strip of the same net on a 1.14 um metal2 jumper, and its source and drain carry metal1 only over the lowest fifth of the strip (the generator's `viasrc` and `viadrn` of +20), where the stubs land.
 
-The array holds 8 by 6 units at a pitch of 6.595 by 17.4 um. The outer ring of 24 units are dummies whose top plates are tied to their own bottom plates, and the metal3 ring under them goes to vss. The 24 active units take this pattern (top row first), which puts every capacitor's centroid at the centre of the array and mirrors the p side onto the n side:
+The array holds 8 by 6 units at a pitch of 6.595 by 21.6 um. The outer ring of 24 units are dummies whose top plates are tied to their own bottom plates, and the metal3 ring under them goes to vss. The 24 active units take this pattern (top row first), which puts every capacitor's centroid at the centre of the array and mirrors the p side onto the n side:
 
 | | | | | | |
 |---|---|---|---|---|---|
@@ -68,9 +68,9 @@ The array holds 8 by 6 units at a pitch of 6.595 by 17.4 um. The outer ring of 2
 | C4N | C5N | C3N | C3P | C5P | C4P |
 | C5N | C3N | C4N | C4P | C3P | C5P |
 
-Each unit sends its bottom plate down on metal3 and its top plate on metal4 into the channel below its row, where each plate net has its own metal2 track out to its bus on the array's side (p nets on the left, n nets on the right). The channel holds 15 tracks. The six tracks of the bottom plates of C3, C5 and C4 lie nearest the row above (o4p, outp, a5p, a5n, outn, o4n), then C4's top plates s4p and s4n between two grounded shield tracks, then t5p, sump, sumn and t5n, then a third shield track. No other plate's stub therefore reaches a summing-node track, and no C4 top-plate track runs beside a C4 bottom-plate or output track. The shield tracks run across the array between the shield columns and tie to the dummy ring.
+Each unit sends its bottom plate down on metal3 and its top plate on metal4 into the channel below its row, where each plate net has its own metal2 track out to its bus on the array's side (p nets on the left, n nets on the right). The channel holds 22 tracks. The tracks of the bottom plates of C3, C5 and C4 lie nearest the row above (o4p, outp, a5p, a5n, outn, o4n, with an empty track on each side of each output), then C4's top plates s4p and s4n between two grounded shield tracks, then t5p, sump, sumn and t5n with an empty track between each two, then a third shield track. No other plate's stub therefore reaches a summing-node track, and no C4 top-plate track runs beside a C4 bottom-plate or output track. The shield tracks run across the array between the shield columns and tie to the dummy ring.
 
-The buses are metal4 columns on a 0.84 um grid beside the array, in this order outward from it: a grounded shield, C5's top plate, the summing node, a second shield, C4's top plate, a third shield, C4's bottom plate and, beyond a wider gap, the output and C5's bottom plate. The shields part the summing-node and C5 buses from the logic columns on one side and from C4's buses on the other, and C4's top-plate bus from its bottom-plate bus. In both track bands the C4 top-plate track and the C4 bottom-plate track are parted by the vinn track.
+The buses are metal4 columns on a 0.84 um grid beside the array, in this order outward from it: a grounded shield, C5's top plate, the summing node, a second shield, C4's top plate, a third shield, C4's bottom plate and, beyond a wider gap, the output and, four pitches further out, C5's bottom plate. The buses run the whole height of the array and both track bands, so the gap keeps C5's bottom plate, which swings between the input and a reference, from loading the output. The shields part the summing-node and C5 buses from the logic columns on one side and from C4's buses on the other, and C4's top-plate bus from its bottom-plate bus. In both track bands the C4 top-plate track and the C4 bottom-plate track are parted by the vinn track.
 
 | Port | Layer | Port | Layer |
 |---|---|---|---|
@@ -82,13 +82,13 @@ The intcap_step testbench runs the cell alone with ideal 1 MHz phases and a beha
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| intcap_step.step_error_pct | -0.04 | -0.26 | +0.05 | extracted layout, `signoff run signoff/intcap.toml` |
-| intcap_step.vo0 (offset after reset) | +0.21 mV | +0.26 mV | +0.18 mV | extracted layout, same run (its intcap_step logs) |
+| intcap_step.step_error_pct | -0.19 | -0.36 | -0.11 | extracted layout, `signoff run signoff/intcap.toml` |
+| intcap_step.vo0 (offset after reset) | +0.18 mV | +0.17 mV | +0.16 mV | extracted layout, same run (its intcap_step logs) |
 | intcap_step.step_error_pct | +0.31 | -0.002 | -0.002 | schematic, `signoff sim signoff/intcap.toml intcap_step --schematic` at each corner |
-| cell area | 27161 um2 | | | extracted layout, `signoff run signoff/intcap.toml` |
-| extracted wiring capacitance | 2381 fF in 2279 capacitors | | | extracted layout, same run |
+| cell area | 30492 um2 | | | extracted layout, `signoff run signoff/intcap.toml` |
+| extracted wiring capacitance | 2374 fF in 2275 capacitors | | | extracted layout, same run |
 
-The run is clean in Magic's rules and in the PDK's KLayout deck, netgen matches the extracted devices to the schematic, and the planted fault (a unit of C3 wired to C5) fails the LVS. Magic extracts 2.16 fF between the plates of every unit beside the MIM device, which adds the same 8.6 fF to C3, C4 and C5 and leaves the ratio alone. Beyond that, the wiring adds 1.7 fF to C3 (sump to outp, 10.3 fF in all), 0.5 fF to C5 (t5p to a5p, 9.1 fF) and 1.2 fF to C4 (s4p to o4p, 9.8 fF). C4's top plate couples 0.29 fF into the output of its own side. The d and db buffers sit beside the p switches, so db_b and db_t still couple 0.2 fF each into t5p with no partner on the n side. Removing them with every other capacitor of d, db and the reference-switch gates changes the error that each large integration step leaves by about 0.4 LSB13 (see the inversion failure below).
+The run is clean in Magic's rules and in the PDK's KLayout deck, netgen matches the extracted devices to the schematic, and the planted fault (a unit of C3 wired to C5) fails the LVS. Magic extracts 2.16 fF between the plates of every unit beside the MIM device, which adds the same 8.6 fF to C3, C4 and C5 and leaves the ratio alone. Beyond that, the wiring adds 1.7 fF to C3 (sump to outp, 10.3 fF in all), 0.5 fF to C5 (t5p to a5p, 9.1 fF) and 1.2 fF to C4 (s4p to o4p, 9.8 fF). C4's top plate couples 0.30 fF into the output of its own side. Each joined output and summing node has 150 to 153 fF of wiring to other nets, which loads the OTA in reset (OTA note, reset networks with the drawn intcap). The d and db buffers sit beside the p switches, so db_b and db_t still couple 0.2 fF each into t5p with no partner on the n side. Removing them with every other capacitor of d, db and the reference-switch gates changes the error that each large integration step leaves by about 0.4 LSB13 (see the inversion failure below).
 
 ## Layout failures and fixes
 
@@ -96,13 +96,15 @@ The transmission gates first gave the NMOS and PMOS halves of each switch the sa
 
 The metal3 tracks were first 0.3 um wide at a 0.6 um pitch. The pads of via2 and via3 are taller than the track, so pads on neighbouring tracks came within 0.28 um, and two pads side by side on one track left a notch narrower than the spacing rule. The tracks are now 0.34 um wide at a 0.7 um pitch, as in the CMFB. Tracks shorter than 0.7 um failed the metal3 area rule and are now lengthened to 1.2 um, and the via stacks in the array channels carry a 0.5 um metal3 pad.
 
-The first drawn channel order gave a step 2.0 to 2.9% short of g = 1 (-2.52% tt, -2.05% ss_cold, -2.94% ff_hot). Removing groups of the extracted capacitors from the netlist (a scratch run of the intcap_step testbench) located the loss. C3 carried 4.2 fF of wiring beyond the unit fringe against 0.8 fF on C5, which cost 1.5%. SR alone gave 2.5 fF of it, about half in its parallel stubs and half in its own strips. The floating C4 coupled each output into C5's top plate and the summing node (o4p to t5p 4.3 fF, s4p to sump 4.1 fF) through channel tracks 1.2 um apart and through bus columns 3.4 um apart, which cost about 1%. The channels now place the summing-node group farthest from the units between shield tracks, the buses have shield columns, and SR has its jumper and short metal1, so the step error is now -0.16 to -0.36%.
+The first drawn channel order gave a step 2.0 to 2.9% short of g = 1 (-2.52% tt, -2.05% ss_cold, -2.94% ff_hot). Removing groups of the extracted capacitors from the netlist (a scratch run of the intcap_step testbench) located the loss. C3 carried 4.2 fF of wiring beyond the unit fringe against 0.8 fF on C5, which cost 1.5%. SR alone gave 2.5 fF of it, about half in its parallel stubs and half in its own strips. The floating C4 coupled each output into C5's top plate and the summing node (o4p to t5p 4.3 fF, s4p to sump 4.1 fF) through channel tracks 1.2 um apart and through bus columns 3.4 um apart, which cost about 1%. The channels now place the summing-node group farthest from the units between shield tracks, the buses have shield columns, and SR has its jumper and short metal1, so the step error was then -0.16 to -0.36%.
 
-The new channel order first moved the offset after reset from below 0.2 mV to 0.75 mV at tt and 1.95 mV at ss_cold. The inner shield column pushed several logic columns across the span of one summing-node track only (rst_t coupled 0.22 fF into sump and nothing into sumn, and rst falls just before the offset is read). The summing-node tracks now span the same mirrored width, and the logic columns stay off the x range of C5's top-plate tracks (ph2d_t had coupled 0.18 fF into t5n alone). The offset was then below 0.1 mV at every corner, and is 0.18 to 0.26 mV since C4's top plates got their own shield tracks.
+The new channel order first moved the offset after reset from below 0.2 mV to 0.75 mV at tt and 1.95 mV at ss_cold. The inner shield column pushed several logic columns across the span of one summing-node track only (rst_t coupled 0.22 fF into sump and nothing into sumn, and rst falls just before the offset is read). The summing-node tracks now span the same mirrored width, and the logic columns stay off the x range of C5's top-plate tracks (ph2d_t had coupled 0.18 fF into t5n alone). The offset was then below 0.1 mV at every corner, and 0.18 to 0.26 mV after C4's top plates got their own shield tracks.
 
 The shield columns first stopped at the lower shield track of the top channel, so the upper shield track's via pads on metal4 were isolated and failed the metal4 area rule. The columns now reach the upper track.
 
 The first extracted run gave 3.7 mV of output offset after reset and -5.9% on the step at ss_cold. The column of gin_b stood next to the sump bus and the tracks were packed without regard to the plate nets, so gin and gin_b coupled 3.4 fF into sump and 2.0 fF into sumn, and the output moved by 30 mV in each ph1. The plate nets now take fixed tracks, the logic columns keep away from the buses, and the channel order keeps the summing nodes beside their own C5 plates only. The offset after reset is now below 0.2 mV at every corner.
+
+The first channel order put the output and summing-node tracks at the minimum pitch beside C5's and C4's plates, and C5's bottom-plate bus beside the output's, which gave each joined output and summing node about 166 fF of wiring and cost the OTA's reset networks 6 deg (OTA note). An empty track on both sides of each output and summing node in the channels, and four pitches between the output's bus and C5's bottom-plate bus, brought it to 150 to 153 fF. The row pitch went from 17.4 to 21.6 um for the channels' seven empty tracks. intcap_step's figure moved by -0.10 to -0.16% with this change (-0.04, -0.26 and +0.05% before at tt, ss_cold and ff_hot, `signoff sim` of intcap_step on the earlier layout). Two further steps were taken back. Empty tracks beside the summing nodes in the track bands brought the load to 142 to 145 fF, but moved the integrator_dc residue with intcap extracted from 4.80 to 5.69 LSB13 at tt and from 10.25 to 12.87 LSB13 at ff_hot (`signoff sim` of integrator_dc, scratch copies of the converter's configuration with intcap's layout). Moving the summing-node and output buses two pitches further out as well gave 136 to 140 fF, but made intcap_step's figure about 0.2% more negative at every corner (-0.47% at ss_cold). With the output's bus moved out, its n-band track was first shorter than the metal3 area rule allows, because the fixed tracks had no minimum length. Every track is now at least 1.2 um long.
 
 ## Inversion error from C4's wiring
 
@@ -110,15 +112,15 @@ With the previous layout, one conversion at +0.3 VR and tt gave code 1246 (17 LS
 
 The cause was C4's wiring. The top-plate tracks of C4 ran beside its bottom-plate tracks in every array channel, in both track bands and in the bus columns, so the wiring added 23 fF to C4 (s4p to o4p, 32.0 fF with the unit fringe) against 1.7 fF to C3. The inversion returns Vo times C4/C3, so Vo came back about 10% too large. The top-plate track also ran beside the output track (s4p to outp 9.7 fF). In inv2 that coupling joins the output to the opposite summing node while the output swings from Vo to -Vo, which added about another 9%. A scratch ngspice run of the same deck with the schematic intcap and only the extracted capacitors of s4p, s4n, o4p and o4n gave an inversion step of -31 LSB13, which confirmed the group.
 
-C4's top plates now have their own shield tracks in the channels and a shield column on each side of their bus, and in the track bands the vinn track parts them from the bottom plates. The wiring now adds 1.2 fF to C4 (s4p to o4p 9.8 fF), and s4p couples 0.29 fF into outp. `signoff sim signoff/halis.toml integrator_dc` with the extracted ota, cmfb and intcap then gives these residue errors at +0.8 VR and 1 MHz:
+C4's top plates now have their own shield tracks in the channels and a shield column on each side of their bus, and in the track bands the vinn track parts them from the bottom plates. The wiring then added 1.2 fF to C4 (s4p to o4p 9.8 fF), and s4p coupled 0.29 fF into outp. `signoff sim signoff/halis.toml integrator_dc` with the extracted ota, cmfb and intcap then gave the residue errors of the first column below at +0.8 VR and 1 MHz. The second column is from the same bench with the empty channel tracks of the layout failures above and the OTA's 2.4 um nulling devices (scratch copy of the configuration with intcap's layout key).
 
-| Corner | Residue error | Folder |
-|---|---|---|
-| tt | +4.76 LSB13 (limit 4, unmet) | build/signoff/wt_intcap2_idc_fix1 |
-| ss_cold | +0.64 LSB13 | build/signoff/wt_intcap2_idc_ss |
-| ff_hot | +11.0 LSB13 (limit 4, unmet) | build/signoff/wt_intcap2_idc_ff |
+| Corner | Residue error, before the reset fix | Residue error, now | Limit |
+|---|---|---|---|
+| tt | +4.76 LSB13 (build/signoff/wt_intcap2_idc_fix1) | +4.80 LSB13 | 4 LSB13, unmet |
+| ss_cold | +0.64 LSB13 (build/signoff/wt_intcap2_idc_ss) | +1.91 LSB13 | 4 LSB13 |
+| ff_hot | +11.0 LSB13 (build/signoff/wt_intcap2_idc_ff) | +10.25 LSB13 | 4 LSB13, unmet |
 
-One conversion at +0.3 VR and tt (`signoff sim signoff/halis.toml convert --corner tt --samples 0 --at vin_vr=0.3`, folder build/signoff/wt_intcap2_convert) now gives code 1226 (3 LSB13 of error, residue -288.5 mV), 4 LSB13 from the schematic's 1230. The inversion itself is now within 0.6 LSB13 of -Vo at tt. What is left at tt comes from the 0.9 V steps, where d differs from the cycle before. With the extracted intcap each such step leaves about -2.0 LSB13 and the next step takes back 0.4, against -0.4 and +0.3 with the schematic intcap. The large steps go the opposite way in the two periods, so the inversion adds the two periods' parts instead of cancelling them. The cause has not been found. Scratch ngspice runs of the deck to cycle 12, on the extracted netlist of the first rejected change described below (folder build/signoff/wt_intcap2_idc_fix2) with groups of its capacitors removed, gave these errors for the first such step (-2.6 LSB13 with every capacitor in place):
+One conversion at +0.3 VR and tt (`signoff sim signoff/halis.toml convert --corner tt --samples 0 --at vin_vr=0.3`, folder build/signoff/wt_intcap2_convert) gave code 1226 (3 LSB13 of error, residue -288.5 mV), 4 LSB13 from the schematic's 1230. The inversion itself is now within 0.6 LSB13 of -Vo at tt. What is left at tt comes from the 0.9 V steps, where d differs from the cycle before. With the extracted intcap each such step leaves about -2.0 LSB13 and the next step takes back 0.4, against -0.4 and +0.3 with the schematic intcap. The large steps go the opposite way in the two periods, so the inversion adds the two periods' parts instead of cancelling them. The cause has not been found. Scratch ngspice runs of the deck to cycle 12, on the extracted netlist of the first rejected change described below (folder build/signoff/wt_intcap2_idc_fix2) with groups of its capacitors removed, gave these errors for the first such step (-2.6 LSB13 with every capacitor in place):
 
 | Removed | Error of the step |
 |---|---|

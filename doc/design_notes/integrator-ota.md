@@ -2,13 +2,13 @@
 
 The OTA is a two-stage Miller amplifier. An NMOS pair (XM1P, XM1N, 40 um2 each at W/L near 3, body on the tail in an isolated p-well) drives PMOS loads of 50 um2, and each side's PMOS output device (XM6P, XM6N, L = 0.5 um) works against an NMOS sink mirrored from the bias diode. Each side has a 0.37 pF MIM Miller capacitor in series with a nulling element whose conductance follows the bias current. Everything mirrors the 250 nA bias current sunk into XMB: the tail XMTAIL is 8 times the diode (2 uA), each sink 10 times (3 uA).
 
-The nulling element of each side is two NMOS devices in parallel between the first-stage node and the Miller capacitor (XMZAP and XMZBP between xp and zp, W/L = 5, in triode). The gate of XMZAP sits one diode (XMDAP, W/L = 1) above xp and the gate of XMZBP one diode (XMDBP) above zp. Each diode carries 125 nA at the 1 MHz bias from a PMOS source on pb (XMSAP, XMSBP), so the devices run at a fixed multiple of the diode's current density and their conductance scales with the bias current, as gm6 does. gm6 changes 8 times between the modes, so a fixed resistor can serve only one of them. The second device, referred to zp, keeps the element conducting whichever way a large step drives zp, because a single device in weak inversion would clamp the Miller current near Ut/Rz and leave a slow tail. The four NMOS of each side sit in a p-well of their own on xp (deep n-well), which keeps their threshold low enough that the PMOS sources stay saturated at ff_hot. The shifters' 0.25 uA into each first-stage node is taken out of the fixed load, so the CM share keeps the latch detector off.
+The nulling element of each side is two NMOS devices in parallel between the first-stage node and the Miller capacitor (XMZAP and XMZBP between xp and zp, W = 2.4 um and L = 0.5 um, in triode). The gate of XMZAP sits one diode (XMDAP, W/L = 1) above xp and the gate of XMZBP one diode (XMDBP) above zp. Each diode carries 125 nA at the 1 MHz bias from a PMOS source on pb (XMSAP, XMSBP), so the devices run at a fixed multiple of the diode's current density and their conductance scales with the bias current, as gm6 does. gm6 changes 8 times between the modes, so a fixed resistor can serve only one of them. The second device, referred to zp, keeps the element conducting whichever way a large step drives zp, because a single device in weak inversion would clamp the Miller current near Ut/Rz and leave a slow tail. The four NMOS of each side sit in a p-well of their own on xp (deep n-well), which keeps their threshold low enough that the PMOS sources stay saturated at ff_hot. The shifters' 0.25 uA into each first-stage node is taken out of the fixed load, so the CM share keeps the latch detector off.
 
 The switched-capacitor CMFB sets the control node cmc to the reference diode voltage (100 nA into XMR) plus the output common-mode error. cmc drives XMC, whose current is mirrored 1:1 into each first-stage node (XMEP, XMEN, about a third of each load). A rising output common mode raises cmc, which raises the first-stage nodes and turns the output devices down.
 
 ## Operating point, tt, 1 MHz bias
 
-These values are from an operating-point run of the schematic in the reset network of the ota_ac testbench, with ideal 250 nA and 100 nA bias currents and signoff's start-up file (a scratch deck, not kept).
+These values are from an operating-point run of the schematic in the reset network of the ota_ac testbench, with ideal 250 nA and 100 nA bias currents and signoff's start-up file (a scratch deck, not kept). The nulling element's row is from a rerun of the same kind with its 2.4 um devices, and the other rows are from the 2.5 um devices that came before, whose currents are the same.
 
 | Quantity | Value |
 |---|---|
@@ -16,19 +16,19 @@ These values are from an operating-point run of the schematic in the reset netwo
 | output stage current, each side | 2.61 uA |
 | fixed load, CM share, each side | 0.47 uA, 0.25 uA |
 | level shifters, each side | 2 x 0.125 uA |
-| nulling element, Rz (1/gds of the pair) and Rz gm6 | 64 kOhm, 2.8 |
+| nulling element, Rz (1/gds of the pair) and Rz gm6 | 67 kOhm, 2.9 |
 | input pair gm/ID | 20.9 /V |
 | saturation voltage, output PMOS and NMOS | 74 mV, 60 mV |
 | tail voltage at VCM input | 0.33 V |
 | supply current of the OTA, without its bias input | 7.77 uA (14.0 uW) |
 
-Rz gm6 stays between 2.4 and 2.9 at tt, ss_cold and ff_hot in both modes (the same scratch runs at each corner). Taken with an AC current between xp and zp, which includes the gates' tracking of xp and zp, Rz is about 10% lower.
+Rz gm6 stays between 2.5 and 3.1 at tt, ss_cold and ff_hot in both modes, with the nominal bias currents of each mode (the same scratch runs at each corner). Taken with an AC current between xp and zp, which includes the gates' tracking of xp and zp, Rz is about 10% lower.
 
 ## Loop figures
 
-The ota_ac testbench first runs the scbm and clockgen cells for 40 us at 1 MHz and 224 us at 125 kHz, and measures each bias output into a diode like the one that it feeds. An AC analysis freezes the clocks, and the scbm's switched-capacitor resistor then carries no current, so the loops take the measured currents from ideal sources. Each OTA drives the comparator and the SAR DAC as in the converter. In the hold network the DAC samples the outputs (smp, ph1 and ph1d high) and the comparator selects the DAC, while in the other networks the DAC is idle. The loop is broken at the OTA outputs, and the loop gain is found from a series voltage injection and a shunt current injection there (Middlebrook's method), with the current ratio taken as -iy/(1 + iy), where iy is the current from the OTA side into the network. `tests/test_loop_gain.py` runs the deck writer's own lines on a loop of known margin. The CM loop is broken at the OTA's cmc input. The decks `benches/ota_ac_fast.sp` and `benches/ota_ac_slow.sp` are written by `tools/ota_ac_deck.py`, one a mode, and run one after the other.
+The ota_ac testbench first runs the scbm and clockgen cells for 40 us at 1 MHz and 224 us at 125 kHz, and measures each bias output into a diode like the one that it feeds. An AC analysis freezes the clocks, and the scbm's switched-capacitor resistor then carries no current, so the loops take the measured currents from ideal sources. Each OTA drives the comparator and the SAR DAC as in the converter. In the hold network the DAC samples the outputs (smp, ph1 and ph1d high) and the comparator selects the DAC, while in the other networks the DAC is idle. The loop is broken at the OTA outputs, and the loop gain is found from a series voltage injection and a shunt current injection there (Middlebrook's method), with the current ratio taken as -iy/(1 + iy), where iy is the current from the OTA side into the network. `tests/test_loop_gain.py` runs the deck writer's own lines on a loop of known margin. The CM loop is broken at the OTA's cmc input. The decks `benches/ota_ac_fast.sp` and `benches/ota_ac_slow.sp` are written by `tools/ota_ac_deck.py`, one a mode, and run one after the other. Each keeps only the vectors that its figures use.
 
-Each figure is the worst of five networks: integration (C5 on the summing node, C3 in feedback), hold (C3 alone, the DAC sampling), reset (C3 shorted, which also covers the first cycle of the inversion), and the two halves of the C4 inversion (inv0, C4 from the output to VCM, and inv2, C4 from VCM to the opposite summing node). The margin is the angle between the loop gain at the crossover and -180 deg.
+Each figure is the worst of six networks: integration (C5 on the summing node, C3 in feedback), hold (C3 alone, the DAC sampling), the two halves of the reset cycle (C3 shorted, which also covers the first cycle of the inversion, with C5 floating in ph2 and sampling the input in ph1), and the two halves of the C4 inversion (inv0, C4 from the output to VCM, and inv2, C4 from VCM to the opposite summing node). ref_en is low in reset, so C5 stays off the summing node in both halves. The margin is the angle between the loop gain at the crossover and -180 deg.
 
 These figures are from `signoff sim signoff/halis.toml ota_ac --corner` at tt, ss_cold and ff_hot, with the OTA and CMFB extracted and the intcap, SAR DAC and comparator from their schematics.
 
@@ -38,22 +38,37 @@ These figures are from `signoff sim signoff/halis.toml ota_ac --corner` at tt, s
 | CMFB bias, 1 MHz / 125 kHz | 100 / 12.3 nA | 103 / 12.5 nA | 101 / 12.4 nA | |
 | gain_fast_db | 83.0 | 82.2 | 82.5 | 70 min |
 | gain_slow_db | 79.9 | 79.5 | 80.1 | 70 min |
-| pm_fast_deg | 69.7 | 67.7 | 65.0 | 60 min |
-| pm_slow_deg | 70.3 | 72.8 | 67.9 | 60 min |
-| cm_pm_fast_deg | 59.9 | 60.9 | 57.9 | 45 min |
-| cm_pm_slow_deg | 65.7 | 67.9 | 63.6 | 45 min |
+| pm_fast_deg | 70.1 | 69.3 | 65.4 | 60 min |
+| pm_slow_deg | 71.3 | 73.9 | 68.8 | 60 min |
+| cm_pm_fast_deg | 60.2 | 61.3 | 58.2 | 45 min |
+| cm_pm_slow_deg | 66.1 | 68.3 | 63.9 | 45 min |
 
-The worst margin of each network over the three corners, from the same runs:
+The worst margin of each network over the three corners, from the same runs (every worst case is at ff_hot):
 
 | Network | Differential, 1 MHz / 125 kHz | CM, 1 MHz / 125 kHz |
 |---|---|---|
-| integration | 88.0 / 87.0 deg | 65.9 / 71.7 deg |
-| hold | 71.7 / 69.9 deg | 57.9 / 63.6 deg |
-| reset | 65.0 / 67.9 deg | 60.7 / 67.1 deg |
-| inv0 | 80.3 / 78.7 deg | 60.6 / 66.6 deg |
-| inv2 | 88.0 / 87.0 deg | 65.9 / 71.7 deg |
+| integration | 88.8 / 87.7 deg | 66.2 / 72.0 deg |
+| hold | 72.5 / 70.7 deg | 58.2 / 63.9 deg |
+| reset, ph2 | 65.4 / 68.8 deg | 61.0 / 67.4 deg |
+| reset, ph1 | 65.4 / 68.8 deg | 61.0 / 67.4 deg |
+| inv0 | 81.2 / 79.6 deg | 60.9 / 66.9 deg |
+| inv2 | 88.8 / 87.7 deg | 66.2 / 72.0 deg |
 
-The reset network has the least differential margin, at ff_hot with the 1 MHz bias, where the OTA runs in unity feedback and crosses over at 9.1 MHz. The hold network's CM loop at ff_hot and 1 MHz has the least CM margin. The testbench takes about 8.5 minutes of one core a corner.
+The reset networks have the least differential margin, at ff_hot with the 1 MHz bias, where the OTA runs in unity feedback and crosses over at 9.3 MHz. With intcap's schematic the two halves of the reset cycle give the same loop, because the schematic has no wiring between C5's plates and the summing node or the output. The hold network's CM loop at ff_hot and 1 MHz has the least CM margin. The testbench took about 12 minutes a corner in these runs, with the machine loaded, before the decks kept only the vectors that they use, which saves a fifth of the time.
+
+## Reset networks with the drawn intcap
+
+In reset the OTA runs in unity feedback, so every capacitance from the joined output and summing node to a quiet net loads it, and intcap's wiring is such a load. `signoff/integrator_drawn.toml` runs the ota_ac bench's two reset networks alone (`benches/ota_ac.py --reset`, decks `benches/ota_ac_reset_fast.sp` and `benches/ota_ac_reset_slow.sp`) with the OTA, CMFB and intcap extracted and the other cells from their schematics, and holds their gain and margins to the specification's limits as rows of its own. These figures are from `signoff run signoff/integrator_drawn.toml`:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| gain_fast_db / gain_slow_db | 83.0 / 79.9 | 82.2 / 79.5 | 82.5 / 80.1 | 70 min |
+| pm_fast_deg, reset in ph2 / ph1 | 64.9 / 64.7 | 62.1 / 61.7 | 60.4 / 60.2 | 60 min |
+| pm_slow_deg, reset in ph2 / ph1 | 67.3 / 67.1 | 68.6 / 68.4 | 62.7 / 62.5 | 60 min |
+| crossover at 1 MHz, reset in ph1 | 8.29 MHz | 5.54 MHz | 8.16 MHz | |
+| cm_pm_fast_deg / cm_pm_slow_deg | 62.5 / 69.2 | 63.4 / 72.4 | 59.6 / 65.8 | 45 min |
+
+The ph1 half has the least margin, because C5's plates then sit on VCM and the input, and the wiring between them and the summing node or the output loads the loop directly. With intcap extracted, the other networks, with C3 or C4 in the feedback path, have 71.9 deg or more in both modes at tt, ss_cold and ff_hot, and the CM loop 59.9 deg or more (`signoff sim` of the whole ota_ac bench at each corner, from a scratch copy of the configuration).
 
 The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance, and the voltage ratio alone reads the margin high.
 
@@ -69,11 +84,11 @@ Row ota_offset_3sigma of `signoff/offset/ota_offset.toml` holds the 3-sigma spre
 
 | Figure, 30 seeds at tt | Mean | Sigma | 3-sigma band |
 |---|---|---|---|
-| offset_lsb, Vo after the sequence | -0.11 LSB13 | 0.32 LSB13 | -1.05 to +0.84 LSB13 |
+| offset_lsb, Vo after the sequence | -0.11 LSB13 | 0.32 LSB13 | -1.07 to +0.84 LSB13 |
 | reset_offset_mv, Vo at the end of the reset cycle | +0.16 mV | 1.14 mV | -3.24 to +3.57 mV |
-| inversion_sum_mv, Vo before plus Vo after the inversion | -0.23 mV | 2.43 mV | -7.52 to +7.06 mV |
+| inversion_sum_mv, Vo before plus Vo after the inversion | -0.26 mV | 2.43 mV | -7.56 to +7.04 mV |
 
-These figures are from the schematic with the OTA's bias-tracking nulling element, run `signoff run signoff/offset/ota_offset.toml -j 2 --out build/signoff/ota_offset` (the command of `make ota-offset`). The row is met with a 3-sigma spread of 0.95 LSB13 (3.7 mV at Vo). Over the 30 seeds the final Vo follows the reset offset with a slope of 1.06 and a residual sigma of 0.26 mV, so the inversion leaves about the offset that the OTA shows in unity feedback, not the 2 that the budget assumed. The mean of -0.11 LSB13 is the charge injection of the sequence, which every seed shares. The halving step's own g Vos is not in this testbench, and adds about one more offset to the residue.
+These figures are from the schematic with the OTA's bias-tracking nulling element of 2.4 um devices, run `signoff run signoff/offset/ota_offset.toml -j 2 --out build/signoff/ota_offset` (the command of `make ota-offset`). The row is met with a 3-sigma spread of 0.95 LSB13 (3.7 mV at Vo). Over the 30 seeds the final Vo follows the reset offset with a slope of 1.07 and a residual sigma of 0.27 mV, so the inversion leaves about the offset that the OTA shows in unity feedback, not the 2 that the budget assumed. The mean of -0.11 LSB13 is the charge injection of the sequence, which every seed shares. The halving step's own g Vos is not in this testbench, and adds about one more offset to the residue.
 
 ## Design failures and fixes
 
@@ -93,6 +108,8 @@ A fixed nulling resistor couldn't serve both modes. The loop-gain deck first too
 
 A single nulling device, its gate one diode above xp, clamped the Miller current near Ut/Rz during the large step, which left a slow tail (0.054% on C5 at ss_cold against 0.013% with the second device, scratch runs of the schematic). MZBP, whose gate is referred to zp, removes the clamp.
 
+With intcap's drawn layout extracted, the reset networks first had 59.0 deg (ph1) and 59.4 deg (ph2) at ff_hot with the 1 MHz bias, and 59.8 deg at ss_cold. The wiring joined about 166 fF of capacitance to each output and summing node, which the OTA drives in unity feedback, and without that wiring the same networks had 65.0 deg. A 0.41 pF Miller capacitor gave 63.1 deg but left 0.16% of the step at ss_cold, 10% more output-stage current gave 61.8 deg but 0.091% of the step and 0.94 uW more, and 2.3 um nulling devices gave 60.3 deg but 0.090% of the step (scratch copies of the reset and step decks with the extracted netlists so edited). intcap's wiring on those nodes was cut to about 151 fF (intcap note), and the nulling devices went from 2.5 to 2.4 um, which raises Rz by 4%. The reset networks now have 60.2 deg at ff_hot, and the step leaves 0.086% on C5 at ss_cold, against 0.077% before (`signoff sim` of step). 2.35 um devices gave 0.120% of the step at ss_cold in a scratch run, against 0.090% with 2.3 um, so the step's figure does not follow Rz smoothly there and 2.4 um was kept.
+
 With the bodies of the nulling element on vss, the body effect raised the diodes' gate voltage, so the PMOS sources left saturation at ff_hot and the DC gain fell to 64 to 67 dB (scratch runs of the schematic). Each side's four NMOS now sit in a p-well on xp.
 
 The level shifters' 0.25 uA first came on top of the fixed load, so the CM share of the extracted OTA fell to 57 nA at tt and 1 MHz. The latch detector then turned on (kick at 0.56 V) and the CM loop had 3 deg. The fixed load went from W = 8 to 5 um, which gives 137 nA and kick at 0.02 V (scratch operating-point runs of the reset network with the extracted OTA).
@@ -107,7 +124,7 @@ The loop figures above are from the extracted OTA and CMFB.
 
 ## Start-up
 
-The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic. At the crossing corner ss_rc_low (ss, 1.65 V, 0 C, resistors and capacitors low) the step leaves 0.088% on C5 at 1 MHz and 0.042% at 125 kHz (`signoff sim` of step in the crossings configuration).
+The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic. At the crossing corner ss_rc_low (ss, 1.65 V, 0 C, resistors and capacitors low) the step leaves 0.093% on C5 at 1 MHz and 0.043% at 125 kHz (`signoff sim` of step in the crossings configuration).
 
 
 ## Schematic and layout

@@ -40,4 +40,4 @@ The VRP switch is wider than its on-resistance rule asks. At 2 um it held its in
 
 ## Transmission gates at the crossing corners
 
-The step testbench at the four crossing corners decides whether the gates on the C5 summing plate are enough. With the extracted OTA and CMFB, the charge left on C5 at the end of ph2 is 0.040 to 0.088% at 1 MHz and 0.002 to 0.042% at 125 kHz, within the 0.1% limit at every corner in both modes (the crossings note gives the table and its runs). The plan's bootstrapped switches are not built.
+The step testbench at the four crossing corners decides whether the gates on the C5 summing plate are enough. With the extracted OTA and CMFB, the charge left on C5 at the end of ph2 is 0.043 to 0.093% at 1 MHz and 0.019 to 0.043% at 125 kHz, within the 0.1% limit at every corner in both modes (the crossings note gives the table and its runs). The plan's bootstrapped switches are not built.
