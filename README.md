@@ -26,15 +26,12 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 495a421, with an empty HOME, on this
+The figures below come from one run of `.ci/run` on a clean clone of commit 2b40c17, with an empty HOME, on this
 project's 8-core machine. Every configuration ended `SIGNOFF PASS` and the tests passed. The OTA and CMFB are
 simulated from their extracted layouts (capacitance only) in every converter bench, and the other cells from
-their schematics. Model figures come from the real-number model, whose parameters the model and agreement benches
-take from block runs of the transistors at the same corner and seed. The supply power row is the exception: it
-comes from the CI run of commit 4e7b0f7, the first in which the power bench counts the routed controller (the
-controller flow note gives the method). That run was green as well. The three phase margin rows come from
-`signoff sim` runs of the ota_ac bench and `signoff run signoff/integrator_drawn.toml` after the OTA's nulling
-devices went from 2.5 to 2.4 um (OTA note), and the other rows from before that change.
+their schematics, except in `signoff/integrator_drawn.toml`, which extracts intcap too. Model figures come from the
+real-number model, whose parameters the model and agreement benches take from block runs of the transistors at the
+same corner and seed.
 
 | Row | Limit | Result (worst of the run) |
 |---|---|---|
@@ -44,7 +41,7 @@ devices went from 2.5 to 2.4 um (OTA note), and the other rows from before that 
 | Code shift from 50 mV ripple at half the clock, ss_cold and ff_hot | at most 8 LSB13 | 2 LSB13 |
 | Residue bench, five inputs, second conversion (project row) | at most 16 LSB13 | 2 LSB13 |
 | First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 1 LSB13 |
-| Supply power at 1 MHz / 125 kHz, tt, with the routed controller | at most 25 / 5 uW | 23.6 / 3.45 uW (analog cells 19.3 / 2.51, controller 4.30 / 0.94) |
+| Supply power at 1 MHz / 125 kHz, tt, with the routed controller | at most 25 / 5 uW | 23.6 / 3.46 uW (analog cells 19.3 / 2.51, controller 4.32 / 0.95) |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.2 / 79.5 dB (ss_cold), extracted OTA |
 | OTA phase margin, worst of six networks, 1 MHz / 125 kHz bias | at least 60 deg | 65.4 / 68.8 deg (ff_hot, reset networks), extracted OTA and CMFB, intcap's schematic |
 | OTA phase margin in both halves of the reset cycle, 1 MHz / 125 kHz bias (project rows) | at least 60 deg | 60.2 / 62.5 deg (ff_hot, reset in ph1), extracted OTA, CMFB and intcap |
@@ -52,15 +49,15 @@ devices went from 2.5 to 2.4 um (OTA note), and the other rows from before that 
 | OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 8.08 to 8.17 |
 | Bias start after a 10 us ramp / from the operating point | at most 200 / 20 us | 20 / 14 us |
 | Bias settling after a clock change (project row) | at most 24 cycles | 18 cycles |
-| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.077% (ss_cold, 1 MHz) |
-| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.65 LSB13 (ff_hot) |
+| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.086% (ss_cold, 1 MHz) |
+| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.63 LSB13 (ff_hot) |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at every corner |
-| SNDR of the model over a slow full-scale sine, 1 MHz, every corner | at least 68 dB | 71.5 dB (ff_hot), model |
+| SNDR of the model over a slow full-scale sine, 1 MHz, every corner | at least 68 dB | 71.4 dB (ff_hot), model |
 | The same with three mismatch samples at tt | at least 68 dB | 73.0 dB, model |
-| The same, stretch | at least 74 dB | 71.5 dB, missed (listed), model |
+| The same, stretch | at least 74 dB | 71.4 dB, missed (listed), model |
 | Model code against transistor code at the four inputs, tt | at most 6 LSB13 | 2 LSB13 |
 | Controller testbench failures / unknown outputs after reset in Icarus | 0 / 0 | 0 / 0 |
-| Controller setup / hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.44 / 0.18 ns |
+| Controller setup / hold slack, slow and fast corners, 5% derate | at least 0 ns | 3.61 / 0.18 ns |
 | Controller routing violations | 0 | 0 |
 
 The drawn OTA, CMFB and intcap pass their own sign-off in DRC, LVS and extraction (`signoff/ota.toml`,
@@ -77,7 +74,9 @@ before its nulling element tracked the bias (within 2 LSB13), the crossings (one
 comparator (3-sigma band -3.95 to +3.82 mV against 3.35 mV, listed) and of the OTA offset left after the
 inversion (0.95 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
 (1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (1 LSB13 at tt, ss_cold and ff_hot), and the routed
-controller's CLKA pulses with the flow's delays (none shorter than half a period). Every row that is not met or
+controller's CLKA pulses with the flow's delays (none shorter than half a period). The input sweep, the model against
+the transistors at the residue bench's inputs and the first conversion after a mode change were run with the OTA's
+earlier 2.5 um nulling devices, and the crossings and the OTA offset with the present 2.4 um ones. Every row that is not met or
 not built yet stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the converter's figures for
 both modes as a user guide.
 
@@ -128,11 +127,11 @@ make test
 
 ## Run time
 
-The CI run above took 68 minutes on 8 cores, with nothing else running after its first few minutes, and 490
-minutes of CPU in all (user and system time from /usr/bin/time). The converter's sign-off took 62 of the 68
-minutes and its three planted faults another 5. The longest benches took 23 minutes (power, against its 90), 11 to
-12 (supply, against 50) and 9 (ota_ac, against 30). One conversion run (reset, the 32-cycle bias wait and one
-47-cycle conversion) took about 7 minutes of one core with eight runs side by side, and one at 125 kHz about 11. The whole sign-off makes about 75 conversion-lengths of transistor runs, far more
+The CI run above took 66 minutes on 8 cores, with nothing else running, and 443 minutes of CPU in all (user and
+system time from /usr/bin/time). The converter's sign-off took 55 of the 66 minutes and its three planted faults
+another 5. The longest runs of a bench took 24 minutes (power, against its 90), 11 (ota_ac, against 30) and 10
+(convert_slow, against 40, and supply, against 50). One conversion run (reset, the 32-cycle bias wait and one
+47-cycle conversion) took about 5 minutes of one core with eight runs side by side, and one at 125 kHz about 10. The whole sign-off makes about 75 conversion-lengths of transistor runs, far more
 than the 45 minutes and 180 core-minutes that CI aims at, so that item stays listed. The conversion testbench note
 gives the profile and the settings tried.
 

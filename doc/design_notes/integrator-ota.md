@@ -56,6 +56,8 @@ The worst margin of each network over the three corners, from the same runs (eve
 
 The reset networks have the least differential margin, at ff_hot with the 1 MHz bias, where the OTA runs in unity feedback and crosses over at 9.3 MHz. With intcap's schematic the two halves of the reset cycle give the same loop, because the schematic has no wiring between C5's plates and the summing node or the output. The hold network's CM loop at ff_hot and 1 MHz has the least CM margin. The testbench took about 12 minutes a corner in these runs, with the machine loaded, before the decks kept only the vectors that they use, which saves a fifth of the time.
 
+The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance, and the voltage ratio alone reads the margin high.
+
 ## Reset networks with the drawn intcap
 
 In reset the OTA runs in unity feedback, so every capacitance from the joined output and summing node to a quiet net loads it, and intcap's wiring is such a load. `signoff/integrator_drawn.toml` runs the ota_ac bench's two reset networks alone (`benches/ota_ac.py --reset`, decks `benches/ota_ac_reset_fast.sp` and `benches/ota_ac_reset_slow.sp`) with the OTA, CMFB and intcap extracted and the other cells from their schematics, and holds their gain and margins to the specification's limits as rows of its own. These figures are from `signoff run signoff/integrator_drawn.toml`:
@@ -69,8 +71,6 @@ In reset the OTA runs in unity feedback, so every capacitance from the joined ou
 | cm_pm_fast_deg / cm_pm_slow_deg | 62.5 / 69.2 | 63.4 / 72.4 | 59.6 / 65.8 | 45 min |
 
 The ph1 half has the least margin, because C5's plates then sit on VCM and the input, and the wiring between them and the summing node or the output loads the loop directly. With intcap extracted, the other networks, with C3 or C4 in the feedback path, have 71.9 deg or more in both modes at tt, ss_cold and ff_hot, and the CM loop 59.9 deg or more (`signoff sim` of the whole ota_ac bench at each corner, from a scratch copy of the configuration).
-
-The voltage injection alone is not accurate here. The sampling gates put the DAC's bottom plates behind tens of kOhm at ss_cold, so near the crossover the network's impedance is no larger than the OTA's output impedance, and the voltage ratio alone reads the margin high.
 
 ## Large steps at 125 kHz
 
@@ -135,9 +135,9 @@ The OTA is drawn by hand in `cells/ota.sch`, with the input pair, loads and outp
 
 | Figure | Value | Source |
 |---|---|---|
-| cell area | 4850 um2 | `signoff run signoff/ota.toml` |
+| cell area | 4838 um2 | `signoff run signoff/ota.toml` |
 | open-loop DC gain, outputs held at VCM by a behavioural loop, 250 nA bias | 83.0 dB tt, 82.2 dB ss_cold, 82.5 dB ff_hot | extracted layout, same run |
-| extracted wiring capacitance | 550 fF | extracted layout, same run |
+| extracted wiring capacitance | 549 fF | extracted layout, same run |
 
 The run is clean in Magic's rules and in the PDK's KLayout deck, and netgen matches the 44 extracted devices to the schematic. XMKN is drawn 5 um tall, and its gate contact reaches the cmc track over a short metal2 riser.
 
