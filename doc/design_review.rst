@@ -12,7 +12,7 @@ figures come from small scratch decks on the kit's models (schematic, ideal sour
 hand calculation elsewhere. Rows 17 to 24 are faults found later in the landed design, and rows 25 to 27 come from a
 second reading of the plan, each worked as a case. Row 28 is a change to the controller's clocking, row 29 a
 change to the OTA's compensation and row 30 the controller's clock gates, each worked through by a reviewer who had
-no part in it. Row 31 is a fault found in the reset networks once the drawn intcap was extracted.
+no part in it. Rows 31 and 32 are faults found in the reset networks once the drawn intcap was extracted.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +294,8 @@ no part in it. Row 31 is a fault found in the reset networks once the drawn intc
      - minor
      - Empty channel tracks beside intcap's outputs and summing nodes, C5's bottom-plate bus moved out, 2.4 um nulling devices.
      - Rows reset_pm_fast, reset_pm_slow, settle_error_pct.
+   * - 32
+     - With intcap extracted, reset margin was 53.2 deg at the ss_rc_low crossing, 1 MHz: SR had 54 kOhm at VCM.
+     - minor
+     - SR in low-threshold devices, 4.1 kOhm at ss_cold.
+     - Rows reset_pm_fast, reset_pm_slow of both drawn-integrator configurations.

@@ -3,4 +3,5 @@
 .PHONY: crossings
 crossings: all
 	signoff run signoff/crossings/crossings.toml -j 2 --out build/signoff/crossings
-	@echo "crossings: table in build/signoff/crossings/spec/table.md"
+	signoff run signoff/crossings/crossings_drawn.toml -j 2 --out build/signoff/crossings_drawn
+	@echo "crossings: tables in build/signoff/crossings/spec/table.md and build/signoff/crossings_drawn/spec/table.md"

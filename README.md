@@ -70,13 +70,15 @@ halving decision uncounted (the controller's testbench). The extracted intcap me
 converter it still misses the integrator's residue row at tt and ff_hot (intcap note), so the converter keeps
 intcap's schematic for now (listed). Runs outside CI, each recorded in a design note: the input sweep in steps of
 0.1 VR and of 0.01 VR near both ends at tt (every error within 3 LSB13), and at ss_cold and ff_hot with the OTA
-before its nulling element tracked the bias (within 2 LSB13), the crossings (one row missed, listed), 30 mismatch seeds of the
+before its nulling element tracked the bias (within 2 LSB13), the crossings (one row missed, listed; with the OTA, CMFB and
+intcap extracted the OTA's reset networks have 60.2 deg or more there), 30 mismatch seeds of the
 comparator (3-sigma band -3.95 to +3.82 mV against 3.35 mV, listed) and of the OTA offset left after the
-inversion (0.95 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
+inversion (1.02 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
 (1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (1 LSB13 at tt, ss_cold and ff_hot), and the routed
 controller's CLKA pulses with the flow's delays (none shorter than half a period). The input sweep, the model against
 the transistors at the residue bench's inputs and the first conversion after a mode change were run with the OTA's
-earlier 2.5 um nulling devices, and the crossings and the OTA offset with the present 2.4 um ones. Every row that is not met or
+earlier 2.5 um nulling devices and SR in standard devices, and the crossings' integrator rows and the OTA offset with
+the present cells. Every row that is not met or
 not built yet stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the converter's figures for
 both modes as a user guide.
 
@@ -96,7 +98,8 @@ make convert
 ```
 
 `make schematic-check` matches each drawn schematic against the device list it replaced, with netgen, reading each
-retired list from the last commit that held it.
+retired list from the last commit that held it; it leaves out the comparator, the OTA and intcap, whose drawings have
+changed since.
 `make images` redraws the schematic and layout pictures in `doc/img`, which also needs `rsvg-convert` (Debian's
 librsvg2-bin). Four longer runs are make targets outside CI, whose results go in the design notes:
 `make sweep` converts the whole input range at tt (or at `SWEEP_CORNER`), `make crossings` runs the block benches at the crossings of
@@ -147,7 +150,7 @@ gives the profile and the settings tried.
 | `halis` | the Python error extractor, the code assembly and the SNDR measurement |
 | `tools` | the controller build, the writer of the ota_ac decks, the layout picture script and the datasheet's plots |
 | `flow` | the controller's OpenROAD flow: its script, configuration, constraints and timing script, and the gate-level CLKA test |
-| `signoff` | the converter's configuration, one analog configuration for each drawn cell, the integrator's reset networks with the drawn cells extracted, the locked limits and the list of open items; `signoff/crossings` holds the configuration of `make crossings`, which CI does not run |
+| `signoff` | the converter's configuration, one analog configuration for each drawn cell, the integrator's reset networks with the drawn cells extracted, the locked limits and the list of open items; `signoff/parts` holds the parts that they include, and `signoff/crossings` the two configurations of `make crossings`, which CI does not run |
 | `doc` | the design review, the design notes and their pictures (`make images`) |
 
 ## Tools and packages
