@@ -30,7 +30,7 @@ The ota_ac testbench first runs the scbm and clockgen cells for 40 us at 1 MHz a
 
 Each figure is the worst of six networks: integration (C5 on the summing node, C3 in feedback), hold (C3 alone, the DAC sampling), the two halves of the reset cycle (C3 shorted, which also covers the first cycle of the inversion, with C5 floating in ph2 and sampling the input in ph1), and the two halves of the C4 inversion (inv0, C4 from the output to VCM, and inv2, C4 from VCM to the opposite summing node). ref_en is low in reset, so C5 stays off the summing node in both halves. The margin is the angle between the loop gain at the crossover and -180 deg.
 
-These figures are from `signoff sim signoff/halis.toml ota_ac --corner` at tt, ss_cold and ff_hot, with the OTA and CMFB extracted and the intcap, SAR DAC and comparator from their schematics.
+These figures are from the ota_ac bench of the CI run of f180149 (`signoff/halis.toml`) at tt, ss_cold and ff_hot, with the OTA and CMFB extracted and the intcap, SAR DAC and comparator from their schematics, SR in low-threshold devices.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -38,19 +38,19 @@ These figures are from `signoff sim signoff/halis.toml ota_ac --corner` at tt, s
 | CMFB bias, 1 MHz / 125 kHz | 100 / 12.3 nA | 103 / 12.5 nA | 101 / 12.4 nA | |
 | gain_fast_db | 83.0 | 82.2 | 82.5 | 70 min |
 | gain_slow_db | 79.9 | 79.5 | 80.1 | 70 min |
-| pm_fast_deg | 70.1 | 69.3 | 65.4 | 60 min |
-| pm_slow_deg | 71.3 | 73.9 | 68.8 | 60 min |
+| pm_fast_deg | 70.5 | 76.7 | 65.2 | 60 min |
+| pm_slow_deg | 71.3 | 73.9 | 68.5 | 60 min |
 | cm_pm_fast_deg | 60.2 | 61.3 | 58.2 | 45 min |
-| cm_pm_slow_deg | 66.1 | 68.3 | 63.9 | 45 min |
+| cm_pm_slow_deg | 66.1 | 68.3 | 63.8 | 45 min |
 
 The worst margin of each network over the three corners, from the same runs (every worst case is at ff_hot):
 
 | Network | Differential, 1 MHz / 125 kHz | CM, 1 MHz / 125 kHz |
 |---|---|---|
 | integration | 88.8 / 87.7 deg | 66.2 / 72.0 deg |
-| hold | 72.5 / 70.7 deg | 58.2 / 63.9 deg |
-| reset, ph2 | 65.4 / 68.8 deg | 61.0 / 67.4 deg |
-| reset, ph1 | 65.4 / 68.8 deg | 61.0 / 67.4 deg |
+| hold | 72.5 / 70.7 deg | 58.2 / 63.8 deg |
+| reset, ph2 | 65.2 / 68.5 deg | 60.9 / 67.3 deg |
+| reset, ph1 | 65.2 / 68.5 deg | 60.9 / 67.3 deg |
 | inv0 | 81.2 / 79.6 deg | 60.9 / 66.9 deg |
 | inv2 | 88.8 / 87.7 deg | 66.2 / 72.0 deg |
 
