@@ -42,7 +42,7 @@ convert: setup all
 signoff: setup all flow
 	signoff run $(CONFIG)
 
-test: setup
+test: setup netlists extracted
 	python3 -m pytest -q tests
 
 clean:
