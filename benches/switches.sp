@@ -33,11 +33,6 @@ vit4 bt4 b 0
 xmt4n bt4 on a 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt4p bt4 off a vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* low-threshold transmission gate 4 um + 4 um, the PMOS at its minimum length of 0.35 um (SR)
-vil4 bl4 b 0
-xml4n bl4 on a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xml4p bl4 off a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * bootstrapped NMOS 1 um
 vib1 bb1 b 0
 xmb1 bb1 boot a 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,7 +46,6 @@ let rn1 = 1e-6/abs(i(vin1))
 let rp1 = 1e-6/abs(i(vip1))
 let rt1 = 1e-6/abs(i(vit1))
 let rt4 = 1e-6/abs(i(vit4))
-let rl4 = 1e-6/abs(i(vil4))
 let rb1 = 1e-6/abs(i(vib1))
 
 * print each switch at the levels that matter
@@ -95,16 +89,6 @@ let rt4_1150_kohm = rt4[85]
 print rt4_1150_kohm
 let rt4_1400_kohm = rt4[110]
 print rt4_1400_kohm
-let rl4_400_kohm = rl4[10]
-print rl4_400_kohm
-let rl4_650_kohm = rl4[35]
-print rl4_650_kohm
-let rl4_900_kohm = rl4[60]
-print rl4_900_kohm
-let rl4_1150_kohm = rl4[85]
-print rl4_1150_kohm
-let rl4_1400_kohm = rl4[110]
-print rl4_1400_kohm
 let rb1_400_kohm = rb1[10]
 print rb1_400_kohm
 let rb1_650_kohm = rb1[35]

@@ -593,7 +593,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -1500 0 3 0 {name=C3P4 W=4.925 L=4.925 mult=1 
 N -1740 0 -1530 0 {lab=sump}
 N -1470 0 -1300 0 {lab=outp}
 T {C3 200 fF as four 50 fF units for g = 1, bottom plate on the output} -1740 -390 0 0 0.18 0.18 {}
-C {intcap_tgatelvt.sym} -1500 300 0 0 {name=xsrp}
+C {intcap_tgate4.sym} -1500 300 0 0 {name=xsrp}
 N -1520 260 -1520 240 {lab=gsr}
 C {devices/lab_pin.sym} -1520 240 3 1 {name=l209 sig_type=std_logic lab=gsr}
 N -1520 340 -1520 360 {lab=gsr_b}
@@ -604,7 +604,7 @@ N -1480 340 -1480 360 {lab=vss}
 C {devices/lab_pin.sym} -1480 360 1 1 {name=l212 sig_type=std_logic lab=vss}
 N -1740 300 -1540 300 {lab=sump}
 N -1460 300 -1300 300 {lab=outp}
-T {SR, C3 short, low threshold: the reset loop sees it in series at VCM and 1.65 V} -1700 410 0 0 0.25 0.25 {}
+T {SR, C3 short, reset settles in one phase} -1700 410 0 0 0.25 0.25 {}
 N -1300 -300 -1300 460 {lab=outp}
 N -1740 680 -1740 1200 {lab=s4p}
 N -1380 600 -1380 1200 {lab=o4p}
@@ -782,7 +782,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 1 0 {name=C3N4 W=4.925 L=4.925 mult=1 M
 N 1740 0 1530 0 {lab=sumn}
 N 1470 0 1300 0 {lab=outn}
 T {C3 200 fF as four 50 fF units for g = 1, bottom plate on the output} 1740 -390 0 1 0.18 0.18 {}
-C {intcap_tgatelvt.sym} 1500 300 0 1 {name=xsrn}
+C {intcap_tgate4.sym} 1500 300 0 1 {name=xsrn}
 N 1520 260 1520 240 {lab=gsr}
 C {devices/lab_pin.sym} 1520 240 3 1 {name=l266 sig_type=std_logic lab=gsr}
 N 1520 340 1520 360 {lab=gsr_b}
@@ -793,7 +793,7 @@ N 1480 340 1480 360 {lab=vss}
 C {devices/lab_pin.sym} 1480 360 1 1 {name=l269 sig_type=std_logic lab=vss}
 N 1740 300 1540 300 {lab=sumn}
 N 1460 300 1300 300 {lab=outn}
-T {SR, C3 short, low threshold: the reset loop sees it in series at VCM and 1.65 V} 1700 410 0 1 0.25 0.25 {}
+T {SR, C3 short, reset settles in one phase} 1700 410 0 1 0.25 0.25 {}
 N 1300 -300 1300 460 {lab=outn}
 N 1740 680 1740 1200 {lab=s4n}
 N 1380 600 1380 1200 {lab=o4n}

@@ -295,7 +295,7 @@ no part in it. Rows 31 and 32 are faults found in the reset networks once the dr
      - Empty channel tracks beside intcap's outputs and summing nodes, C5's bottom-plate bus moved out, 2.4 um nulling devices.
      - Rows reset_pm_fast, reset_pm_slow, settle_error_pct.
    * - 32
-     - With intcap extracted, reset margin was 53.2 deg at the ss_rc_low crossing, 1 MHz: SR had 54 kOhm at VCM.
+     - Extracted intcap: reset margin 53.2 deg at ss_rc_low, 1 MHz; SR has 54 kOhm at VCM. Low-threshold SR met it, outside the device list.
      - minor
-     - SR in low-threshold devices, 4.1 kOhm at ss_cold.
-     - Rows reset_pm_fast, reset_pm_slow of both drawn-integrator configurations.
+     - SR stays standard; a test guards the device list.
+     - Listed crossings_drawn rows; test_device_kinds.

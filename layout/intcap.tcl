@@ -163,35 +163,11 @@ nor2 GS9A ph1_t ph2_t g9x
 nand2 GS10A inv2_t ph2d_t g10x
 foreach in {ph1 ph1d ph2 ph2d ref_en d} { buffer $in }
 
-# SR is drawn in the kit's low-threshold devices. At VCM and 1.65 V the standard pair has 54 kOhm at ss
-# and 0 C, which the reset loop sees in series with the summing node. The low-threshold PMOS needs
-# L = 0.35 um, so its slot is 0.2 um wider than the pitch.
-proc kind {row name} {
-    set lvt [expr {[string match MSR* $name] ? "_lvt" : ""}]
-    expr {$row eq "n" ? "nfet_01v8$lvt" : "pfet_01v8$lvt"}
-}
-proc length {row name} { expr {$row eq "p" && [string match MSR* $name] ? 0.35 : 0.15} }
-proc slot {row name} { expr {$::pitch + [length $row $name] - 0.15} }
-
 # Both rows are centred on x = 0. With 97 NMOS and 100 PMOS devices the PMOS gate contacts fall
-# halfway between the NMOS ones, or 0.2 um off halfway outside SR's two wider slots, so the gate stubs
-# of the two rows never meet. lefts gives each device's left edge.
+# halfway between the NMOS ones, so the gate stubs of the two rows never meet.
 set pitch 1.58
-proc lefts {row list} {
-    set total 0
-    foreach dev $list { set total [expr {$total + [slot $row [lindex $dev 0]]}] }
-    set x [expr {-$total / 2.0}]
-    set xs {}
-    foreach dev $list {
-        lappend xs $x
-        set x [expr {$x + [slot $row [lindex $dev 0]]}]
-    }
-    return $xs
-}
-set xsN [lefts n $nlist]
-set xsP [lefts p $plist]
-set xN0 [lindex $xsN 0]
-set xP0 [lindex $xsP 0]
+set xN0 [expr {-[llength $nlist] * $pitch / 2.0}]
+set xP0 [expr {-[llength $plist] * $pitch / 2.0}]
 
 # Pins: n and p for source and drain tracks, g for gate tracks
 set pins {}
@@ -205,14 +181,16 @@ proc jumper {x y sx} {
     via1 $sx $y v v
     hwire m2 $y $sx $nx 0.26
 }
-foreach row {n p} list [list $nlist $plist] xs [list $xsN $xsP] rail {vss vdd} {
-    foreach dev $list x $xs {
+foreach row {n p} list [list $nlist $plist] x0 [list $xN0 $xP0] rail {vss vdd} {
+    set k 0
+    foreach dev $list {
         lassign $dev name w left gate right
-        set dl [expr {[length $row $name] - 0.15}]
-        foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01 + $dl}]] {
+        set x [expr {$x0 + $k * $pitch}]
+        foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01}]] {
             if {$net ne $rail && ![jumped $name $net]} { pin $row $net $sx }
         }
-        pin g $gate [expr {$x + 0.79 + $dl / 2.0}]
+        pin g $gate [expr {$x + 0.79}]
+        incr k
     }
 }
 
@@ -388,10 +366,11 @@ proc contacts {name} { expr {[string match MSR* $name] ? "viasrc +20 viadrn +20"
 
 # NMOS row
 set k 0
-foreach dev $nlist x $xsN {
+foreach dev $nlist {
     lassign $dev name w left gate right
+    set x [expr {$xN0 + $k * $pitch}]
     set last [expr {$k == [llength $nlist] - 1}]
-    device $name [kind n $name] $x $yN "w $w l 0.15 nf 1 guard 1 botc 0 viagl 100 grc $last viagr [expr {100 * $last}] [contacts $name]"
+    device $name nfet_01v8 $x $yN "w $w l 0.15 nf 1 guard 1 botc 0 viagl 100 grc $last viagr [expr {100 * $last}] [contacts $name]"
     foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01}]] {
         if {$net eq "vss"} {
             rect m1 [expr {$sx - 0.115}] [expr {$yN - 0.115}] [expr {$sx + 0.115}] [expr {$yN + 0.6}]
@@ -414,14 +393,13 @@ rect m1 [expr {$xN0 - 0.3}] [expr {$yN - 1.2}] [expr {-$xN0 + 0.3}] [expr {$yN +
 
 # PMOS row; the shorter devices reach the vdd rail through a fill over their top guard side
 set k 0
-foreach dev $plist x $xsP {
+foreach dev $plist {
     lassign $dev name w left gate right
-    set l [length p $name]
-    set dl [expr {$l - 0.15}]
+    set x [expr {$xP0 + $k * $pitch}]
     set last [expr {$k == [llength $plist] - 1}]
-    device $name [kind p $name] $x $yP "w $w l $l nf 1 guard 1 topc 0 viagl 100 grc $last viagr [expr {100 * $last}] [contacts $name]"
-    if {$w < 4} { rect m1 $x [expr {$yP + $w + 1.195}] [expr {$x + [slot p $name]}] [expr {$yP + 5.3}] }
-    foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01 + $dl}]] {
+    device $name pfet_01v8 $x $yP "w $w l 0.15 nf 1 guard 1 topc 0 viagl 100 grc $last viagr [expr {100 * $last}] [contacts $name]"
+    if {$w < 4} { rect m1 $x [expr {$yP + $w + 1.195}] [expr {$x + $pitch}] [expr {$yP + 5.3}] }
+    foreach net [list $left $right] sx [list [expr {$x + 0.57}] [expr {$x + 1.01}]] {
         if {$net eq "vdd"} {
             rect m1 [expr {$sx - 0.115}] [expr {$yP + $w + 0.7}] [expr {$sx + 0.115}] [expr {$yP + $w + 1.31}]
         } elseif {[jumped $name $net]} {
@@ -433,7 +411,7 @@ foreach dev $plist x $xsP {
             via2 $sx $yt v
         }
     }
-    set gx [expr {$x + 0.79 + $dl / 2.0}]
+    set gx [expr {$x + 0.79}]
     set yt [yof g $gate]
     rect m1 [expr {$gx - 0.145}] [expr {$yt - 0.18}] [expr {$gx + 0.145}] [expr {$yP + 0.63}]
     via1 $gx $yt v h

@@ -2,7 +2,7 @@
 DRAWN := ota cmfb intcap comparator scbm clockgen sardac
 
 # Drawings changed since their list was retired, which the check therefore leaves out
-CHANGED_SINCE_LIST := comparator ota intcap
+CHANGED_SINCE_LIST := comparator ota
 
 # Cells without a layout, whose drawings keep their wire loads
 WIRE_LOADS := scbm clockgen sardac

@@ -26,12 +26,12 @@ clock, so speed and power follow the clock: 1 MHz, or 125 kHz when the MODE pin 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f180149, with an empty HOME, on this
-project's 8-core machine. Every configuration ended `SIGNOFF PASS` and the tests passed. The OTA and CMFB are
-simulated from their extracted layouts (capacitance only) in every converter bench, and the other cells from
-their schematics, except in `signoff/integrator_drawn.toml`, which extracts intcap too. Model figures come from the
-real-number model, whose parameters the model and agreement benches take from block runs of the transistors at the
-same corner and seed.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2b40c17, with an empty HOME, on this
+project's 8-core machine; the cells, layouts and benches are unchanged since. Every configuration ended
+`SIGNOFF PASS` and the tests passed. The OTA and CMFB are simulated from their extracted layouts (capacitance only)
+in every converter bench, and the other cells from their schematics, except in `signoff/integrator_drawn.toml`,
+which extracts intcap too. Model figures come from the real-number model, whose parameters the model and agreement
+benches take from block runs of the transistors at the same corner and seed.
 
 | Row | Limit | Result (worst of the run) |
 |---|---|---|
@@ -41,16 +41,16 @@ same corner and seed.
 | Code shift from 50 mV ripple at half the clock, ss_cold and ff_hot | at most 8 LSB13 | 2 LSB13 |
 | Residue bench, five inputs, second conversion (project row) | at most 16 LSB13 | 2 LSB13 |
 | First code after a 10 us supply ramp, ss_cold (project row) | at most 16 LSB13 | 1 LSB13 |
-| Supply power at 1 MHz / 125 kHz, tt, with the routed controller | at most 25 / 5 uW | 23.6 / 3.45 uW (analog cells 19.3 / 2.51, controller 4.30 / 0.94) |
+| Supply power at 1 MHz / 125 kHz, tt, with the routed controller | at most 25 / 5 uW | 23.6 / 3.46 uW (analog cells 19.3 / 2.51, controller 4.32 / 0.95) |
 | OTA DC gain, 1 MHz / 125 kHz bias | at least 70 dB | 82.2 / 79.5 dB (ss_cold), extracted OTA |
-| OTA phase margin, worst of six networks, 1 MHz / 125 kHz bias | at least 60 deg | 65.2 / 68.5 deg (ff_hot, reset networks), extracted OTA and CMFB, intcap's schematic |
-| OTA phase margin in both halves of the reset cycle, 1 MHz / 125 kHz bias (project rows) | at least 60 deg | 60.1 / 62.2 deg (ff_hot, reset in ph1), extracted OTA, CMFB and intcap |
-| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 58.2 / 63.8 deg (ff_hot, hold network), extracted OTA and CMFB |
+| OTA phase margin, worst of six networks, 1 MHz / 125 kHz bias | at least 60 deg | 65.4 / 68.8 deg (ff_hot, reset networks), extracted OTA and CMFB, intcap's schematic |
+| OTA phase margin in both halves of the reset cycle, 1 MHz / 125 kHz bias (project rows) | at least 60 deg | 60.2 / 62.5 deg (ff_hot, reset in ph1), extracted OTA, CMFB and intcap |
+| CMFB loop phase margin, 1 MHz / 125 kHz bias | at least 45 deg | 58.2 / 63.9 deg (ff_hot, hold network), extracted OTA and CMFB |
 | OTA tail current, 1 MHz over 125 kHz | 6.5 to 9.5 | 8.08 to 8.17 |
 | Bias start after a 10 us ramp / from the operating point | at most 200 / 20 us | 20 / 14 us |
 | Bias settling after a clock change (project row) | at most 24 cycles | 18 cycles |
-| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.085% (ss_cold, 1 MHz) |
-| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.64 LSB13 (ff_hot) |
+| Charge left on C5 after a 0.9 V step, both modes (project row) | at most 0.1% | 0.086% (ss_cold, 1 MHz) |
+| Integrator residue against its charge equations (project row) | at most 4 LSB13 | 1.63 LSB13 (ff_hot) |
 | Comparator wrong decisions, glitches of d, 0.5 mV decisions that follow the step (project rows) | 0 | 0 at every corner |
 | SNDR of the model over a slow full-scale sine, 1 MHz, every corner | at least 68 dB | 71.4 dB (ff_hot), model |
 | The same with three mismatch samples at tt | at least 68 dB | 73.0 dB, model |
@@ -70,15 +70,15 @@ halving decision uncounted (the controller's testbench). The extracted intcap me
 converter it still misses the integrator's residue row at tt and ff_hot (intcap note), so the converter keeps
 intcap's schematic for now (listed). Runs outside CI, each recorded in a design note: the input sweep in steps of
 0.1 VR and of 0.01 VR near both ends at tt (every error within 3 LSB13), and at ss_cold and ff_hot with the OTA
-before its nulling element tracked the bias (within 2 LSB13), the crossings (one row missed, listed; with the OTA, CMFB and
-intcap extracted the OTA's reset networks have 60.2 deg or more there), 30 mismatch seeds of the
+before its nulling element tracked the bias (within 2 LSB13), the crossings (one row missed, listed; with the OTA, CMFB
+and intcap extracted the OTA's reset networks have 53.2 deg at ss_rc_low and 59.4 deg at ff_hot_low with the 1 MHz
+bias, and 59.8 deg at ss_rc_low with the 125 kHz bias, against 60, listed), 30 mismatch seeds of the
 comparator (3-sigma band -3.95 to +3.82 mV against 3.35 mV, listed) and of the OTA offset left after the
-inversion (1.02 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
+inversion (0.95 LSB13 at 3 sigma, within 2), the model against the transistors at the residue bench's five inputs
 (1 to 2 LSB13), the first conversion after a change from 125 kHz to 1 MHz (1 LSB13 at tt, ss_cold and ff_hot), and the routed
 controller's CLKA pulses with the flow's delays (none shorter than half a period). The input sweep, the model against
 the transistors at the residue bench's inputs and the first conversion after a mode change were run with the OTA's
-earlier 2.5 um nulling devices and SR in standard devices, and the crossings' integrator rows and the OTA offset with
-the present cells. Every row that is not met or
+earlier 2.5 um nulling devices, and the crossings and the OTA offset with the present 2.4 um ones. Every row that is not met or
 not built yet stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the converter's figures for
 both modes as a user guide.
 
@@ -98,8 +98,8 @@ make convert
 ```
 
 `make schematic-check` matches each drawn schematic against the device list it replaced, with netgen, reading each
-retired list from the last commit that held it; it leaves out the comparator, the OTA and intcap, whose drawings have
-changed since.
+retired list from the last commit that held it; it leaves out the comparator and the OTA, whose drawings have changed
+since.
 `make images` redraws the schematic and layout pictures in `doc/img`, which also needs `rsvg-convert` (Debian's
 librsvg2-bin). Four longer runs are make targets outside CI, whose results go in the design notes:
 `make sweep` converts the whole input range at tt (or at `SWEEP_CORNER`), `make crossings` runs the block benches at the crossings of
@@ -125,20 +125,22 @@ Run the tests:
 make test
 ```
 
+`make test` first builds the cells' schematic netlists and, with Magic, the device netlists of the drawn layouts
+(`make netlists extracted`); one of the tests checks that every analog cell, drawn or extracted, holds only the
+specification's devices (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po).
+
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source, runs
 `signoff run` on every configuration in `signoff/`, runs the tests and prints `signoff/pending`.
 
 ## Run time
 
-The CI run above took 87 minutes on 8 cores, with nothing else running, and 585 minutes of CPU in all (user and
-system time from /usr/bin/time). The converter's sign-off took 72 of the 87 minutes and its three planted faults
-another 6. The longest runs of a bench took 28 minutes (power, against its 90), 15 (ota_ac, against 30) and 13
-(supply, against 50). One conversion run (reset, the 32-cycle bias wait and one 47-cycle conversion) took 5 to 7
-minutes of one core with eight runs side by side, and one at 125 kHz 8 to 11. The CI run of 2b40c17 took 66
-minutes and 443 CPU-minutes; run side by side on one machine, the same tt conversion took 375 s of CPU with SR in
-low-threshold devices against 363 s before, so most of the difference is the machine's. The whole sign-off makes
-about 75 conversion-lengths of transistor runs, far more than the 45 minutes and 180 core-minutes that CI aims at,
-so that item stays listed. The conversion testbench note gives the profile and the settings tried.
+The CI run above took 66 minutes on 8 cores, with nothing else running, and 443 minutes of CPU in all (user and
+system time from /usr/bin/time). The converter's sign-off took 55 of the 66 minutes and its three planted faults
+another 5. The longest runs of a bench took 24 minutes (power, against its 90), 11 (ota_ac, against 30) and 10
+(convert_slow, against 40, and supply, against 50). One conversion run (reset, the 32-cycle bias wait and one
+47-cycle conversion) took about 5 minutes of one core with eight runs side by side, and one at 125 kHz about 10. The whole sign-off makes about 75 conversion-lengths of transistor runs, far more
+than the 45 minutes and 180 core-minutes that CI aims at, so that item stays listed. The conversion testbench note
+gives the profile and the settings tried.
 
 ## Layout of the repository
 

@@ -92,12 +92,12 @@ code at ss_cold was within 1 LSB13 of its ideal value.
 
 Minimum, typical and maximum over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.95 V, 70 C, low), at VR = 0.5 V. Unless stated, the figures come from the
-converter's sign-off run of commit f180149, a run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from the model bench of the same run, whose parameters come from block runs of those cells at each corner. The rows for the reset networks come from `signoff/integrator_drawn.toml` in the same CI run, with intcap extracted as well.
+converter's sign-off run of commit 2b40c17, a run of CI on a clean clone, which simulated the OTA and the CMFB from their extracted layouts and the other cells from their schematics. The model's figures come from the model bench of the same run, whose parameters come from block runs of those cells at each corner. The rows for the reset networks come from `signoff/integrator_drawn.toml` in the same CI run, with intcap extracted as well.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Static error | 1 MHz, -0.7, -0.2, +0.3, +0.8 VR | 0 | | 3 | LSB13 | schematic, OTA and CMFB extracted |
-| Static error | 1 MHz, three mismatch samples at tt | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
+| Static error | 1 MHz, three mismatch samples at tt | 0 | | 3 | LSB13 | schematic, OTA and CMFB extracted |
 | Static error | 125 kHz, same inputs | 0 | | 3 | LSB13 | schematic, OTA and CMFB extracted |
 | Static error | +0.95 VR, tt | | 2 | | LSB13 | schematic, OTA and CMFB extracted |
 | Code shift from supply ripple | 50 mV square at CLK/2, 2 ns edges, ss_cold and ff_hot | 0 | | 2 | LSB13 | schematic, OTA and CMFB extracted |
@@ -105,37 +105,37 @@ converter's sign-off run of commit f180149, a run of CI on a clean clone, which 
 | SNDR | slow full-scale sine, 125 kHz | 71.5 | 73.6 | 74.5 | dB | model |
 | OTA DC gain | 1 MHz bias | 82.2 | 83.0 | 83.0 | dB | extracted |
 | OTA DC gain | 125 kHz bias | 79.5 | 79.9 | 80.1 | dB | extracted |
-| OTA phase margin, worst network | 1 MHz bias | 65.2 | 70.5 | 76.7 | deg | OTA and CMFB extracted |
-| OTA phase margin, worst network | 125 kHz bias | 68.5 | 71.3 | 73.9 | deg | OTA and CMFB extracted |
-| OTA phase margin in reset | 1 MHz bias | 60.1 | 65.2 | 70.3 | deg | OTA, CMFB and intcap extracted |
-| OTA phase margin in reset | 125 kHz bias | 62.2 | 66.9 | 71.8 | deg | OTA, CMFB and intcap extracted |
+| OTA phase margin, worst network | 1 MHz bias | 65.4 | 70.1 | 70.1 | deg | OTA and CMFB extracted |
+| OTA phase margin, worst network | 125 kHz bias | 68.8 | 71.3 | 73.9 | deg | OTA and CMFB extracted |
+| OTA phase margin in reset | 1 MHz bias | 60.2 | 64.7 | 64.7 | deg | OTA, CMFB and intcap extracted |
+| OTA phase margin in reset | 125 kHz bias | 62.5 | 67.1 | 68.4 | deg | OTA, CMFB and intcap extracted |
 | Common-mode loop phase margin | 1 MHz bias | 58.2 | 60.2 | 61.3 | deg | OTA and CMFB extracted |
-| Common-mode loop phase margin | 125 kHz bias | 63.8 | 66.1 | 68.3 | deg | OTA and CMFB extracted |
+| Common-mode loop phase margin | 125 kHz bias | 63.9 | 66.1 | 68.3 | deg | OTA and CMFB extracted |
 | OTA tail current, 1 MHz over 125 kHz | | 8.08 | 8.14 | 8.17 | | schematic, OTA and CMFB extracted |
 | Bias start from a 10 us supply ramp | | 17 | 18 | 20 | us | schematic, OTA and CMFB extracted |
 | Bias settling to 1% after a clock change | | 17 | 18 | 18 | cycles | schematic, OTA and CMFB extracted |
-| Integrator settling after a 0.9 V step | both modes | 0.017 | | 0.085 | % | schematic, OTA and CMFB extracted |
+| Integrator settling after a 0.9 V step | both modes | 0.006 | | 0.086 | % | schematic, OTA and CMFB extracted |
 | Comparator offset, 3 sigma | 30 mismatch samples at tt | -3.95 | | +3.82 | mV | schematic, `make comparator-offset` |
-| OTA offset left after the inversion, 3 sigma | 30 mismatch samples at tt | -1.14 | | +0.90 | LSB13 | schematic, `make ota-offset` |
+| OTA offset left after the inversion, 3 sigma | 30 mismatch samples at tt | -1.07 | | +0.84 | LSB13 | schematic, `make ota-offset` |
 
 ## Power
 
 Supply power while converting continuously at tt, and the average current drawn from each reference and input
-source over the same conversions (positive out of the source), from the power bench of the CI run of f180149.
+source over the same conversions (positive out of the source), from the power bench of the CI run of 2b40c17.
 The VDD power is the converter's whole draw: the analog cells (schematic, OTA and CMFB extracted) and the routed
-controller. VRP delivers 53.7 nA at 1.15 V and VRN takes back 50.5 nA at 0.65 V, so the reference supplies about
+controller. VRP delivers 53.8 nA at 1.15 V and VRN takes back 50.5 nA at 0.65 V, so the reference supplies about
 29 nW at 1 MHz.
 
 | Quantity | 1 MHz | 125 kHz | Unit |
 |---|---|---|---|
-| VDD power | 23.6 | 3.45 | uW |
+| VDD power | 23.6 | 3.46 | uW |
 | of it, analog cells | 19.3 | 2.51 | uW |
-| of it, controller | 4.30 | 0.94 | uW |
-| VRP current | 53.7 | 6.55 | nA |
+| of it, controller | 4.32 | 0.95 | uW |
+| VRP current | 53.8 | 6.56 | nA |
 | VRN current | -50.5 | -6.24 | nA |
-| VCM current | 3.08 | 0.22 | nA |
-| VINP current at +0.3 VR | -1.21 | -0.20 | nA |
-| VINN current at +0.3 VR | -1.39 | -0.14 | nA |
+| VCM current | 3.07 | 0.23 | nA |
+| VINP current at +0.3 VR | -1.16 | -0.20 | nA |
+| VINN current at +0.3 VR | -1.47 | -0.14 | nA |
 
 The controller's figure is an estimate. The power bench replays the controller's inputs from its own converter run
 into the routed netlist, and OpenSTA takes every net's activity from that run, with the tt Liberty and the routed
@@ -147,7 +147,7 @@ synchronisers run at the slow rate, so it draws 4 to 5 times less at 125 kHz tha
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figures here are
 estimates from `.noise`, which the model then draws as seeded Gaussian sequences. The OTA's estimate takes the
 white density of its open loop with 1 pF on each output over the noise bandwidth of the integration network, from
-the model bench's block runs at tt in the CI run of f180149. In model runs of the model note's tt case, whose OTA estimate of 150 uV is above
+the model bench's block runs at tt in the CI run of 2b40c17. In model runs of the model note's tt case, whose OTA estimate of 150 uV is above
 this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 uV rms at the input, against
 35 uV rms of quantization noise.
 
@@ -173,7 +173,7 @@ this one, kT/C alone leaves about 50 uV rms and the OTA noise alone about 29 uV 
 `make datasheet-plots` draws these curves with `tools/datasheet_plots.py` from a sign-off run of
 `signoff/halis.toml` (its `values.csv` and the model bench's records at tt), a code-density run of the model with
 that run's tt block parameters, and `make tail-sweep`. The curves below come from the CI run of 2b40c17 (its values and
-its model bench at tt), before SR took low-threshold devices, a code-density run of the model with its tt block parameters, and, for the tail current, from
+its model bench at tt), a code-density run of the model with its tt block parameters, and, for the tail current, from
 an earlier `make tail-sweep` with the 2.5 um nulling devices, which do not carry the tail current.
 
 ![Static error against input](img/datasheet_static_error.png)

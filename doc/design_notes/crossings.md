@@ -53,46 +53,47 @@ low and highest with them high, and the ratio between the modes stays within 8.0
 ## Integrator rows with the current OTA
 
 These figures are from `signoff sim signoff/crossings/crossings.toml` of the step and ota_ac benches at each corner,
-with the extracted OTA and CMFB and the other cells, intcap among them, from their schematics. The OTA has its
-bias-tracking nulling element with 2.4 um devices and the smaller fixed load (OTA note), SR has low-threshold devices
-(switch sizing note), and the ota_ac bench has both halves of the reset cycle. The earlier OTA left 1.10% on C5 at
-ss_rc_low and 125 kHz, where its latch detector drove the output common mode into a limit cycle after the large step.
+with the extracted OTA and CMFB and the other cells from their schematics. The OTA has its bias-tracking nulling
+element with 2.4 um devices and the smaller fixed load (OTA note), and the ota_ac bench has both halves of the reset
+cycle. The earlier OTA left 1.10% on C5 at ss_rc_low and 125 kHz, where its latch detector drove the output common
+mode into a limit cycle after the large step.
 
 | Figure | ff_hot_low | ss_hot | ss_rc_low | ff_rc_high | Limit |
 |---|---|---|---|---|---|
-| step.settle_error_pct, 1 MHz | 0.058 | 0.044 | 0.095 | 0.042 | 0.1% max |
-| step.settle_error_pct, 125 kHz | 0.023 | 0.019 | 0.043 | 0.019 | 0.1% max |
+| step.settle_error_pct, 1 MHz | 0.062 | 0.045 | 0.093 | 0.043 | 0.1% max |
+| step.settle_error_pct, 125 kHz | 0.025 | 0.020 | 0.043 | 0.019 | 0.1% max |
 | ota_ac.gain_fast_db / gain_slow_db | 81.1 / 78.9 | 81.5 / 79.5 | 81.9 / 79.2 | 82.6 / 80.2 | 70 dB min |
-| ota_ac.pm_fast_deg / pm_slow_deg | 65.2 / 69.0 | 72.6 / 68.5 | 67.1 / 68.3 | 72.0 / 70.0 | 60 deg min |
+| ota_ac.pm_fast_deg / pm_slow_deg | 64.6 / 69.2 | 69.6 / 68.5 | 60.4 / 66.0 | 72.0 / 70.0 | 60 deg min |
 | ota_ac.cm_pm_fast_deg / cm_pm_slow_deg | 58.0 / 63.3 | 61.0 / 66.7 | 57.0 / 57.4 | 62.9 / 68.5 | 45 deg min |
 
-With intcap's schematic and the 1 MHz bias the reset networks have the least differential margin at ff_hot_low and
-ss_rc_low, and the hold network at ss_hot and ff_rc_high. With SR in standard devices the reset network at ss_rc_low and
-1 MHz, which crossed over at 6.5 MHz with the lowest bias current (200 nA) and the low MIM capacitance, had 60.4 deg;
-SR's resistance in series with the summing node was most of what it lost there (OTA note). The step's 0.095% at
-ss_rc_low is now the least margin of the table, against 0.093% with SR in standard devices. Narrower nulling devices
-(W = 2 um, Rz 25% higher) once gave the reset network 66.4 deg there, but left 0.110% of the step at ss_cold and
+The reset network at ss_rc_low and 1 MHz, which crosses over at 6 MHz with the lowest bias current (200 nA) and the
+low MIM capacitance, had 59.1 deg with the 2.5 um nulling devices, whose Rz was below the best value for it. The
+2.4 um devices give it 60.4 deg, and the step's 0.093% at the same corner is the least margin of the table.
+Narrower devices still (W = 2 um, Rz 25% higher) gave 66.4 deg there, but left 0.110% of the step at ss_cold and
 0.123% at ss_rc_low (scratch copies of the ota_ac and step decks with the extracted OTA so edited).
 
 ## Reset networks with the drawn cells
 
-These figures are from `signoff run signoff/crossings/crossings_drawn.toml -j 2 --out build/signoff/crossings_drawn` (the second command of `make crossings`),
-with the OTA, CMFB and intcap from their extracted layouts (capacitance only) and SR in low-threshold devices. The
-bias currents are the scbm's at each corner, from the bench's own transient.
+These figures are from `signoff run signoff/crossings/crossings_drawn.toml -j 4 --out build/signoff/crossings_drawn`
+(the second command of `make crossings`, with four jobs), with the OTA, CMFB and intcap from their extracted layouts
+(capacitance only) and SR a standard 4 + 4 um transmission gate. The bias currents are the scbm's at each corner, from
+the bench's own transient.
 
 | Figure | ff_hot_low | ss_hot | ss_rc_low | ff_rc_high | Limit |
 |---|---|---|---|---|---|
 | ota_ac_reset.gain_fast_db / gain_slow_db | 81.1 / 78.9 | 81.5 / 79.5 | 81.9 / 79.2 | 82.6 / 80.2 | 70 dB min |
-| ota_ac_reset.pm_fast_deg, reset in ph1 | 60.2 | 66.5 | 61.1 | 69.2 | 60 deg min |
-| ota_ac_reset.pm_slow_deg, reset in ph1 | 62.9 | 67.8 | 62.7 | 70.6 | 60 deg min |
-| crossover at 1 MHz, reset in ph1 | 8.07 MHz | 7.82 MHz | 7.55 MHz | 8.67 MHz | |
-| ota_ac_reset.cm_pm_fast_deg / cm_pm_slow_deg | 59.9 / 65.8 | 63.8 / 70.5 | 57.9 / 59.9 | 65.7 / 71.8 | 45 deg min |
+| ota_ac_reset.pm_fast_deg, reset in ph1 | 59.4, missed | 63.0 | 53.2, missed | 69.3 | 60 deg min |
+| ota_ac_reset.pm_slow_deg, reset in ph1 | 63.1 | 67.4 | 59.8, missed | 70.8 | 60 deg min |
+| crossover at 1 MHz, reset in ph1 | 8.01 MHz | 7.43 MHz | 5.51 MHz | 8.70 MHz | |
+| ota_ac_reset.cm_pm_fast_deg / cm_pm_slow_deg | 60.0 / 65.9 | 63.9 / 70.6 | 58.0 / 60.0 | 65.7 / 71.9 | 45 deg min |
 | OTA bias, 1 MHz / 125 kHz | 246 / 30.3 nA | 319 / 39.2 nA | 200 / 24.4 nA | 323 / 39.7 nA | |
 
-The ph1 half of the reset cycle has the least margin at every corner; the ph2 half is 0.1 to 0.2 deg above it. With
-SR in standard devices the same run gave 53.2 deg at ss_rc_low and 59.4 deg at ff_hot_low with the 1 MHz bias, and
-59.8 deg at ss_rc_low with the 125 kHz bias (OTA note). ff_hot_low keeps 0.2 deg over the limit, where SR is strong
-and the output's load sets the margin.
+The ph1 half of the reset cycle has the least margin at every corner; the ph2 half is about 0.2 deg above it. The
+reset networks miss 60 deg at ss_rc_low in both modes (53.2 deg with the 1 MHz bias, 59.8 deg with the 125 kHz bias)
+and at ff_hot_low with the 1 MHz bias (59.4 deg); both rows are listed. At ss_rc_low SR has about 54 kOhm at VCM, with
+both devices near threshold, and in reset it sits in series between the output and the summing node, whose gate and
+wiring capacitance turn it into a lag near the 5.5 MHz crossover (OTA note). At ff_hot_low SR is strong, and the
+output's load sets the margin, as at ff_hot.
 
 ## Misses
 

@@ -45,16 +45,15 @@ The cell is drawn by hand in `cells/intcap.sch`. The control buffers and the gat
 | intcap_buffer | two inverters, NMOS 0.5 um, PMOS 1 um | 13 control inputs |
 | intcap_nand2, intcap_nand3, intcap_nor2 | switch gate logic | 9, 2 and 4 gates |
 | intcap_inv | switch driver, NMOS 1 um, PMOS 2 um | 13 drivers |
-| intcap_tgate4, intcap_tgate8 | transmission gates of 4 + 4 and 8 + 8 um | 14 and 4 switches |
-| intcap_tgatelvt | transmission gate of 4 + 4 um in low-threshold devices, PMOS at L = 0.35 um | SR on both sides |
+| intcap_tgate4, intcap_tgate8 | transmission gates of 4 + 4 and 8 + 8 um | 16 and 4 switches |
 
 Each 200 fF capacitor is drawn as four 50 fF units (C5P1 to C5P4 and so on), one instance for each unit of the array, so that every unit takes its own mismatch draw. The kit's model gives C = 2 fF/um2 (W + 0.15 um)(L + 0.15 um), so a unit of 4.925 um gives four times 51.51 fF, exactly the 206.05 fF of the 10 um square it replaces. At the cap_high and cap_low corners the four units are 1.9% above and below the single square, which moves C3, C4 and C5 together.
 
-xschem takes the subcircuit symbols from `cells`, which every xschem call of the makefiles adds to its library path. `build/netlist/intcap.spice` therefore holds the subcircuits below the top level, and netgen flattens them in the LVS and in `make schematic-check`. That check compares the drawing with the retired device list less its wire loads and with each capacitor split into its four units. netgen compares the sizes as well and reports a difference as a property error, which the check refuses, so the name-by-name size comparison of the flat drawings is skipped for intcap, whose device names live inside the subcircuits. Since SR took low-threshold devices the drawing no longer matches that list, so `make schematic-check` now leaves intcap out, as it does the OTA and the comparator.
+xschem takes the subcircuit symbols from `cells`, which every xschem call of the makefiles adds to its library path. `build/netlist/intcap.spice` therefore holds the subcircuits below the top level, and netgen flattens them in the LVS and in `make schematic-check`. That check compares the drawing with the retired device list less its wire loads and with each capacitor split into its four units. netgen compares the sizes as well and reports a difference as a property error, which the check refuses, so the name-by-name size comparison of the flat drawings is skipped for intcap, whose device names live inside the subcircuits.
 
 ## Layout
 
-`layout/intcap.tcl` draws the cell in Magic, and `make layout` writes `build/gds/intcap.gds`. All 97 NMOS and 100 PMOS devices sit in one NMOS row on the vss rail and one PMOS row under the vdd rail, abutted as in the OTA. SR's two devices of each side are the kit's low-threshold devices, and its PMOS, at L = 0.35 um, takes a slot 0.2 um wider than the 1.58 um pitch. The PMOS row stays centred, so the PMOS gate contacts outside the two SR slots sit 0.2 um off the midpoints between the NMOS ones. From the left, each row holds six control buffers and two gates, the p switches, the rest of the logic, the n switches in mirror order, and six more buffers and two gates. The switch blocks sit under the two sides of the capacitor array. The second top-plate driver's PMOS is drawn as two 1 um devices, so the PMOS row has an even count and its gate contacts fall halfway between those of the NMOS row.
+`layout/intcap.tcl` draws the cell in Magic, and `make layout` writes `build/gds/intcap.gds`. All 97 NMOS and 100 PMOS devices sit in one NMOS row on the vss rail and one PMOS row under the vdd rail, abutted as in the OTA. From the left, each row holds six control buffers and two gates, the p switches, the rest of the logic, the n switches in mirror order, and six more buffers and two gates. The switch blocks sit under the two sides of the capacitor array. The second top-plate driver's PMOS is drawn as two 1 um devices, so the PMOS row has an even count and its gate contacts fall halfway between those of the NMOS row.
 
 Source and drain tracks run on metal3 below the vss rail and above the PMOS row, and gate tracks on metal2 between the rows. Every strip reaches its own track on a metal2 stub, and a net that lands in more than one band gets a metal4 column. The plate nets take the tracks next to the rows in a fixed order, in which each summing node lies between VCM and a reference, and a free track parts them from the logic tracks, which are packed by the left-edge rule. Every track is at least 1.2 um long. The two summing-node tracks of a band span the same width mirrored about the centre line, so that a logic column crossing one also crosses the other. The logic columns keep 3 um from the array buses and stay off the x range of C5's top-plate tracks, which float between the phases.
 
@@ -83,13 +82,13 @@ The intcap_step testbench runs the cell alone with ideal 1 MHz phases and a beha
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| intcap_step.step_error_pct | -0.11 | -0.30 | -0.02 | extracted layout, `signoff run signoff/intcap.toml` |
-| intcap_step.vo0 (offset after reset) | +0.03 mV | +0.25 mV | +0.08 mV | extracted layout, same run (its intcap_step logs) |
+| intcap_step.step_error_pct | -0.19 | -0.36 | -0.11 | extracted layout, `signoff run signoff/intcap.toml` |
+| intcap_step.vo0 (offset after reset) | +0.18 mV | +0.17 mV | +0.16 mV | extracted layout, same run (its intcap_step logs) |
 | intcap_step.step_error_pct | +0.31 | -0.002 | -0.002 | schematic, `signoff sim signoff/intcap.toml intcap_step --schematic` at each corner |
-| cell area | 30569 um2 | | | extracted layout, `signoff run signoff/intcap.toml` |
-| extracted wiring capacitance | 2377 fF in 2276 capacitors | | | extracted layout, same run |
+| cell area | 30492 um2 | | | extracted layout, `signoff run signoff/intcap.toml` |
+| extracted wiring capacitance | 2374 fF in 2275 capacitors | | | extracted layout, same run |
 
-The run is clean in Magic's rules and in the PDK's KLayout deck, netgen matches the extracted devices to the schematic, and the planted fault (a unit of C3 wired to C5) fails the LVS. Magic extracts 2.16 fF between the plates of every unit beside the MIM device, which adds the same 8.6 fF to C3, C4 and C5 and leaves the ratio alone. Beyond that, the wiring adds 1.5 fF to C3 (sump to outp, 10.1 fF in all), 0.5 fF to C5 (t5p to a5p, 9.1 fF) and 1.2 fF to C4 (s4p to o4p, 9.8 fF). C4's top plate couples 0.30 fF into the output of its own side. Each joined output and summing node has 150 to 153 fF of wiring to other nets, which loads the OTA in reset (OTA note, reset networks with the drawn intcap). The d and db buffers sit beside the p switches, so db_b and db_t still couple 0.2 fF each into t5p with no partner on the n side. Removing them with every other capacitor of d, db and the reference-switch gates changes the error that each large integration step leaves by about 0.4 LSB13 (see the inversion failure below).
+The run is clean in Magic's rules and in the PDK's KLayout deck, netgen matches the extracted devices to the schematic, and the planted fault (a unit of C3 wired to C5) fails the LVS. Magic extracts 2.16 fF between the plates of every unit beside the MIM device, which adds the same 8.6 fF to C3, C4 and C5 and leaves the ratio alone. Beyond that, the wiring adds 1.7 fF to C3 (sump to outp, 10.3 fF in all), 0.5 fF to C5 (t5p to a5p, 9.1 fF) and 1.2 fF to C4 (s4p to o4p, 9.8 fF). C4's top plate couples 0.30 fF into the output of its own side. Each joined output and summing node has 150 to 153 fF of wiring to other nets, which loads the OTA in reset (OTA note, reset networks with the drawn intcap). The d and db buffers sit beside the p switches, so db_b and db_t still couple 0.2 fF each into t5p with no partner on the n side. Removing them with every other capacitor of d, db and the reference-switch gates changes the error that each large integration step leaves by about 0.4 LSB13 (see the inversion failure below).
 
 ## Layout failures and fixes
 
@@ -103,7 +102,7 @@ The new channel order first moved the offset after reset from below 0.2 mV to 0.
 
 The shield columns first stopped at the lower shield track of the top channel, so the upper shield track's via pads on metal4 were isolated and failed the metal4 area rule. The columns now reach the upper track.
 
-The first extracted run gave 3.7 mV of output offset after reset and -5.9% on the step at ss_cold. The column of gin_b stood next to the sump bus and the tracks were packed without regard to the plate nets, so gin and gin_b coupled 3.4 fF into sump and 2.0 fF into sumn, and the output moved by 30 mV in each ph1. The plate nets now take fixed tracks, the logic columns keep away from the buses, and the channel order keeps the summing nodes beside their own C5 plates only. The offset after reset is now below 0.3 mV at every corner.
+The first extracted run gave 3.7 mV of output offset after reset and -5.9% on the step at ss_cold. The column of gin_b stood next to the sump bus and the tracks were packed without regard to the plate nets, so gin and gin_b coupled 3.4 fF into sump and 2.0 fF into sumn, and the output moved by 30 mV in each ph1. The plate nets now take fixed tracks, the logic columns keep away from the buses, and the channel order keeps the summing nodes beside their own C5 plates only. The offset after reset is now below 0.2 mV at every corner.
 
 The first channel order put the output and summing-node tracks at the minimum pitch beside C5's and C4's plates, and C5's bottom-plate bus beside the output's, which gave each joined output and summing node about 166 fF of wiring and cost the OTA's reset networks 6 deg (OTA note). An empty track on both sides of each output and summing node in the channels, and four pitches between the output's bus and C5's bottom-plate bus, brought it to 150 to 153 fF. The row pitch went from 17.4 to 21.6 um for the channels' seven empty tracks. intcap_step's figure moved by -0.10 to -0.16% with this change (-0.04, -0.26 and +0.05% before at tt, ss_cold and ff_hot, `signoff sim` of intcap_step on the earlier layout). Two further steps were taken back. Empty tracks beside the summing nodes in the track bands brought the load to 142 to 145 fF, but moved the integrator_dc residue with intcap extracted from 4.80 to 5.69 LSB13 at tt and from 10.25 to 12.87 LSB13 at ff_hot (`signoff sim` of integrator_dc, scratch copies of the converter's configuration with intcap's layout). Moving the summing-node and output buses two pitches further out as well gave 136 to 140 fF, but made intcap_step's figure about 0.2% more negative at every corner (-0.47% at ss_cold). With the output's bus moved out, its n-band track was first shorter than the metal3 area rule allows, because the fixed tracks had no minimum length. Every track is now at least 1.2 um long.
 
@@ -113,13 +112,13 @@ With the previous layout, one conversion at +0.3 VR and tt gave code 1246 (17 LS
 
 The cause was C4's wiring. The top-plate tracks of C4 ran beside its bottom-plate tracks in every array channel, in both track bands and in the bus columns, so the wiring added 23 fF to C4 (s4p to o4p, 32.0 fF with the unit fringe) against 1.7 fF to C3. The inversion returns Vo times C4/C3, so Vo came back about 10% too large. The top-plate track also ran beside the output track (s4p to outp 9.7 fF). In inv2 that coupling joins the output to the opposite summing node while the output swings from Vo to -Vo, which added about another 9%. A scratch ngspice run of the same deck with the schematic intcap and only the extracted capacitors of s4p, s4n, o4p and o4n gave an inversion step of -31 LSB13, which confirmed the group.
 
-C4's top plates now have their own shield tracks in the channels and a shield column on each side of their bus, and in the track bands the vinn track parts them from the bottom plates. The wiring then added 1.2 fF to C4 (s4p to o4p 9.8 fF), and s4p coupled 0.29 fF into outp. `signoff sim signoff/halis.toml integrator_dc` with the extracted ota, cmfb and intcap then gave the residue errors of the first column below at +0.8 VR and 1 MHz. The second column is from the same bench with the empty channel tracks of the layout failures above, the OTA's 2.4 um nulling devices and SR in low-threshold devices (`signoff sim` of a scratch copy of the configuration with intcap's layout key). With SR in standard devices it was +4.80, +1.91 and +10.25 LSB13.
+C4's top plates now have their own shield tracks in the channels and a shield column on each side of their bus, and in the track bands the vinn track parts them from the bottom plates. The wiring then added 1.2 fF to C4 (s4p to o4p 9.8 fF), and s4p coupled 0.29 fF into outp. `signoff sim signoff/halis.toml integrator_dc` with the extracted ota, cmfb and intcap then gave the residue errors of the first column below at +0.8 VR and 1 MHz. The second column is from the same bench with the empty channel tracks of the layout failures above and the OTA's 2.4 um nulling devices (scratch copy of the configuration with intcap's layout key).
 
 | Corner | Residue error, before the reset fix | Residue error, now | Limit |
 |---|---|---|---|
-| tt | +4.76 LSB13 (build/signoff/wt_intcap2_idc_fix1) | +5.24 LSB13 | 4 LSB13, unmet |
-| ss_cold | +0.64 LSB13 (build/signoff/wt_intcap2_idc_ss) | +2.48 LSB13 | 4 LSB13 |
-| ff_hot | +11.0 LSB13 (build/signoff/wt_intcap2_idc_ff) | +9.95 LSB13 | 4 LSB13, unmet |
+| tt | +4.76 LSB13 (build/signoff/wt_intcap2_idc_fix1) | +4.80 LSB13 | 4 LSB13, unmet |
+| ss_cold | +0.64 LSB13 (build/signoff/wt_intcap2_idc_ss) | +1.91 LSB13 | 4 LSB13 |
+| ff_hot | +11.0 LSB13 (build/signoff/wt_intcap2_idc_ff) | +10.25 LSB13 | 4 LSB13, unmet |
 
 One conversion at +0.3 VR and tt (`signoff sim signoff/halis.toml convert --corner tt --samples 0 --at vin_vr=0.3`, folder build/signoff/wt_intcap2_convert) gave code 1226 (3 LSB13 of error, residue -288.5 mV), 4 LSB13 from the schematic's 1230. The inversion itself is now within 0.6 LSB13 of -Vo at tt. What is left at tt comes from the 0.9 V steps, where d differs from the cycle before. With the extracted intcap each such step leaves about -2.0 LSB13 and the next step takes back 0.4, against -0.4 and +0.3 with the schematic intcap. The large steps go the opposite way in the two periods, so the inversion adds the two periods' parts instead of cancelling them. The cause has not been found. Scratch ngspice runs of the deck to cycle 12, on the extracted netlist of the first rejected change described below (folder build/signoff/wt_intcap2_idc_fix2) with groups of its capacitors removed, gave these errors for the first such step (-2.6 LSB13 with every capacitor in place):
 

@@ -30,7 +30,7 @@ The ota_ac testbench first runs the scbm and clockgen cells for 40 us at 1 MHz a
 
 Each figure is the worst of six networks: integration (C5 on the summing node, C3 in feedback), hold (C3 alone, the DAC sampling), the two halves of the reset cycle (C3 shorted, which also covers the first cycle of the inversion, with C5 floating in ph2 and sampling the input in ph1), and the two halves of the C4 inversion (inv0, C4 from the output to VCM, and inv2, C4 from VCM to the opposite summing node). ref_en is low in reset, so C5 stays off the summing node in both halves. The margin is the angle between the loop gain at the crossover and -180 deg.
 
-These figures are from the ota_ac bench of the CI run of f180149 (`signoff/halis.toml`) at tt, ss_cold and ff_hot, with the OTA and CMFB extracted and the intcap, SAR DAC and comparator from their schematics, SR in low-threshold devices.
+These figures are from `signoff sim signoff/halis.toml ota_ac --corner` at tt, ss_cold and ff_hot, with the OTA and CMFB extracted and the intcap, SAR DAC and comparator from their schematics.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -38,19 +38,19 @@ These figures are from the ota_ac bench of the CI run of f180149 (`signoff/halis
 | CMFB bias, 1 MHz / 125 kHz | 100 / 12.3 nA | 103 / 12.5 nA | 101 / 12.4 nA | |
 | gain_fast_db | 83.0 | 82.2 | 82.5 | 70 min |
 | gain_slow_db | 79.9 | 79.5 | 80.1 | 70 min |
-| pm_fast_deg | 70.5 | 76.7 | 65.2 | 60 min |
-| pm_slow_deg | 71.3 | 73.9 | 68.5 | 60 min |
+| pm_fast_deg | 70.1 | 69.3 | 65.4 | 60 min |
+| pm_slow_deg | 71.3 | 73.9 | 68.8 | 60 min |
 | cm_pm_fast_deg | 60.2 | 61.3 | 58.2 | 45 min |
-| cm_pm_slow_deg | 66.1 | 68.3 | 63.8 | 45 min |
+| cm_pm_slow_deg | 66.1 | 68.3 | 63.9 | 45 min |
 
 The worst margin of each network over the three corners, from the same runs (every worst case is at ff_hot):
 
 | Network | Differential, 1 MHz / 125 kHz | CM, 1 MHz / 125 kHz |
 |---|---|---|
 | integration | 88.8 / 87.7 deg | 66.2 / 72.0 deg |
-| hold | 72.5 / 70.7 deg | 58.2 / 63.8 deg |
-| reset, ph2 | 65.2 / 68.5 deg | 60.9 / 67.3 deg |
-| reset, ph1 | 65.2 / 68.5 deg | 60.9 / 67.3 deg |
+| hold | 72.5 / 70.7 deg | 58.2 / 63.9 deg |
+| reset, ph2 | 65.4 / 68.8 deg | 61.0 / 67.4 deg |
+| reset, ph1 | 65.4 / 68.8 deg | 61.0 / 67.4 deg |
 | inv0 | 81.2 / 79.6 deg | 60.9 / 66.9 deg |
 | inv2 | 88.8 / 87.7 deg | 66.2 / 72.0 deg |
 
@@ -60,17 +60,17 @@ The voltage injection alone is not accurate here. The sampling gates put the DAC
 
 ## Reset networks with the drawn intcap
 
-In reset the OTA runs in unity feedback, so every capacitance from the joined output and summing node to a quiet net loads it, and intcap's wiring is such a load. SR, which shorts C3, also sits in series between the output and the summing node, with C3 across it. `signoff/integrator_drawn.toml` runs the ota_ac bench's two reset networks alone (`benches/ota_ac.py --reset`, decks `benches/ota_ac_reset_fast.sp` and `benches/ota_ac_reset_slow.sp`) with the OTA, CMFB and intcap extracted and the other cells from their schematics, and holds their gain and margins to the specification's limits as rows of its own. `signoff/crossings/crossings_drawn.toml` runs the same bench and rows at the four crossing corners, outside CI (crossings note). These figures are from `signoff sim signoff/integrator_drawn.toml ota_ac_reset --corner` at each corner, with SR in low-threshold devices:
+In reset the OTA runs in unity feedback, so every capacitance from the joined output and summing node to a quiet net loads it, and intcap's wiring is such a load. SR, which shorts C3, also sits in series between the output and the summing node, with C3 across it. `signoff/integrator_drawn.toml` runs the ota_ac bench's two reset networks alone (`benches/ota_ac.py --reset`, decks `benches/ota_ac_reset_fast.sp` and `benches/ota_ac_reset_slow.sp`) with the OTA, CMFB and intcap extracted and the other cells from their schematics, and holds their gain and margins to the specification's limits as rows of its own. `signoff/crossings/crossings_drawn.toml` runs the same bench and rows at the four crossing corners, outside CI (crossings note). These figures are from `signoff run signoff/integrator_drawn.toml -j 3`:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | gain_fast_db / gain_slow_db | 83.0 / 79.9 | 82.2 / 79.5 | 82.5 / 80.1 | 70 min |
-| pm_fast_deg, reset in ph2 / ph1 | 65.4 / 65.2 | 70.4 / 70.3 | 60.3 / 60.1 | 60 min |
-| pm_slow_deg, reset in ph2 / ph1 | 67.1 / 66.9 | 72.0 / 71.8 | 62.5 / 62.2 | 60 min |
-| crossover at 1 MHz, reset in ph1 | 8.32 MHz | 7.95 MHz | 8.12 MHz | |
-| cm_pm_fast_deg / cm_pm_slow_deg | 62.4 / 69.1 | 63.4 / 72.3 | 59.5 / 65.7 | 45 min |
+| pm_fast_deg, reset in ph2 / ph1 | 64.9 / 64.7 | 62.1 / 61.7 | 60.4 / 60.2 | 60 min |
+| pm_slow_deg, reset in ph2 / ph1 | 67.3 / 67.1 | 68.6 / 68.4 | 62.7 / 62.5 | 60 min |
+| crossover at 1 MHz, reset in ph1 | 8.29 MHz | 5.54 MHz | 8.16 MHz | |
+| cm_pm_fast_deg / cm_pm_slow_deg | 62.5 / 69.2 | 63.4 / 72.4 | 59.6 / 65.8 | 45 min |
 
-The ph1 half has the least margin, because C5's plates then sit on VCM and the input, and the wiring between them and the summing node or the output loads the loop directly. At ff_hot SR is already strong, and the margin is set by the output's load, 0.1 deg over the limit. With intcap extracted, the other networks, with C3 or C4 in the feedback path, have 71.9 deg or more in both modes at tt, ss_cold and ff_hot, and the CM loop 59.9 deg or more (`signoff sim` of the whole ota_ac bench at each corner, from a scratch copy of the configuration, with SR still in standard devices; SR is open in those networks).
+The ph1 half has the least margin, because C5's plates then sit on VCM and the input, and the wiring between them and the summing node or the output loads the loop directly. At ff_hot the margin is set by the output's load, 0.2 deg over the limit. With intcap extracted, the other networks, with C3 or C4 in the feedback path, have 71.9 deg or more in both modes at tt, ss_cold and ff_hot, and the CM loop 59.9 deg or more (`signoff sim` of the whole ota_ac bench at each corner, from a scratch copy of the configuration).
 
 ## Large steps at 125 kHz
 
@@ -84,11 +84,11 @@ Row ota_offset_3sigma of `signoff/offset/ota_offset.toml` holds the 3-sigma spre
 
 | Figure, 30 seeds at tt | Mean | Sigma | 3-sigma band |
 |---|---|---|---|
-| offset_lsb, Vo after the sequence | -0.12 LSB13 | 0.34 LSB13 | -1.14 to +0.90 LSB13 |
-| reset_offset_mv, Vo at the end of the reset cycle | +0.17 mV | 1.14 mV | -3.24 to +3.57 mV |
-| inversion_sum_mv, Vo before plus Vo after the inversion | -0.32 mV | 2.54 mV | -7.93 to +7.30 mV |
+| offset_lsb, Vo after the sequence | -0.11 LSB13 | 0.32 LSB13 | -1.07 to +0.84 LSB13 |
+| reset_offset_mv, Vo at the end of the reset cycle | +0.16 mV | 1.14 mV | -3.24 to +3.57 mV |
+| inversion_sum_mv, Vo before plus Vo after the inversion | -0.26 mV | 2.43 mV | -7.56 to +7.04 mV |
 
-These figures are from the schematic with the OTA's bias-tracking nulling element of 2.4 um devices and SR in low-threshold devices, run `signoff run signoff/offset/ota_offset.toml -j 3` (the command of `make ota-offset` with three jobs). The row is met with a 3-sigma spread of 1.02 LSB13 (4.0 mV at Vo), against 0.95 LSB13 with SR in standard devices. Over the 30 seeds the final Vo follows the reset offset with a slope of 1.14 and a residual sigma of 0.28 mV, so the inversion leaves about the offset that the OTA shows in unity feedback, not the 2 that the budget assumed. The mean of -0.12 LSB13 is the charge injection of the sequence, which every seed shares. The halving step's own g Vos is not in this testbench, and adds about one more offset to the residue.
+These figures are from the schematic with the OTA's bias-tracking nulling element of 2.4 um devices, run `signoff run signoff/offset/ota_offset.toml -j 2 --out build/signoff/ota_offset` (the command of `make ota-offset`). The row is met with a 3-sigma spread of 0.95 LSB13 (3.7 mV at Vo). Over the 30 seeds the final Vo follows the reset offset with a slope of 1.07 and a residual sigma of 0.27 mV, so the inversion leaves about the offset that the OTA shows in unity feedback, not the 2 that the budget assumed. The mean of -0.11 LSB13 is the charge injection of the sequence, which every seed shares. The halving step's own g Vos is not in this testbench, and adds about one more offset to the residue.
 
 ## Design failures and fixes
 
@@ -108,9 +108,9 @@ A fixed nulling resistor couldn't serve both modes. The loop-gain deck first too
 
 A single nulling device, its gate one diode above xp, clamped the Miller current near Ut/Rz during the large step, which left a slow tail (0.054% on C5 at ss_cold against 0.013% with the second device, scratch runs of the schematic). MZBP, whose gate is referred to zp, removes the clamp.
 
-With intcap's drawn layout extracted, the reset networks first had 59.0 deg (ph1) and 59.4 deg (ph2) at ff_hot with the 1 MHz bias, and 59.8 deg at ss_cold. The wiring joined about 166 fF of capacitance to each output and summing node, which the OTA drives in unity feedback, and without that wiring the same networks had 65.0 deg. A 0.41 pF Miller capacitor gave 63.1 deg but left 0.16% of the step at ss_cold, 10% more output-stage current gave 61.8 deg but 0.091% of the step and 0.94 uW more, and 2.3 um nulling devices gave 60.3 deg but 0.090% of the step (scratch copies of the reset and step decks with the extracted netlists so edited). intcap's wiring on those nodes was cut to about 151 fF (intcap note), and the nulling devices went from 2.5 to 2.4 um, which raises Rz by 4%. The reset networks then had 60.2 deg at ff_hot, and the step left 0.086% on C5 at ss_cold, against 0.077% before (`signoff sim` of step). 2.35 um devices gave 0.120% of the step at ss_cold in a scratch run, against 0.090% with 2.3 um, so the step's figure does not follow Rz smoothly there and 2.4 um was kept.
+With intcap's drawn layout extracted, the reset networks first had 59.0 deg (ph1) and 59.4 deg (ph2) at ff_hot with the 1 MHz bias, and 59.8 deg at ss_cold. The wiring joined about 166 fF of capacitance to each output and summing node, which the OTA drives in unity feedback, and without that wiring the same networks had 65.0 deg. A 0.41 pF Miller capacitor gave 63.1 deg but left 0.16% of the step at ss_cold, 10% more output-stage current gave 61.8 deg but 0.091% of the step and 0.94 uW more, and 2.3 um nulling devices gave 60.3 deg but 0.090% of the step (scratch copies of the reset and step decks with the extracted netlists so edited). intcap's wiring on those nodes was cut to about 151 fF (intcap note), and the nulling devices went from 2.5 to 2.4 um, which raises Rz by 4%. The reset networks now have 60.2 deg at ff_hot, and the step leaves 0.086% on C5 at ss_cold, against 0.077% before (`signoff sim` of step). 2.35 um devices gave 0.120% of the step at ss_cold in a scratch run, against 0.090% with 2.3 um, so the step's figure does not follow Rz smoothly there and 2.4 um was kept.
 
-With intcap extracted, the reset networks then had 53.2 deg at the ss_rc_low crossing (ss, 1.65 V, 0 C, resistors and capacitors low) with the 1 MHz bias, 59.8 deg there with the 125 kHz bias, and 59.4 deg at ff_hot_low. SR was a standard 4 + 4 um transmission gate, which at VCM, 1.65 V, ss and 0 C has 54 kOhm, with both devices near threshold. In reset it sits between the output and the summing node, and with the summing node's gate and wiring capacitance it forms a lag near the 5.5 MHz crossover, where C3 across it does not yet bypass it. Scratch copies of the reset deck at ss_rc_low with the extracted netlists so edited gave 63.2 deg with SR replaced by 1 Ohm, 58.1 deg without the summing nodes' wiring and 54.9 deg without the outputs', so SR's resistance was the cause and the wiring only made it count. Wider standard gates gave 55.4 deg at 8 + 8 um and 56.3 deg at 12 + 12 um, because their junctions load both nodes; output sinks 20% wider (about 1.2 uA more at the 1 MHz bias) gave 58.4 deg; 2.2 um nulling devices 55.9 deg and a 10% larger Miller capacitor 56.1 deg. SR is now drawn in the kit's low-threshold devices (NMOS 4 um at L = 0.15 um, PMOS 4 um at its minimum L = 0.35 um), 4.1 kOhm at VCM at ss_cold and 1.625 V (switch sizing note), which gives 61.1 deg at ss_rc_low. A low-threshold NMOS alone gave 58.9 deg there.
+At the ss_rc_low crossing (ss, 1.65 V, 0 C, resistors and capacitors low) the reset networks with intcap extracted have 53.2 deg with the 1 MHz bias and 59.8 deg with the 125 kHz bias, and at ff_hot_low 59.4 deg with the 1 MHz bias (crossings note), so both rows are listed. SR is a standard 4 + 4 um transmission gate, which at VCM, 1.65 V, ss and 0 C has 54 kOhm with both devices near threshold. With the summing node's gate and wiring capacitance it forms a lag near the 5.5 MHz crossover, where C3 across it does not yet bypass it. Scratch copies of the reset deck at ss_rc_low with the extracted netlists so edited gave 63.2 deg with SR replaced by 1 Ohm, 58.1 deg without the summing nodes' wiring and 54.9 deg without the outputs', so SR's resistance is the cause and the wiring makes it count. Within the specification's devices, wider gates gave 55.4 deg at 8 + 8 um and 56.3 deg at 12 + 12 um, because their junctions load both nodes; output sinks 20% wider (about 1.2 uA more at the 1 MHz bias) gave 58.4 deg, 2.2 um nulling devices 55.9 deg and a 10% larger Miller capacitor 56.1 deg. None reaches 60 deg, so SR stays the 4 + 4 um gate.
 
 With the bodies of the nulling element on vss, the body effect raised the diodes' gate voltage, so the PMOS sources left saturation at ff_hot and the DC gain fell to 64 to 67 dB (scratch runs of the schematic). Each side's four NMOS now sit in a p-well on xp.
 
@@ -126,7 +126,7 @@ The loop figures above are from the extracted OTA and CMFB.
 
 ## Start-up
 
-The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic. At the crossing corner ss_rc_low (ss, 1.65 V, 0 C, resistors and capacitors low) the step leaves 0.095% on C5 at 1 MHz and 0.043% at 125 kHz (`signoff sim` of step in the crossings configuration).
+The converter bench once started with both outputs at vdd, both summing nodes at vdd and cmc near 0.3 V, and stayed there. The cause was the bias, not the OTA. The scbm cell had not started, so ib_ota sat at 0.17 V and the output sinks carried no current. With the bias running, the integrator needs no initial condition. At the DC operating point cmc has no DC path and rests near 0 V, the CM share is off and both outputs sit at vdd. The CMFB then raises cmc by about 0.1 V a cycle (its switched capacitor is reset to VCM and the reference level in every ph1), and the outputs reach VCM within 6 cycles. A scratch run with ideal bias sources and the clockgen cell recovered within 8 cycles at tt from each of these states: the operating point, all nodes at vss, outputs at vss with cmc at vdd, outputs split to the rails, outputs at VCM with cmc at 1.2 V, and all nodes at vdd. The latch detector covers the low state, and the high state needs none because the pair conducts there and the CM share can always lift the first-stage nodes. The step testbench carries no .ic. At the crossing corner ss_rc_low (ss, 1.65 V, 0 C, resistors and capacitors low) the step leaves 0.093% on C5 at 1 MHz and 0.043% at 125 kHz (`signoff sim` of step in the crossings configuration).
 
 
 ## Schematic and layout

@@ -4,15 +4,15 @@ The step testbench runs the integrator level with its own scbm and clockgen cell
 
 ## Results
 
-With the OTA's bias-tracking nulling element of 2.4 um devices and SR in low-threshold devices, the step bench of the CI run of f180149 (OTA and CMFB extracted, the other cells from their schematics) gives:
+With the OTA's bias-tracking nulling element of 2.4 um devices, the step bench of the CI run of 2b40c17 (OTA and CMFB extracted, the other cells from their schematics) gives:
 
 | Corner | 1 MHz | 125 kHz | Limit |
 |---|---|---|---|
-| tt | 0.061% | 0.024% | 0.1% |
-| ss_cold | 0.085% | 0.017% | 0.1% |
+| tt | 0.061% | 0.022% | 0.1% |
+| ss_cold | 0.086% | 0.0062% | 0.1% |
 | ff_hot | 0.046% | 0.023% | 0.1% |
 
-With SR in standard devices the CI run of 2b40c17 gave 0.061, 0.086 and 0.046% at 1 MHz and 0.022, 0.0062 and 0.023% at 125 kHz, and with the earlier 2.5 um nulling devices the CI run of 495a421 gave 0.057, 0.077 and 0.043% at 1 MHz.
+With the earlier 2.5 um devices the CI run of 495a421 gave 0.057, 0.077 and 0.043% at 1 MHz.
 
 At 1 MHz and tt the summing node decays with a time constant of about 70 ns once the step has slewed, close to the integration network's crossover of 2.5 MHz (ota_ac), and with the 2.5 um devices the same deck with a step limit of a thousandth of a period gave 0.058% (scratch copy of the deck with signoff's start-up file). The crossing corners are in the crossings note.
 

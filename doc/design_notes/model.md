@@ -117,7 +117,7 @@ seems to weigh two units instead of one (moving VRN alone with every bit high gi
 range is then about 0.3% short of the residue's, and its code-density INL shows a sawtooth of about 0.8 LSB13
 every 256 codes. The cause was not traced further.
 
-In the CI run of f180149 the blocks' OTA noise estimate at tt (.noise, extracted OTA) is 112 uV rms a sample at 1 MHz (100 uV at 125 kHz),
+In the CI run of 2b40c17 the blocks' OTA noise estimate at tt (.noise, extracted OTA) is 112 uV rms a sample at 1 MHz (100 uV at 125 kHz),
 and the comparator's 0.22 mV rms. The stretch row of 74 dB is missed at tt and ff_hot at 1 MHz.
 
 ## Agreement with the transistors

@@ -4,7 +4,7 @@ Every switch in the integrator is sized from one on-resistance sweep, which you 
 
 ## Results
 
-From `make switches` on the schematic. On-resistance in kOhm for a 1 um wide device (L = 0.15 um). TG is a transmission gate of equal NMOS and PMOS widths, and the low-threshold TG has the kit's low-threshold devices, its PMOS at the minimum L = 0.35 um; the bootstrapped NMOS has its gate one supply above its source.
+From `make switches` on the schematic. On-resistance in kOhm for a 1 um wide device (L = 0.15 um). TG is a transmission gate of equal NMOS and PMOS widths; the bootstrapped NMOS has its gate one supply above its source.
 
 | Switch | Corner | 0.4 V | 0.65 V (VRN) | 0.9 V (VCM) | 1.15 V (VRP) | 1.4 V |
 |---|---|---|---|---|---|---|
@@ -12,13 +12,11 @@ From `make switches` on the schematic. On-resistance in kOhm for a 1 um wide dev
 | PMOS 1 um | ss_cold 1.625 V | open | 23000 | 221 | 15.1 | 6.7 |
 | TG 1+1 um | ss_cold 1.625 V | 1.9 | 8.3 | 198 | 15.1 | 6.7 |
 | TG 4+4 um | ss_cold 1.625 V | 0.39 | 1.3 | 67 | 3.9 | 1.5 |
-| low-threshold TG 4+4 um | ss_cold 1.625 V | 0.31 | 0.65 | 4.1 | 2.3 | 1.5 |
 | bootstrapped NMOS 1 um | ss_cold 1.625 V | 1.03 | 1.07 | 1.10 | 1.13 | 1.15 |
 | NMOS 1 um | ff_hot 1.95 V | 1.0 | 1.4 | 2.8 | 30 | 8400 |
 | PMOS 1 um | ff_hot 1.95 V | 10000 | 262 | 21 | 7.6 | 4.7 |
 | TG 1+1 um | ff_hot 1.95 V | 1.0 | 1.4 | 2.4 | 6.1 | 4.7 |
 | TG 4+4 um | ff_hot 1.95 V | 0.24 | 0.32 | 0.54 | 1.4 | 1.15 |
-| low-threshold TG 4+4 um | ff_hot 1.95 V | 0.21 | 0.26 | 0.36 | 0.72 | 1.33 |
 | bootstrapped NMOS 1 um | ff_hot 1.95 V | 0.79 | 0.80 | 0.81 | 0.81 | 0.82 |
 
 At ss_cold a transmission gate at VCM is in weak inversion on both sides, and its resistance falls less than in proportion to width (198 kOhm at 1 um, 67 kOhm at 4 um). The rule R_on C below 25 ns for a 200 fF capacitor asks for less than 125 kOhm.
@@ -32,17 +30,16 @@ At ss_cold a transmission gate at VCM is in weak inversion on both sides, and it
 | C5 input plate to VRN | NMOS | 2 | 4.2 kOhm | 0.8 ns |
 | C5 summing plate to VCM | TG | 4 + 4 | 67 kOhm | 13 ns |
 | C5 summing plate to the summing node | TG | 8 + 8 | about 33 kOhm | 7 ns |
-| SR (C3 short) | low-threshold TG | 4 + 4 | 4.1 kOhm | 0.8 ns |
-| SI, S9, S10 | TG | 4 + 4 | 67 kOhm | 13 ns |
+| SR (C3 short), SI, S9, S10 | TG | 4 + 4 | 67 kOhm | 13 ns |
 | S11 (C4 to the summing node) | TG | 8 + 8 | about 33 kOhm | 7 ns |
 | CMFB switches (50 fF) | TG or NMOS | 0.5 | below 400 kOhm | below 20 ns |
 
 The switches on the C5 summing plate are wide transmission gates in this first cut, not bootstrapped switches. At 33 kOhm and 200 fF they add a pole near 24 MHz to the integration loop, which crosses over near 2.2 MHz at 1 MHz, so they cost about 5 degrees of margin. A bootstrapped switch of 1 um would be 1.1 kOhm. It replaces these gates if the step testbench misses 0.1% at a corner where the gates are the cause.
 
-SR is the one switch that the OTA sees in series inside a loop: in reset it joins the output to the summing node, whose gate and wiring capacitance then put a lag into the unity-feedback loop. At 67 kOhm it cost the reset networks 8 deg at the ss_rc_low crossing with intcap extracted (OTA note), so it has low-threshold devices. A scratch operating-point run at ff, 1.95 V and 70 C, with the open devices between 0.9 and 1.4 V, gave about 1 pA through each low-threshold device, as through the standard ones.
+SR is the one switch that the OTA sees in series inside a loop: in reset it joins the output to the summing node, whose gate and wiring capacitance then put a lag into the unity-feedback loop. With intcap extracted, its 54 kOhm at VCM at ss, 1.65 V and 0 C leaves the reset networks 53.2 deg at the ss_rc_low crossing with the 1 MHz bias, against 60 deg, and wider gates of the listed devices gain little, because their junctions load both nodes (OTA note; the rows are listed).
 
 The VRP switch is wider than its on-resistance rule asks. At 2 um it held its input plate more weakly than the VRN switch, so the summing switch's charge split differently on the two sides and followed the decision (design note "Integrator gain error at ff_hot").
 
 ## Transmission gates at the crossing corners
 
-The step testbench at the four crossing corners decides whether the gates on the C5 summing plate are enough. With the extracted OTA and CMFB, the charge left on C5 at the end of ph2 is 0.042 to 0.095% at 1 MHz and 0.019 to 0.043% at 125 kHz, within the 0.1% limit at every corner in both modes (the crossings note gives the table and its runs). The plan's bootstrapped switches are not built.
+The step testbench at the four crossing corners decides whether the gates on the C5 summing plate are enough. With the extracted OTA and CMFB, the charge left on C5 at the end of ph2 is 0.043 to 0.093% at 1 MHz and 0.019 to 0.043% at 125 kHz, within the 0.1% limit at every corner in both modes (the crossings note gives the table and its runs). The plan's bootstrapped switches are not built.
