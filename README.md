@@ -134,13 +134,15 @@ specification's devices (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po).
 
 ## Run time
 
-The CI run above took 66 minutes on 8 cores, with nothing else running, and 443 minutes of CPU in all (user and
-system time from /usr/bin/time). The converter's sign-off took 55 of the 66 minutes and its three planted faults
-another 5. The longest runs of a bench took 24 minutes (power, against its 90), 11 (ota_ac, against 30) and 10
-(convert_slow, against 40, and supply, against 50). One conversion run (reset, the 32-cycle bias wait and one
-47-cycle conversion) took about 5 minutes of one core with eight runs side by side, and one at 125 kHz about 10. The whole sign-off makes about 75 conversion-lengths of transistor runs, far more
-than the 45 minutes and 180 core-minutes that CI aims at, so that item stays listed. The conversion testbench note
-gives the profile and the settings tried.
+The last whole CI run, on a clean clone of cdcac1b (the same cells and benches as 2b40c17) with an empty HOME, took
+134 minutes on this project's 8-core machine, with nothing else running, and 920 minutes of CPU in all (user and
+system time from /usr/bin/time). The converter's sign-off took 122 of the 134 minutes and its three planted faults
+another 5. The longest runs of a bench took 38 minutes (power, against its 90), 22 (supply, against 50), 21
+(ota_ac, against 45) and 19 (convert, against 45). One conversion run (reset, the 32-cycle bias wait and one
+47-cycle conversion) took 9 to 19 minutes of one core with eight runs side by side, and one at 125 kHz 12 to 14.
+The CI run of 2b40c17 took 66 minutes and 443 CPU-minutes on a faster machine of the same kind. The whole sign-off
+makes about 75 conversion-lengths of transistor runs, far more than the 45 minutes and 180 core-minutes that CI
+aims at, so that item stays listed. The conversion testbench note gives the profile and the settings tried.
 
 ## Layout of the repository
 
